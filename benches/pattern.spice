@@ -1,0 +1,59 @@
+* pattern: enable, then 250 kb/s alternating data, the whole circuit with its controller
+*
+* Run by `python3 benches/tranbench.py pattern` (a command bench of signoff/avelyn.toml), which
+* prepends the models, the cells, the levels above them and `.param seed_sigma seed_ts`, then
+* runs benches/pattern_post.py on the raw file. Trapezoidal integration, 36 ps maximum step
+* (30 points a cycle); only the nodes the post script reads are saved.
+*
+* Sequence: EN rises at 0.2 us with DATA = 0 (space tone, branch A): the cold start from noise.
+* DATA then alternates every 4 us (250 kb/s); since 4 us is exactly 128 periods of the 32 MHz
+* clock, edge k is moved by k x 7.8125 ns so the four edges meet the synchroniser at four
+* different phases of the clock (review R11). The run ends 20 us after t = 0.
+*
+* Controller: rtl/boost_ctrl.sv in Icarus through d_cosim (build/rtl/boost_ctrl_cosim.vvp, made
+* by `make rtl`), limit = 48 clocks (1.5 us), blank = 3 clocks (94 ns).
+.include $ROOT/benches/common.spice
+.options method=trap reltol=1e-4
+.param t_en=0.2u tb=4u tph=7.8125n tr=0.1n
+
+* seeded noise across each resonator (tranbench sizes seed_sigma from .noise), one sample a step
+VNA nza 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
+VNB nzb 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
+BNA ra_p ra_n I = {seed_sigma}*v(nza)
+BNB rb_p rb_n I = {seed_sigma}*v(nzb)
+
+XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
++ sel_a sel_b arm rdy_en ready avelyn_osc
+
+* bench clock, reset, enable and data
+VHI hi 0 {vdd}
+VLO lo 0 0
+VCLK clk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+VRST rst_n 0 pwl(0 0 50n 0 '50n+tr' {vdd})
+VEN en 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
+VDATA data 0 pwl(0 0 '1*tb+1*tph' 0 '1*tb+1*tph+tr' {vdd} '2*tb+2*tph' {vdd} '2*tb+2*tph+tr' 0
++ '3*tb+3*tph' 0 '3*tb+3*tph+tr' {vdd} '4*tb+4*tph' {vdd} '4*tb+4*tph+tr' 0)
+
+.model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
+* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 3 = 011
+AADC [clk rst_n en data ready hi hi lo lo lo lo lo hi hi]
++ [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
+ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
++ [d_sel_a d_sel_b d_arm d_ready_en] ctrl
+.model ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/boost_ctrl_cosim.vvp"] delay=100p)
+.model d2a dac_bridge(out_low=0 out_high={vdd} out_undef=0.6 t_rise=100p t_fall=100p)
+ADAC [d_sel_a d_sel_b d_arm d_ready_en] [sel_a sel_b arm rdy_en] d2a
+
+.save v(outp) v(outn) v(ra_p) v(ra_n) v(rb_p) v(rb_n) v(data) v(en) v(arm) v(ready) v(rdy_en)
++ v(sel_a) v(sel_b) v(drv) v(xdut.xl.ba) v(xdut.xl.bb)
++ v(xdut.xl.xc.xa.xl.cm) v(xdut.xl.xc.xb.xl.cm)
++ v(xdut.xl.xc.xa.xt.hp) v(xdut.xl.xc.xa.xt.hn) v(xdut.xl.xc.xa.xt.bp) v(xdut.xl.xc.xa.xt.bn)
++ v(xdut.xl.xc.xb.xt.hp) v(xdut.xl.xc.xb.xt.hn) v(xdut.xl.xc.xb.xt.bp) v(xdut.xl.xc.xb.xt.bn)
++ i(vdd)
+.tran 36p 20u 0 36p
+.control
+run
+set filetype=binary
+write pattern.raw
+.endc
+.end

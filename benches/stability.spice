@@ -1,0 +1,54 @@
+* stability: loop gain of each branch's differential loop, 1 kHz to 100 MHz, every code, hold and
+* boost bias, the rest of the circuit connected
+*
+* Loop-breaking method: Middlebrook's double injection (R. D. Middlebrook, "Measurement of loop
+* gain in feedback systems", 1975), differential. The loop of each branch is opened where the
+* MIM cross-coupling meets the pair's gates: avelyn_osc_loops brings out CPx/CNx (the coupling
+* capacitors' gate ends, the driving side) and GPx/GNx (the pair's gates, the loaded side). Here
+* they are joined by 0 V sources VZP/VZN (so the DC bias and every load stay as in the product)
+* and two AC runs are made:
+*   voltage injection, +vz/-vz in VZP/VZN:   T_v = -v_dm(CP) / v_dm(GP)
+*   current injection, +iz/-iz into GP/GN:   T_i = -i_y / i_x, with i_x the current from the
+*       junction into the pair's gates and i_y the current from the coupling side into it
+*   T = (T_v T_i - 1) / (T_v + T_i + 2)
+* which is the return ratio of the loop whatever the impedances at the break. The figure is the
+* largest |T| in dB from 1 kHz to 100 MHz (the oscillation itself, near 914 MHz, lies above).
+* The other branch's loop stays closed (0 V sources with no AC).
+*
+* Hand estimate of the plateau at code 31 (between the load's pole and the degeneration zero,
+* where the pair's g_m exceeds the source capacitance's admittance): each half sees its source
+* capacitance C_src = 2 C_hp + C_s (C_hp the bank's differential value, C_s its parasitics) and
+* its drain capacitance C_dr = 2 (C_0 + C_m) + C_d, and the loop gain is about
+* (k_c C_src / C_dr)^2 with k_c = C_c / (C_c + C_gg) the coupling divider. At code 31, typical:
+* C_hp = 4.5 pF, C_s ~ 0.3 pF, C_0 + C_m = 8.4 pF, C_d ~ 1 pF, k_c = 0.8 / (0.8 + 0.12) = 0.87:
+* (0.87 x 9.3 / 17.8)^2 = 0.21, -13.6 dB. stability.py prints the simulated plateau at code 31
+* (plateau_c31_db, hold bias, branch A, the loop gain at 20 MHz) beside it.
+*
+* Run by `python3 benches/stability.py` (a command bench), which prepends the models, the cells
+* and the levels above them, and fills in the list of runs (@RUNS@). One code only: CODE=17.
+.include $ROOT/benches/common.spice
+.options reltol=1e-4
+.param sela=1 selb=0 armv=0
+
+XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
++ sel_a sel_b arm rdy_en ready cpa cna gpa gna cpb cnb gpb gnb avelyn_osc_loops
+* branch A's break
+VZPA gpa cpa dc 0 ac 0
+VZNA gna cna dc 0 ac 0
+IZPA 0 gpa dc 0 ac 0
+IZNA 0 gna dc 0 ac 0
+* branch B's break
+VZPB gpb cpb dc 0 ac 0
+VZNB gnb cnb dc 0 ac 0
+IZPB 0 gpb dc 0 ac 0
+IZNB 0 gnb dc 0 ac 0
+* bias: the branch under test selected; boost bias is ARM high with RDY_EN low (nothing ends it)
+VSELA sel_a 0 {vdd*sela}
+VSELB sel_b 0 {vdd*selb}
+VARM arm 0 {vdd*armv}
+VREN rdy_en 0 0
+.control
+set noaskquit
+@RUNS@
+.endc
+.end

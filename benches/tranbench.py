@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Runs one transient bench of Avelyn under the sign-off tool (a command bench).
+
+Usage: python3 benches/tranbench.py BENCH
+
+Each transient bench starts from the circuit's own noise (the specification's
+start-up seed). Two plain ngspice decks are run in the run folder $SIGNOFF_DIR:
+
+1. benches/seednoise.spice: a .noise run of the resonators and the core at idle
+   (both branches at keep-alive), which gives the input-referred noise current
+   density i_n across resonator A at f_p. A seeded piecewise-constant Gaussian
+   source (trrandom, step TS) of sigma = i_n / sqrt(2 TS) has that one-sided
+   density at f0 (sinc(f0 TS) = 0.998 at TS = 36 ps), so it stands in for the
+   thermal noise. The whole oscillator is not used here: its operating point
+   with the detector, comparator and latch did not converge in .noise.
+2. benches/BENCH.spice with `.param seed_sigma=...` prepended, which writes a
+   binary raw file; then benches/BENCH_post.py reads it and prints the figures.
+
+Both decks get the tool's header ($SIGNOFF_HEADER: models, corner, seed) and
+the leaf cells ($SIGNOFF_NETLIST), then the levels above them from spice/ and
+the bench resonator. A failed simulation or a missing figure exits non-zero.
+"""
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+UPPER = ["spice/avelyn_branch.spice", "spice/avelyn_core.spice",
+         "spice/avelyn_osc.spice", "benches/resonator.spice"]
+TS = 36e-12          # trrandom step; the benches' maximum time step
+
+
+def env(name: str) -> str:
+    val = os.environ.get(name)
+    if not val:
+        sys.exit(f"tranbench: ${name} is not set (run under signoff)")
+    return val
+
+
+def compose(body: Path, params: str) -> str:
+    lines = [f"* {body.name} under tranbench", f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / p}" for p in UPPER]
+    lines.append(params)
+    text = body.read_text().replace("$ROOT", str(ROOT))
+    # the deck's own title line is dropped: ours stands first
+    lines.append(text.split("\n", 1)[1])
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text: str, name: str, rundir: Path) -> str:
+    deck = rundir / f"{name}.cir"
+    deck.write_text(deck_text)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (rundir / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"\b(error|fatal|aborted|too small)\b", l, re.I)
+           and "no error" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        sys.stderr.write(log[-4000:])
+        sys.exit(f"tranbench: ngspice failed on {name} (see {rundir / (name + '.log')})")
+    return log
+
+
+def write_spiceinit(rundir: Path) -> None:
+    """One thread a run, and the kit's compiled models (as the tool's own start-up file)."""
+    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (rundir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" + "".join(
+            f"osdi {osdi / n}.osdi\n" for n in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
+
+
+def main() -> None:
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    bench = sys.argv[1]
+    rundir = Path(env("SIGNOFF_DIR"))
+    rundir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(rundir)
+
+    log = run(compose(ROOT / "benches/seednoise.spice", ""), "seednoise", rundir)
+    m = re.search(r"^inoise_spectrum\s*=\s*([0-9.eE+-]+)", log, re.M)
+    if not m:
+        sys.exit("tranbench: the noise run printed no inoise_spectrum")
+    i_n = float(m.group(1))
+    sigma = i_n / math.sqrt(2 * TS)
+    print(f"seed_in_pa_rthz = {i_n * 1e12:.4g}")
+
+    run(compose(ROOT / f"benches/{bench}.spice",
+                f".param seed_sigma={sigma:.6g} seed_ts={TS:g}"), bench, rundir)
+
+    spec = importlib.util.spec_from_file_location(
+        f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.dont_write_bytecode = True
+    spec.loader.exec_module(mod)
+    if not mod.post(rundir):
+        sys.exit(f"tranbench: {bench}_post found no figures")
+
+
+if __name__ == "__main__":
+    main()

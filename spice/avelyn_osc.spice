@@ -1,0 +1,34 @@
+* avelyn_osc: the whole analog circuit of Avelyn (hand-written SPICE above the xschem leaves)
+*
+* Two subcircuits in this one block file:
+* - avelyn_osc_loops: everything, with each branch's cross-coupling loop brought out as ports
+*   (CPx/CNx: the coupling capacitors' gate ends; GPx/GNx: the pair's gates), so that the
+*   stability bench can open the loop of one branch with the rest of the circuit connected;
+* - avelyn_osc: the IP itself, avelyn_osc_loops with both loops closed.
+*
+* Ports of avelyn_osc:
+*   VDD VSS                 supply
+*   RA_P RA_N RB_P RB_N     resonator pads (A: space tone, data 0; B: mark tone, data 1)
+*   OUTP OUTN               the selected tone, into the detector and the driver inverter
+*   DRV                     the driver's first inverter's output
+*   IREF_H IREF_B IREF_D    bench reference currents in (hold tail, boost tail, pair-gate bias)
+*   D4..D0                  degeneration code
+*   SEL_A SEL_B ARM RDY_EN  from the controller (boost_ctrl); RDY_EN is the end of blanking
+*   READY                   to the controller: the detector says the new tone is up
+* The boost is ended asynchronously inside gate_drv on READY AND RDY_EN, and stays off until
+* ARM falls (review R1; second review, case 1).
+.subckt avelyn_osc_loops VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D
++ D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY CPA CNA GPA GNA CPB CNB GPB GNB
+XC RA_P RA_N RB_P RB_N OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
++ CPA CNA GPA GNA CPB CNB GPB GNB VDD VSS avelyn_core
+XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDD VSS gate_drv
+XD OUTP OUTN DET DREF ARM VDD VSS amp_det
+XK DET DREF READY ARM VDD VSS comp5t
+XI OUTP OUTN DRV VDD VSS drv_inv
+.ends avelyn_osc_loops
+
+.subckt avelyn_osc VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D
++ D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY
+XL VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
++ SEL_A SEL_B ARM RDY_EN READY GA_P GA_N GA_P GA_N GB_P GB_N GB_P GB_N avelyn_osc_loops
+.ends avelyn_osc

@@ -1,0 +1,203 @@
+"""Checks of benches/wave.py on synthetic signals with known answers.
+
+Run as `python3 tests/test_wave.py` (prints `N passed, M failed` last) or
+under pytest. Random grids and noise use fixed seeds.
+"""
+
+from __future__ import annotations
+
+import importlib.util
+import math
+import sys
+import tempfile
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+# Load benches/wave.py by path: the standard library also has a `wave`.
+_WAVE_PATH = Path(__file__).resolve().parent.parent / "benches" / "wave.py"
+sys.dont_write_bytecode = True  # leave no __pycache__ in the source tree
+_spec = importlib.util.spec_from_file_location("avelyn_wave", _WAVE_PATH)
+wave = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(wave)
+
+F_A = 914.2e6  # space tone
+F_B = 915.8e6  # mark tone
+
+
+def nonuniform_grid(t_end: float, h_min: float, h_max: float, seed: int) -> np.ndarray:
+    """Time points from 0 to t_end with steps drawn uniformly in [h_min, h_max]."""
+    rng = np.random.default_rng(seed)
+    n = int(t_end / h_min) + 10
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(h_min, h_max, n))))
+    return t[t <= t_end]
+
+
+def rising_tone(t: np.ndarray, t_edge: float, a0: float, a1: float, tau: float) -> np.ndarray:
+    """Amplitude a0 before t_edge, then exponentially to a1 with time constant tau."""
+    return np.where(t < t_edge, a0, a1 - (a1 - a0) * np.exp(-(t - t_edge) / tau))
+
+
+def test_envelope_uniform_30_points() -> None:
+    """Constant sine, 30 points a cycle: interpolated peaks within 1e-3."""
+    h = 1 / (30 * F_A)
+    t = np.arange(0, 0.5e-6, h)
+    v = 0.3 * np.sin(2 * np.pi * F_A * t + 0.4)
+    te, ae = wave.envelope(t, v, F_A)
+    assert te.size > 0.95 * 2 * F_A * 0.5e-6 - 4, te.size
+    assert np.max(np.abs(ae / 0.3 - 1)) < 1e-3, np.max(np.abs(ae / 0.3 - 1))
+    # The bare samples would read up to 1 - cos(pi/30) = 0.55 % low.
+    assert np.max(np.abs(ae / 0.3 - 1)) < 0.2 * (1 - math.cos(math.pi / 30))
+
+
+def test_envelope_growth_nonuniform_drifting_offset() -> None:
+    """Growing sine on a non-uniform grid over a drifting offset: < 1 % error."""
+    t = nonuniform_grid(3e-6, 18e-12, 36e-12, seed=1)
+    t_edge, tau = 0.5e-6, 0.2e-6
+    a = rising_tone(t, t_edge, 0.05, 0.4, tau)
+    offset = 0.6 + 0.05 * np.sin(2 * np.pi * 0.3e6 * t) + 0.02 * t / 3e-6
+    v = offset + a * np.sin(2 * np.pi * F_B * t)
+    te, ae = wave.envelope(t, v, F_A)  # hint 1.6 MHz off
+    a_true = rising_tone(te, t_edge, 0.05, 0.4, tau)
+    err = np.abs(ae / a_true - 1)
+    # Away from the corner at the edge (the running mean spans a period).
+    far = np.abs(te - t_edge) > 2 / F_B
+    assert np.max(err[far]) < 0.01, np.max(err[far])
+
+
+def test_settle_time_known() -> None:
+    """Exponential rise from 0.3 to 1 of the final amplitude: settles at tau ln 7."""
+    t = nonuniform_grid(3e-6, 20e-12, 36e-12, seed=2)
+    t_edge, tau = 0.5e-6, 0.2e-6
+    a = rising_tone(t, t_edge, 0.12, 0.4, tau)
+    v = 0.1 + a * np.sin(2 * np.pi * F_A * t + 1.0)
+    te, ae = wave.envelope(t, v, F_A)
+    ts, a_final = wave.settle_time(te, ae, t_edge, 3e-6 - 1e-9)
+    expected = tau * math.log(0.7 / 0.1)
+    assert abs(a_final / 0.4 - 1) < 2e-3, a_final
+    assert abs(ts - expected) < 2e-9, (ts, expected)
+
+
+def test_settle_time_decay_and_never() -> None:
+    """A decay from above settles too; a tone still growing at the end does not."""
+    t_env = np.linspace(0, 3e-6, 5000)
+    a = 1.0 + 1.5 * np.exp(-(t_env - 1e-6) / 0.1e-6)
+    a = np.where(t_env < 1e-6, 1.0, a)
+    ts, a_final = wave.settle_time(t_env, a, 1e-6, 3e-6)
+    expected = 0.1e-6 * math.log(1.5 / 0.1)
+    assert abs(ts - expected) < 1e-9 and abs(a_final - 1) < 1e-6, (ts, a_final)
+
+    a = np.where(t_env < 1e-6, 1.0, np.exp((t_env - 1e-6) / 0.2e-6))
+    ts, _ = wave.settle_time(t_env, a, 1e-6, 3e-6)
+    assert math.isnan(ts), ts
+
+    ts, _ = wave.settle_time(t_env, np.ones_like(t_env), 1e-6, 3e-6)
+    assert ts == 0.0, ts
+
+
+def test_tone_freq_nonuniform() -> None:
+    """Frequency of a decaying tone on a non-uniform grid, within 0.05 ppm."""
+    t = nonuniform_grid(2e-6, 20e-12, 36e-12, seed=3)
+    f = 915.0123e6
+    v = 0.2 + np.exp(-t / 0.34e-6) * np.sin(2 * np.pi * f * t + 0.7)
+    fm = wave.tone_freq(t, v, 0.05e-6, 1.95e-6)
+    assert abs(fm / f - 1) < 5e-8, (fm / f - 1) * 1e6
+
+
+def test_tone_levels_two_tones_35db() -> None:
+    """Tones 1.6 MHz apart, the unwanted one 35 dB down: read within 1 dB in 2.5 us."""
+    t = nonuniform_grid(4e-6, 20e-12, 36e-12, seed=4)
+    a_b = 0.4 * 10 ** (-35 / 20)
+    v = 0.05 + 0.4 * np.sin(2 * np.pi * F_A * t + 0.3) + a_b * np.sin(2 * np.pi * F_B * t + 2.0)
+    lv = wave.tone_levels(t, v, 1.2e-6, 3.7e-6, [F_A, F_B])
+    ratio_db = 20 * math.log10(lv[0] / lv[1])
+    assert abs(lv[0] / 0.4 - 1) < 0.01, lv[0]
+    assert abs(ratio_db - 35) < 1.0, ratio_db
+    # Hann over the same window is worse (-50 dB leakage only from 2.9 us) but
+    # still within 1.5 dB at 2.5 us.
+    lv = wave.tone_levels(t, v, 1.2e-6, 3.7e-6, [F_A, F_B], window="hann")
+    assert abs(20 * math.log10(lv[0] / lv[1]) - 35) < 1.5
+
+
+def test_tone_levels_single_tone_leakage() -> None:
+    """One tone alone: the other frequency reads at least 50 dB down from 2.2 us."""
+    t = nonuniform_grid(3e-6, 20e-12, 36e-12, seed=5)
+    v = np.sin(2 * np.pi * F_B * t)
+    for length in (2.2e-6, 2.5e-6, 2.9e-6):
+        lv = wave.tone_levels(t, v, 0.05e-6, 0.05e-6 + length, [F_B, F_A])
+        assert 20 * math.log10(lv[0] / lv[1]) > 50, (length, lv)
+
+
+def test_extrapolate_zero_step() -> None:
+    """Trapezoidal frequency error at 18 ps and 9 ps extrapolates to < 0.5 ppm."""
+    f = 915e6
+    fsim = [math.atan(math.pi * f * h) / (math.pi * h) for h in (18e-12, 9e-12)]
+    f0 = wave.extrapolate_zero_step(18e-12, fsim[0], 9e-12, fsim[1])
+    assert abs(f0 / f - 1) < 0.5e-6, (f0 / f - 1) * 1e6
+    assert math.isclose(wave.extrapolate_zero_step(2.0, 5.0 - 0.1 * 4, 1.0, 5.0 - 0.1), 5.0)
+
+
+def test_read_wrdata_layouts() -> None:
+    """Pair layout, single-scale layout and the wr_vecnames header."""
+    t = np.linspace(0, 1e-9, 5)
+    a, b = np.sin(t * 1e9), np.cos(t * 1e9)
+    with tempfile.TemporaryDirectory() as tmp:
+        pair = Path(tmp) / "pair.txt"
+        np.savetxt(pair, np.column_stack([t, a, t, b]), fmt="% .12e")
+        single = Path(tmp) / "single.txt"
+        with single.open("w") as fh:
+            fh.write(" time v(x) i(vdd)\n")
+            np.savetxt(fh, np.column_stack([t, a, b]), fmt="% .12e")
+        named = Path(tmp) / "named.txt"
+        with named.open("w") as fh:
+            fh.write(" time v(x) time i(vdd)\n")
+            np.savetxt(fh, np.column_stack([t, a, t, b]), fmt="% .12e")
+
+        for path, names in ((pair, ["v(x)", "i(vdd)"]), (single, ["v(x)", "i(vdd)"]), (named, None)):
+            d = wave.read_wrdata(path, names)
+            assert set(d) == {"time", "v(x)", "i(vdd)"}, d.keys()
+            assert np.allclose(d["time"], t) and np.allclose(d["v(x)"], a) and np.allclose(d["i(vdd)"], b)
+
+        try:
+            wave.read_wrdata(pair, ["v(x)", "i(vdd)", "v(y)", "v(z)"])
+        except ValueError:
+            pass
+        else:
+            raise AssertionError("a wrong vector count was accepted")
+
+
+def test_envelope_noise_start() -> None:
+    """Start-up from noise: small noise near the crossings does not split half cycles."""
+    t = nonuniform_grid(2e-6, 20e-12, 36e-12, seed=6)
+    rng = np.random.default_rng(7)
+    a = 1e-3 * np.exp(t / 0.2e-6)
+    a = np.minimum(a, 0.3)
+    v = a * np.sin(2 * np.pi * F_A * t) + 2e-4 * rng.standard_normal(t.size)
+    te, ae = wave.envelope(t, v, F_A)
+    # Half cycles are half a period apart even where the noise is 20 % of the tone.
+    assert np.all(np.diff(te) > 0.25 / F_A), np.min(np.diff(te)) * F_A
+    # Once the tone is 100 times the noise, the envelope is within 1 %.
+    late = te > 0.8e-6
+    assert np.max(np.abs(ae[late] / np.minimum(1e-3 * np.exp(te[late] / 0.2e-6), 0.3) - 1)) < 0.01
+
+
+def _main() -> int:
+    tests = [(name, fn) for name, fn in sorted(globals().items()) if name.startswith("test_") and callable(fn)]
+    passed = failed = 0
+    for name, fn in tests:
+        try:
+            fn()
+        except Exception:  # report every failure, keep going
+            failed += 1
+            print(f"FAIL {name}")
+            traceback.print_exc()
+        else:
+            passed += 1
+            print(f"ok   {name}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(_main())
