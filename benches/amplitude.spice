@@ -1,9 +1,9 @@
 * amplitude: both tones settled at hold current (run with the locked row's mismatch samples)
 *
 * Run by `python3 benches/tranbench.py amplitude` (a command bench), which prepends the models,
-* the cells, the levels above them and `.param seed_sigma seed_ts` (the seeded noise sized from
-* .noise), then runs benches/amplitude_post.py. Trapezoidal, 55 ps maximum step (20 points a
-* cycle; benches/ringdown.spice shows the numerical Q at this step), 7 us simulated.
+* the cells, the levels above them and the seeded noise sources (sized from .noise), then runs
+* benches/amplitude_post.py. Trapezoidal, 55 ps maximum step (20 points a cycle;
+* benches/ringdown.spice shows the numerical Q at this step), 7 us simulated.
 *
 * The controller is not needed here: the bench drives SEL_A, SEL_B, ARM and RDY_EN as the
 * controller would, and gate_drv ends each boost on READY as in the product.
@@ -13,13 +13,13 @@
 *            (ARM fell at 3.45 us, so the latch in gate_drv is reset); RDY_EN 94 ns after ARM
 *   7.0 us   end. A is read over 3.0-3.5 us, B over 6.5-7.0 us (the final 0.5 us of each).
 .include $ROOT/benches/common.spice
-.options method=trap reltol=1e-4
+.options method=trap
+* reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
+* envelope (docs/design-notes.md, note 10)
 .param tr=0.1n tck=31.25n
 
-VNA nza 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-VNB nzb 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-BNA ra_p ra_n I = {seed_sigma}*v(nza)
-BNB rb_p rb_n I = {seed_sigma}*v(nzb)
+.include noise_a.inc
+.include noise_b.inc
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc

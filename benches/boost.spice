@@ -1,24 +1,24 @@
 * boost: one FSK edge (A to B) with the boost and without it; prints t_ratio
 *
 * Run by `python3 benches/tranbench.py boost` (a command bench), which prepends the models, the
-* cells, the levels above them and `.param seed_sigma seed_ts`, then runs benches/boost_post.py.
+* cells, the levels above them and the seeded noise sources, then runs benches/boost_post.py.
 * Trapezoidal, 55 ps maximum step. The bench drives SEL_A, SEL_B, ARM and RDY_EN as the
-* controller does (one-clock select overlap, ARM after it, blanking of 3 clocks); gate_drv ends
-* the boost on READY as in the product.
+* controller does (one-clock select overlap, ARM after it, RDY_EN blank + 1 = 4 clocks after
+* ARM); gate_drv ends the boost on READY as in the product. Times run from SEL_B rising: the
+* controller's synchroniser delay before it is the same with and without the boost.
 *   0.1 us  SEL_A, ARM: A starts from noise with its boost (the same in both runs)
 *   2.0 us  the data edge: SEL_B rises; one clock later SEL_A falls and, in the boosted run only,
-*           ARM rises (it fell at 1.95 us); RDY_EN 3 clocks after ARM
+*           ARM rises (it fell at 1.95 us); RDY_EN 4 clocks after ARM (blank = 3)
 * Run 1 (boost_on = 1) ends at 4 us; run 2 (boost_on = 0, hold only) ends at 12 us, long enough
-* for the hold-only build-up to settle. The trrandom sources repeat for the same seed, so both
-* runs see the same noise.
+* for the hold-only build-up to settle. The seeded noise is the same in both runs.
 .include $ROOT/benches/common.spice
-.options method=trap reltol=1e-4
+.options method=trap
+* reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
+* envelope (docs/design-notes.md, note 10)
 .param tr=0.1n tck=31.25n te=2u boost_on=1
 
-VNA nza 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-VNB nzb 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-BNA ra_p ra_n I = {seed_sigma}*v(nza)
-BNB rb_p rb_n I = {seed_sigma}*v(nzb)
+.include noise_a.inc
+.include noise_b.inc
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
@@ -27,8 +27,8 @@ VSELA sel_a 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te+tck' {vdd} 'te+tck+tr' 0)
 VSELB sel_b 0 pwl(0 0 te 0 'te+tr' {vdd})
 VARM arm 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+tck' 0
 + 'te+tck+tr' {vdd*boost_on})
-VREN rdy_en 0 pwl(0 0 0.2u 0 '0.2u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+4*tck' 0
-+ 'te+4*tck+tr' {vdd*boost_on})
+VREN rdy_en 0 pwl(0 0 0.2u 0 '0.2u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+5*tck' 0
++ 'te+5*tck+tr' {vdd*boost_on})
 
 .save v(outp) v(outn)
 .control

@@ -1,9 +1,9 @@
 * pattern: enable, then 250 kb/s alternating data, the whole circuit with its controller
 *
 * Run by `python3 benches/tranbench.py pattern` (a command bench of signoff/avelyn.toml), which
-* prepends the models, the cells, the levels above them and `.param seed_sigma seed_ts`, then
-* runs benches/pattern_post.py on the raw file. Trapezoidal integration, 36 ps maximum step
-* (30 points a cycle); only the nodes the post script reads are saved.
+* prepends the models, the cells, the levels above them and the seeded noise sources, then
+* runs benches/pattern_post.py on the raw file. Trapezoidal integration, 55 ps maximum step
+* (20 points a cycle); only the nodes the post script reads are saved.
 *
 * Sequence: EN rises at 0.2 us with DATA = 0 (space tone, branch A): the cold start from noise.
 * DATA then alternates every 4 us (250 kb/s); since 4 us is exactly 128 periods of the 32 MHz
@@ -13,14 +13,14 @@
 * Controller: rtl/boost_ctrl.sv in Icarus through d_cosim (build/rtl/boost_ctrl_cosim.vvp, made
 * by `make rtl`), limit = 48 clocks (1.5 us), blank = 3 clocks (94 ns).
 .include $ROOT/benches/common.spice
-.options method=trap reltol=1e-4
+.options method=trap
+* reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
+* envelope (docs/design-notes.md, note 10)
 .param t_en=0.2u tb=4u tph=7.8125n tr=0.1n
 
-* seeded noise across each resonator (tranbench sizes seed_sigma from .noise), one sample a step
-VNA nza 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-VNB nzb 0 dc 0 trrandom(2 {seed_ts} 0 1 0)
-BNA ra_p ra_n I = {seed_sigma}*v(nza)
-BNB rb_p rb_n I = {seed_sigma}*v(nzb)
+* seeded noise across each resonator (tranbench writes these, sized from .noise)
+.include noise_a.inc
+.include noise_b.inc
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
@@ -50,7 +50,7 @@ ADAC [d_sel_a d_sel_b d_arm d_ready_en] [sel_a sel_b arm rdy_en] d2a
 + v(xdut.xl.xc.xa.xt.hp) v(xdut.xl.xc.xa.xt.hn) v(xdut.xl.xc.xa.xt.bp) v(xdut.xl.xc.xa.xt.bn)
 + v(xdut.xl.xc.xb.xt.hp) v(xdut.xl.xc.xb.xt.hn) v(xdut.xl.xc.xb.xt.bp) v(xdut.xl.xc.xb.xt.bn)
 + i(vdd)
-.tran 36p 20u 0 36p
+.tran 55p 20u 0 55p
 .control
 run
 set filetype=binary

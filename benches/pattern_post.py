@@ -45,8 +45,8 @@ def say(name, value, fmt="{:.4g}"):
     return True
 
 
-def post(rundir: Path) -> bool:
-    d = wv.read_raw(Path(rundir) / "pattern.raw")
+def post(rundir: Path, raw: str = "pattern.raw") -> bool:
+    d = wv.read_raw(Path(rundir) / raw)
     t = d["time"]
     vdd = float(np.max(d["en"]))
     half = vdd / 2
@@ -65,8 +65,11 @@ def post(rundir: Path) -> bool:
 
     # --- tones of the two branches, each in its own settled windows (last 0.5 us of a segment)
     seg_t0 = [t_en] + edges
-    seg_branch = ["a" if k % 2 == 0 else "b" for k in range(len(seg_t0))]
+    # each segment's branch from DATA just after it starts (A: data 0, B: data 1)
+    seg_branch = ["b" if np.interp(t0 + 5e-9, t, d["data"]) > half else "a" for t0 in seg_t0]
     seg_f = [wv.tone_freq(t, vo, bounds[k] - 0.5e-6, bounds[k]) for k in range(len(seg_t0))]
+    if "a" not in seg_branch or "b" not in seg_branch:
+        return False
     f_a = np.mean([f for f, b in zip(seg_f, seg_branch) if b == "a"])
     f_b = np.mean([f for f, b in zip(seg_f, seg_branch) if b == "b"])
     say("f_a_sim_mhz", f_a / 1e6, "{:.4f}")
@@ -134,7 +137,7 @@ def post(rundir: Path) -> bool:
         # boost charge: supply current above the settled hold current, boost on to 50 ns after off
         base = np.mean(i_vdd[(t > t_next - 0.5e-6) & (t < t_next)])
         m = (t >= a0) & (t <= b_off + 50e-9)
-        q = np.trapz(i_vdd[m] - base, t[m]) if m.any() else np.nan
+        q = np.trapezoid(i_vdd[m] - base, t[m]) if m.any() else np.nan
         charges.append(q)
         say(f"edge{k + 1}_boost_charge_nc", q * 1e9, "{:.3g}")
         # common-mode step of the boosted branch: during the boost against the settled hold
@@ -172,11 +175,12 @@ def post(rundir: Path) -> bool:
     if len(unwanted) == len(edges):
         say("unwanted_db_min", min(unwanted), "{:.3g}")
 
-    # --- power: edge 1 to edge 4, three whole bit periods
-    if len(edges) >= 4:
-        m = (t >= edges[0]) & (t <= edges[3])
-        p = vdd * np.trapz(i_vdd[m], t[m]) / (t[m][-1] - t[m][0])
+    # --- power: from the first edge over whole bit periods (pattern: edge 1 to edge 4)
+    if len(edges) >= 2:
+        m = (t >= edges[0]) & (t <= edges[min(3, len(edges) - 1)])
+        p = vdd * np.trapezoid(i_vdd[m], t[m]) / (t[m][-1] - t[m][0])
         ok &= say("p_avg_mw", p * 1e3)
+        say("i_avg_ma", p / vdd * 1e3)
     else:
         ok = False
 

@@ -4,7 +4,7 @@
 Every degeneration code 0..31, both branches, hold and boost bias: 128 loop-gain sweeps by
 Middlebrook's double injection (see the deck's header), 1 kHz to 100 MHz, 10 points a decade.
 Prints loop_gain_max_db (the largest over all of them), the worst case's code, branch and bias,
-the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 20 MHz).
+the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz).
 With CODE=N in the environment only that code runs, and each curve is printed as a table
 (make stability CODE=17).
 """
@@ -42,6 +42,8 @@ let t = (tvv*ti-1)/(tvv+ti+2)
 let tdb = db(t)
 let tmax = vecmax(tdb)
 echo "RESULT {code} {bl} {bias} $&tmax"
+meas ac plat find tdb at=30meg
+echo "PLATEAU {code} {bl} {bias} $&plat"
 {table}
 alter @IZP{b}[acmag]=0
 alter @IZN{b}[acmag]=0
@@ -70,7 +72,10 @@ def main() -> None:
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
                     sela=int(bl == "a"), selb=int(bl == "b"), prev=f"ac{2 * n - 1}",
                     table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
-    deck = tb.compose(tb.ROOT / "benches/stability.spice", "").replace("@RUNS@", "".join(runs))
+    deck = tb.compose(tb.ROOT / "benches/stability.spice", "")
+    deck, k = re.subn(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
+    if k != 1:
+        sys.exit("stability: the deck has no line @RUNS@ to fill")
     log = tb.run(deck, "stability", rundir)
     res = [(int(c), b, bias, float(v)) for c, b, bias, v in
            re.findall(r"^RESULT (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
@@ -81,6 +86,9 @@ def main() -> None:
     print(f"worst_code = {worst[0]}")
     print(f"worst_branch_b = {int(worst[1] == 'b')}")
     print(f"worst_boost = {int(worst[2] == 'boost')}")
+    plat = re.search(r"^PLATEAU 31 a hold ([-0-9.eE+]+)", log, re.M)
+    if plat:
+        print(f"plateau_c31_db = {float(plat.group(1)):.3f}")
     for bias in ("hold", "boost"):
         print(f"loop_gain_max_{bias}_db = {max(r[3] for r in res if r[2] == bias):.3f}")
     if only is not None:

@@ -15,17 +15,25 @@
 * largest |T| in dB from 1 kHz to 100 MHz (the oscillation itself, near 914 MHz, lies above).
 * The other branch's loop stays closed (0 V sources with no AC).
 *
+* What the figure is: with both gates broken at once and a differential injection, T is the
+* return ratio of the differential loop, i.e. the half circuit's gain A from one gate to the
+* other side's gate. The ring gain around a single break (one gate only) is about A^2, so this
+* figure is the stricter one in dB: the architecture's (C_hp / C_drain)^2 estimates are in
+* that squared scale.
+*
 * Hand estimate of the plateau at code 31 (between the load's pole and the degeneration zero,
-* where the pair's g_m exceeds the source capacitance's admittance): each half sees its source
-* capacitance C_src = 2 C_hp + C_s (C_hp the bank's differential value, C_s its parasitics) and
-* its drain capacitance C_dr = 2 (C_0 + C_m) + C_d, and the loop gain is about
-* (k_c C_src / C_dr)^2 with k_c = C_c / (C_c + C_gg) the coupling divider. At code 31, typical:
-* C_hp = 4.5 pF, C_s ~ 0.3 pF, C_0 + C_m = 8.4 pF, C_d ~ 1 pF, k_c = 0.8 / (0.8 + 0.12) = 0.87:
-* (0.87 x 9.3 / 17.8)^2 = 0.21, -13.6 dB. stability.py prints the simulated plateau at code 31
-* (plateau_c31_db, hold bias, branch A, the loop gain at 20 MHz) beside it.
+* with the pair's g_m well above the source capacitance's admittance, so the drain current is
+* the source capacitance's current): A = k_c C_src / C_dr, with, per side to AC ground,
+* C_src = 2 x 4.5 pF (bank at code 31, typical) + ~0.6 pF (pair, switch and tail junctions)
+* = 9.6 pF, C_dr = 2 (C_0 + C_m) + ~1 pF = 17.8 pF, and k_c = C_c / (C_c + C_gg) = 1.6 / (1.6 +
+* 0.3) = 0.84: A = 0.84 x 9.6 / 17.8 = 0.45, -6.9 dB (an upper bound: g_m finite lowers it).
+* Simulated (stability.py prints plateau_c31_db: branch A, hold bias, code 31, at 30 MHz,
+* typical): -8.8 dB, 1.9 dB below the bound as expected from g_m = 5 mS against
+* omega C_src = 1.8 mS at 30 MHz.
 *
 * Run by `python3 benches/stability.py` (a command bench), which prepends the models, the cells
-* and the levels above them, and fills in the list of runs (@RUNS@). One code only: CODE=17.
+* and the levels above them, and fills in the list of runs (the line below .control that holds
+* only the marker). One code only: CODE=17 in the environment.
 .include $ROOT/benches/common.spice
 .options reltol=1e-4
 .param sela=1 selb=0 armv=0

@@ -8,13 +8,21 @@ start-up seed). Two plain ngspice decks are run in the run folder $SIGNOFF_DIR:
 
 1. benches/seednoise.spice: a .noise run of the resonators and the core at idle
    (both branches at keep-alive), which gives the input-referred noise current
-   density i_n across resonator A at f_p. A seeded piecewise-constant Gaussian
-   source (trrandom, step TS) of sigma = i_n / sqrt(2 TS) has that one-sided
-   density at f0 (sinc(f0 TS) = 0.998 at TS = 36 ps), so it stands in for the
-   thermal noise. The whole oscillator is not used here: its operating point
-   with the detector, comparator and latch did not converge in .noise.
-2. benches/BENCH.spice with `.param seed_sigma=...` prepended, which writes a
-   binary raw file; then benches/BENCH_post.py reads it and prints the figures.
+   density i_n across resonator A at f_p. The whole oscillator is not used
+   here: its operating point with the detector, comparator and latch did not
+   converge in .noise.
+2. benches/BENCH.spice, which writes a binary raw file; then
+   benches/BENCH_post.py reads it and prints the figures.
+
+The start-up seed is a seeded PWL current across each resonator: Gaussian
+samples every TS = 0.5 ns (numpy, a fixed seed from $SIGNOFF_SEED and the
+resonator), linearly interpolated, in a B-source's pwl() (noise_a.inc and
+noise_b.inc in the run folder, included by the bench). Its one-sided density
+is 2 sigma^2 TS sinc^4(f TS), so sigma = i_n / sqrt(2 TS sinc^4(f_p TS)) gives
+the .noise density at f_p. Not trrandom and not a PWL voltage source: those
+put a breakpoint at every sample, and ngspice restarts integration with a
+backward-Euler step at each breakpoint, which damped the bench resonator to a
+numerical Q of 739 (25% low) at TS = 0.5 ns (docs/design-notes.md).
 
 Both decks get the tool's header ($SIGNOFF_HEADER: models, corner, seed) and
 the leaf cells ($SIGNOFF_NETLIST), then the levels above them from spice/ and
@@ -31,7 +39,8 @@ from pathlib import Path
 ROOT = Path.cwd()
 UPPER = ["spice/avelyn_branch.spice", "spice/avelyn_core.spice",
          "spice/avelyn_osc.spice", "benches/resonator.spice"]
-TS = 36e-12          # trrandom step; the benches' maximum time step
+TS = 0.5e-9          # the seed's sample step
+F_SEED = 914.2e6     # f_p of resonator A, where the density is matched
 
 
 def env(name: str) -> str:
@@ -68,6 +77,26 @@ def run(deck_text: str, name: str, rundir: Path) -> str:
     return log
 
 
+def spice_time(text: str) -> float:
+    """A SPICE time such as 20u or 3.5e-6, in seconds."""
+    m = re.fullmatch(r"([0-9.eE+-]+?)(f|p|n|u|m)?s?", text.strip().lower())
+    if not m:
+        sys.exit(f"tranbench: cannot read the time {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+def write_seed(path: Path, head: str, sigma: float, t_end: float, seed: int) -> None:
+    """A B-source line: Gaussian samples every TS, linearly interpolated, to t_end + 2 TS."""
+    import numpy as np
+    n = int(t_end / TS) + 3
+    x = np.random.default_rng(seed).standard_normal(n)
+    # B-source pwl() extrapolates its last slope past its end: end on a flat zero
+    x[-2:] = 0.0
+    pts = ",".join(f"{k * TS:.7g},{v:.4f}" for k, v in enumerate(x))
+    path.write_text(f"{head} I = {sigma:.6g}*pwl(time,{pts})\n")
+
+
 def write_spiceinit(rundir: Path) -> None:
     """One thread a run, and the kit's compiled models (as the tool's own start-up file)."""
     osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -89,11 +118,17 @@ def main() -> None:
     if not m:
         sys.exit("tranbench: the noise run printed no inoise_spectrum")
     i_n = float(m.group(1))
-    sigma = i_n / math.sqrt(2 * TS)
+    sinc = math.sin(math.pi * F_SEED * TS) / (math.pi * F_SEED * TS)
+    sigma = i_n / math.sqrt(2 * TS * sinc ** 4)
     print(f"seed_in_pa_rthz = {i_n * 1e12:.4g}")
 
-    run(compose(ROOT / f"benches/{bench}.spice",
-                f".param seed_sigma={sigma:.6g} seed_ts={TS:g}"), bench, rundir)
+    body = ROOT / f"benches/{bench}.spice"
+    t_end = max(spice_time(x) for x in re.findall(
+        r"^\s*\.?tran\s+\S+\s+(\S+)", body.read_text(), re.M | re.I))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
+    write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
+    run(compose(body, f".param seed_sigma={sigma:.6g}"), bench, rundir)
 
     spec = importlib.util.spec_from_file_location(
         f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")

@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 T {amp_det: amplitude detector. A max detector of OUTP/OUTN (DET) against a
-replica on their common mode (DREF); sinks on only while ARM is high.} -420 -300 0 0 0.4 0.4 {}
+replica on their common mode (DREF); its sinks stay on (a few uA each), so DET and DREF
+are settled when a boost is armed.} -420 -300 0 0 0.4 0.4 {}
 T {follower 10u/0.13u ng=2 (max detector,
 sources joined at DET): large W at a few uA
 keeps it in weak inversion: rectifies well} -60 66 0 0 0.25 0.25 {}
 T {twin of MF1 (OUTN)} 300 66 0 0 0.25 0.25 {}
-T {sink 0.5u/8u gated by ARM: a few uA,
-on only while armed} -60 306 0 0 0.25 0.25 {}
+T {sink 0.5u/8u, gate on VDD: ~3 uA, always
+on: gated by ARM, DET and DREF settled
+unequally for ~130 ns after ARM rose and
+READY ended boosts at once (design note 11)} -60 306 0 0 0.25 0.25 {}
 T {~0.3 pF: ripple at 2f0 < 5 mV,
 slews 100 mV in ~10 ns} 300 306 0 0 0.25 0.25 {}
 T {replica 40u/0.13u ng=4 on CMO: wider than
@@ -32,7 +35,7 @@ N 320 0 340 0 {lab=OUTN}
 N 380 -50 380 -30 {lab=VDD}
 N 380 30 380 50 {lab=DET}
 N 380 0 500 0 {lab=VSS}
-N -40 240 -20 240 {lab=ARM}
+N -40 240 -20 240 {lab=VDD}
 N 20 190 20 210 {lab=DET}
 N 20 240 20 290 {lab=VSS}
 N 360 190 360 210 {lab=DET}
@@ -41,7 +44,7 @@ N 680 0 700 0 {lab=CMO}
 N 740 -50 740 -30 {lab=VDD}
 N 740 30 740 50 {lab=DREF}
 N 740 0 860 0 {lab=VSS}
-N 680 240 700 240 {lab=ARM}
+N 680 240 700 240 {lab=VDD}
 N 740 190 740 210 {lab=DREF}
 N 740 240 740 290 {lab=VSS}
 N 1080 190 1080 210 {lab=DREF}
@@ -56,7 +59,6 @@ C {iopin.sym} -400 -120 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -90 0 0 {name=p2 lab=OUTN}
 C {opin.sym} -400 -60 0 0 {name=p3 lab=DET}
 C {opin.sym} -400 -30 0 0 {name=p4 lab=DREF}
-C {ipin.sym} -400 0 0 0 {name=p5 lab=ARM}
 C {iopin.sym} -400 30 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 60 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -70,7 +72,7 @@ C {lab_pin.sym} 380 -50 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 380 50 0 1 {name=l14 lab=DET}
 C {lab_pin.sym} 500 0 0 1 {name=l15 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MS1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 240 0 0 {name=l16 lab=ARM}
+C {lab_pin.sym} -40 240 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 20 190 0 1 {name=l17 lab=DET}
 C {lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 360 240 0 0 {name=CF1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
@@ -82,7 +84,7 @@ C {lab_pin.sym} 740 -50 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 740 50 0 1 {name=l23 lab=DREF}
 C {lab_pin.sym} 860 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 240 0 0 {name=MS2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 240 0 0 {name=l25 lab=ARM}
+C {lab_pin.sym} 680 240 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 740 190 0 1 {name=l26 lab=DREF}
 C {lab_pin.sym} 740 290 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1080 240 0 0 {name=CF2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}

@@ -9,16 +9,17 @@ gate bias (VBD), each decoupled by MIM. Driven by bench/top current sources.} -4
 T {2u/0.5u diode for IREF_H (8 uA) -> VBH} -60 66 0 0 0.25 0.25 {}
 T {~1.0 pF: filters the reference's
 noise and kicks} 260 66 0 0 0.25 0.25 {}
-T {2u/0.5u diode for IREF_B (20 uA) -> VBB} -60 306 0 0 0.25 0.25 {}
+T {4u/1u diode for IREF_B (20 uA) -> VBB, a finger of the boost tails} -60 306 0 0 0.25 0.25 {}
 T {~2.0 pF: filters VBB's noise and kicks
 (the boost sources' large gates)} 260 306 0 0 0.25 0.25 {}
 T {0.4u/0.13u diode at the pair's boost
 current density: VBD = V_GS(pair at
-boost) + 0.3 V} -60 546 0 0 0.25 0.25 {}
+boost) + 0.2 V} -60 546 0 0 0.25 0.25 {}
 T {~1.0 pF: filters VBD's noise and kicks} 260 546 0 0 0.25 0.25 {}
-T {~30 kOhm: the +0.3 V, so the pair's
-sources sit ~0.3 V above ground at
-boost (tail headroom)} 580 546 0 0 0.25 0.25 {}
+T {~20 kOhm: +0.2 V, so the pair's sources
+sit ~0.39 V at hold (pair V_DS ~0.27 V: less
+output conductance across the tank, +12%
+A_hold) and ~0.2 V at boost (tail headroom)} 580 546 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=IREF_H}
 N 20 -50 20 -30 {lab=IREF_H}
 N 20 0 20 50 {lab=VSS}
@@ -48,7 +49,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l7 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -50 0 1 {name=l8 lab=IREF_H}
 C {lab_pin.sym} 320 50 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 240 0 0 {name=l10 lab=IREF_B}
 C {lab_pin.sym} 20 190 0 1 {name=l11 lab=IREF_B}
 C {lab_pin.sym} 20 290 0 1 {name=l12 lab=VSS}
@@ -63,6 +64,6 @@ C {lab_pin.sym} 140 480 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 480 0 0 {name=CD model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l19 lab=IREF_D}
 C {lab_pin.sym} 320 530 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 480 0 0 {name=RD w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 480 0 0 {name=RD w=0.5e-6 l=39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 430 0 1 {name=l21 lab=RD}
 C {lab_pin.sym} 640 530 0 1 {name=l22 lab=VSS}

@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {comp5t: 5-transistor comparator of DET against DREF, powered only while ARM
-is high; two inverters square its output into READY.} -420 -300 0 0 0.4 0.4 {}
+T {comp5t: 5-transistor comparator of DET against DREF, always biased;
+READY is held low while ARM is low (Y pulled down), so it is settled when a boost is armed.} -420 -300 0 0 0.4 0.4 {}
 T {ARM inverter PMOS 1u/0.13u} -60 66 0 0 0.25 0.25 {}
 T {ARM inverter NMOS 0.5u/0.13u:
 makes ARMB} -60 306 0 0 0.25 0.25 {}
-T {tail 1u/2u PMOS, gate ARMB: ~10-20 uA
-while armed, off otherwise} 420 66 0 0 0.25 0.25 {}
+T {tail 1u/2u PMOS, gate on VSS: ~10-20 uA,
+always on: gated by ARM, the comparator's
+start-up raised READY for ~100 ns after ARM
+and ended boosts at once (design note 12)} 420 66 0 0 0.25 0.25 {}
 T {PMOS input 4u/0.3u: DET and DREF sit
 ~0.25-0.3 V, below an NMOS pair's range} 260 306 0 0 0.25 0.25 {}
 T {twin of M1 (DREF)} 580 306 0 0 0.25 0.25 {}
@@ -28,7 +30,7 @@ N 20 30 20 50 {lab=ARMB}
 N -40 240 -20 240 {lab=ARM}
 N 20 190 20 210 {lab=ARMB}
 N 20 240 20 290 {lab=VSS}
-N 440 0 460 0 {lab=ARMB}
+N 440 0 460 0 {lab=VSS}
 N 500 -50 500 0 {lab=VDD}
 N 500 30 500 50 {lab=T}
 N 280 240 300 240 {lab=DET}
@@ -75,7 +77,7 @@ C {lab_pin.sym} -40 240 0 0 {name=l10 lab=ARM}
 C {lab_pin.sym} 20 190 0 1 {name=l11 lab=ARMB}
 C {lab_pin.sym} 20 290 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l13 lab=ARMB}
+C {lab_pin.sym} 440 0 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 500 -50 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 500 50 0 1 {name=l15 lab=T}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

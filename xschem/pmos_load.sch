@@ -8,8 +8,8 @@ T {pmos_load: PMOS load of one branch with common-mode feedback through a
 resistive CM sense; a wider leg (ML) joins through MS while boosting.} -420 -300 0 0 0.4 0.4 {}
 T {leg switch 120u/0.13u ng=12, gate BSTB:
 drop < 30 mV at 3.2 mA} 420 66 0 0 0.25 0.25 {}
-T {60u/0.3u ng=8: carries the hold current at
-V_SG ~0.55-0.6 V (V_CM ~0.63 V typ);
+T {75u/0.3u ng=10: carries the 0.29 mA hold
+current at V_SG ~0.54 V (V_CM ~0.66 V typ);
 L=0.3 for output resistance} -60 306 0 0 0.25 0.25 {}
 T {boosted leg 400u/0.3u ng=50: MP's current
 density at the boost current, so V_CM
@@ -48,7 +48,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MS l=0.13u w=120u ng=12 m=1 model
 C {lab_pin.sym} 440 0 0 0 {name=l5 lab=BSTB}
 C {lab_pin.sym} 500 -50 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 500 50 0 1 {name=l7 lab=LS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP1 l=0.3u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP1 l=0.3u w=75u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 240 0 0 {name=l8 lab=CM}
 C {lab_pin.sym} 20 190 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 290 0 1 {name=l10 lab=DP}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 600 240 0 0 {name=l15 lab=CM}
 C {lab_pin.sym} 660 190 0 1 {name=l16 lab=LS}
 C {lab_pin.sym} 660 290 0 1 {name=l17 lab=DN}
 C {lab_pin.sym} 780 240 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MP2 l=0.3u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MP2 l=0.3u w=75u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 240 0 0 {name=l19 lab=CM}
 C {lab_pin.sym} 980 190 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 980 290 0 1 {name=l21 lab=DN}

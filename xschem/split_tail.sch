@@ -11,14 +11,17 @@ always on; holds the idle branch's
 common mode} -60 66 0 0 0.25 0.25 {}
 T {hold switch 10u/0.13u, gate EN, in the
 drain: VBH stays undisturbed, < 5 mV drop} 260 66 0 0 0.25 0.25 {}
-T {hold 56u/0.5u ng=28, 2u fingers like the
-reference diode so the ratio holds:
-28 x 8 uA ~ 0.22 mA a side} 260 306 0 0 0.25 0.25 {}
+T {hold 70u/0.5u ng=35, 2u fingers like the
+VBH diode: 35 x 8 uA ~ 0.28 mA a side (sets
+A_hold ~0.29 V against the loaded tank)} 260 306 0 0 0.25 0.25 {}
 T {boost switch 60u/0.13u, gate BST: < 20 mV
 at 1.6 mA; in the drain, so the big boost
 gates stay on VBB (no charge sharing, ns edges)} 580 66 0 0 0.25 0.25 {}
-T {boost 160u/0.5u ng=80 (2u fingers):
-80 x 20 uA ~ 1.6 mA a side} 580 306 0 0 0.25 0.25 {}
+T {boost 320u/1u ng=80 (4u fingers, like
+the VBB diode): 80 x 20 uA ~ 1.6 mA a side;
+L=1u for output resistance: the boosted
+loop gain near the coupling corner fell
+from -5.6 to -7.8 dB at code 31} 580 306 0 0 0.25 0.25 {}
 T {twin of MKP (SN side)} -60 546 0 0 0.25 0.25 {}
 T {twin of SHP (SN side)} 260 546 0 0 0.25 0.25 {}
 T {twin of MHP (SN side)} 260 786 0 0 0.25 0.25 {}
@@ -74,7 +77,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l11 lab=EN}
 C {lab_pin.sym} 340 -50 0 1 {name=l12 lab=SP}
 C {lab_pin.sym} 340 50 0 1 {name=l13 lab=HP}
 C {lab_pin.sym} 460 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=MHP l=0.5u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=MHP l=0.5u w=70u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 240 0 0 {name=l15 lab=VBH}
 C {lab_pin.sym} 340 190 0 1 {name=l16 lab=HP}
 C {lab_pin.sym} 340 290 0 1 {name=l17 lab=VSS}
@@ -83,7 +86,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l18 lab=BST}
 C {lab_pin.sym} 660 -50 0 1 {name=l19 lab=SP}
 C {lab_pin.sym} 660 50 0 1 {name=l20 lab=BP}
 C {lab_pin.sym} 780 0 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MBP l=0.5u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MBP l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 240 0 0 {name=l22 lab=VBB}
 C {lab_pin.sym} 660 190 0 1 {name=l23 lab=BP}
 C {lab_pin.sym} 660 290 0 1 {name=l24 lab=VSS}
@@ -96,7 +99,7 @@ C {lab_pin.sym} 280 480 0 0 {name=l28 lab=EN}
 C {lab_pin.sym} 340 430 0 1 {name=l29 lab=SN}
 C {lab_pin.sym} 340 530 0 1 {name=l30 lab=HN}
 C {lab_pin.sym} 460 480 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MHN l=0.5u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MHN l=0.5u w=70u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 720 0 0 {name=l32 lab=VBH}
 C {lab_pin.sym} 340 670 0 1 {name=l33 lab=HN}
 C {lab_pin.sym} 340 770 0 1 {name=l34 lab=VSS}
@@ -105,7 +108,7 @@ C {lab_pin.sym} 600 480 0 0 {name=l35 lab=BST}
 C {lab_pin.sym} 660 430 0 1 {name=l36 lab=SN}
 C {lab_pin.sym} 660 530 0 1 {name=l37 lab=BN}
 C {lab_pin.sym} 780 480 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MBN l=0.5u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MBN l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 720 0 0 {name=l39 lab=VBB}
 C {lab_pin.sym} 660 670 0 1 {name=l40 lab=BN}
 C {lab_pin.sym} 660 770 0 1 {name=l41 lab=VSS}

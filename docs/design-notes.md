@@ -1,0 +1,117 @@
+# Avelyn — design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Figures name the run that
+made them; "branch bench" runs are short ngspice runs of one branch with its resonator and its
+output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept as benches.
+
+## 1. The branch's first operating point shorted the select complement to a source node
+- **Failed:** the first branch netlist oscillated at no frequency and sat with 0.94 V across the
+  resonator after a kick.
+- **Cause:** the branch used `SN` both for the select switch's complement port and for the
+  pair's N-side source node, so the source was tied to 0 V through the select line.
+- **Fix:** the branch ports are `SEL SELB BST BSTB`; the sources stay `SP SN` inside.
+
+## 2. A low-frequency mode at boost (MIM coupling corner too low, tail near triode)
+- **Failed:** with the pair cross-coupled through 1 pF and 50 kΩ (3.2 MHz high-pass) and the
+  sources at 0.18 V at boost, the boosted branch grew a slow differential mode (no 914 MHz
+  zero crossings, the drains moving apart over 300 ns) instead of the tone.
+- **Cause:** above the coupling corner the loop gain of a half is about g_tail / (ω C_drain):
+  with the tail near triode (V_DS 0.18 V at 1.6 mA) its output conductance is several mS while
+  the drain's 17 pF is only 3 kΩ at 3 MHz, so the loop gain there was well above 1 (the
+  resistive region of review R7, moved up in frequency by the coupling capacitor).
+- **Fix:** the pair's gate bias VBD is the pair's V_GS at boost density plus 0.3 V (a replica
+  diode over rppd in bias_ref), so the sources sit ≈ 0.3 V at boost and the tails stay in
+  saturation; the coupling corner is raised to ≈ 8 MHz, where the drain's reactance is a
+  third of what it is at 3 MHz. The stability bench sweeps from 1 kHz at hold and boost bias.
+
+## 3. The boost current came out 1.55 times too large (mirror finger widths)
+- **Failed:** the boost tail drew 1.85 mA a side instead of 1.2 mA.
+- **Cause:** the reference diode had one 2 µm finger and the boost device 14 µm fingers: the
+  narrow-width shift of the threshold made the mirror ratio wrong.
+- **Fix:** every tail device is drawn in 2 µm fingers like its reference diode (hold 28–35,
+  boost 80 fingers).
+
+## 4. The whole oscillator's operating point did not converge inside `.noise`
+- **Failed:** `.noise` of the whole circuit stopped with "Too many iterations without
+  convergence" (the plain `.op` converged with gmin stepping).
+- **Cause:** the detector, comparator and the SR latch of gate_drv give a hard operating point;
+  `.noise` does its own, without the stepping.
+- **Fix:** the seed is sized, as the specification says, from a `.noise` run of the resonators
+  and the core (benches/seednoise.spice), both branches at keep-alive as before an enable.
+
+## 5. A d_cosim image runs once per ngspice session
+- **Failed:** an `op` followed by `noise` and `tran` in one deck: "This VVP simulation has
+  already run and can not be reused".
+- **Cause:** Icarus' libvvp is loaded once per process and cannot be restarted.
+- **Fix:** the transient benches are command benches (benches/tranbench.py) that run two
+  ngspice processes: the `.noise` sizing run, then the transient.
+
+## 6. XSPICE bridges cut trtol to 1 for the whole circuit
+- **Failed:** 0.6 µs of the whole circuit took 507 s with the controller in the loop.
+- **Cause:** ngspice sets trtol = 1 whenever XSPICE 'A' devices are present, so the analog
+  circuit took several times the time points its 36 ps maximum step asks for.
+- **Fix:** `xtrtol=7` in the configuration's `[spice] options`, the default truncation
+  tolerance; the bridges only carry logic levels.
+
+## 7. The noise seed's breakpoints damped the resonator
+- **Failed:** with a `trrandom` seed of 0.5 ns steps, the bench resonator's ring-down gave a
+  numerical Q of 739 instead of 999 (ring-down deck with a 1 nA seed added, 55 ps step).
+- **Cause:** every step of `trrandom` (and every corner of a PWL source) is a breakpoint, and
+  ngspice restarts its integration at a breakpoint with a backward-Euler step, which damps.
+- **Fix:** the seed is a seeded PWL inside a B-source's `pwl()` (samples every 0.5 ns,
+  numpy's generator with a fixed seed), which sets no breakpoints: Q back to 999.3 at 55 ps.
+  Its density is matched to `.noise` at f_p through the sinc⁴ of linear interpolation.
+  The pwl() of a B-source extrapolates its last slope past its end; the sequence ends on two
+  zeros (a first cut that ended on a random value drove 1.1 V of DC across the resonator).
+
+## 8. The hold amplitude was current-starved (M_hold ≈ 1.4)
+- **Failed:** after the boost the amplitude fell towards ≈ 0.13 V (whole circuit, first cut).
+- **Cause:** at 0.22 mA a side a 64 µm pair gives g_m ≈ 3.3 mS; through the 0.8 pF coupling
+  divider and against 0.35 mS of the branch's own losses (mostly the pair's output
+  conductance at V_DS ≈ 0.2 V) the net negative conductance was −1.41 mS against the
+  resonator's 0.98 mS (branch AC bench: current into the drains at 914 MHz).
+- **Fix:** see the sizes now in xschem/: pair 128 µm (g_m nearer its weak-inversion limit),
+  coupling 1.6 pF (12.5 kΩ for the same corner), hold tail 0.28 mA a side: −1.95 mS.
+
+## 9. The boosted loop gain at code 31 was −4.6 dB (limit −6 dB)
+- **Failed:** stability bench, typical, first cut with the 8 MHz coupling corner: largest loop
+  gain −4.64 dB, code 31, branch A, boost bias, at ≈ 6–8 MHz; hold bias −8.8 dB.
+- **Cause:** the same mechanism as note 2, weaker: near the coupling corner the boost tail's
+  output conductance (160 µm, L = 0.5 µm, V_DS ≈ 0.2 V) against the drain's reactance.
+- **Fix:** boost tails at L = 1 µm (320 µm, 4 µm fingers, with the VBB diode 4u/1u), and the
+  coupling resistors at 7.8 kΩ (corner 12.7 MHz): −7.80 dB at code 31, boost; −9.16 dB hold;
+  −8.9 dB at code 0, boost (branch A, typical, variant runs of the stability deck).
+
+## 10. The whole-circuit benches did not fit CI's time
+- **Failed:** the pattern bench took about 100 s per simulated µs, the amplitude bench (8
+  mismatch samples at 4 corners) alone about 400 core-minutes: with the pattern at 4 corners the
+  sign-off run would not fit the 600 core-minutes of the plan (R13) or CI's two hours.
+- **Cause:** three costs: trtol cut to 1 by the XSPICE bridges (note 6), the seed's breakpoints
+  (note 7), and `reltol=1e-4`; the step is set by the truncation error at about 50 ps, not
+  by the 55 ps maximum, so a larger maximum step would not help (73 ps gave 4% fewer points).
+- **Fix:** `xtrtol=7`, a seed without breakpoints, and the default `reltol=1e-3`: 0.4 µs of the
+  whole circuit (cold start with boost) fell from 39.3 s to 28.8 s of CPU (reltol alone, same
+  deck, typical). The seed's B-source pwl() is searched linearly at each evaluation and costs
+  15–20% of a run; it stays, as the specification's start-up from noise needs it.
+
+## 11. READY ended the cold-start boost as soon as blanking ended
+- **Failed:** amplitude bench, typical, sample 1 (first cut): branch A's boost ended 100 ns
+  after ARM, at noise level, and A grew at hold current only; it was still 42% off its final
+  amplitude in its window.
+- **Cause:** the detector's sinks were gated by ARM. While disarmed DET and DREF floated up
+  (0.84 and 0.87 V); at ARM both were pulled down, undershot, and recovered at different
+  rates, so DET > DREF (READY high) for up to 130 ns after ARM, past the end of blanking.
+- **Fix:** the detector's two 3 µA sinks stay on (their gates on VDD; amp_det has no ARM pin
+  now), so DET and DREF are settled when a boost is armed. Cost: ≈ 7 µW. The comparator's
+  tail is still gated by ARM. A departure from the architecture's "detector on only while
+  armed" (R10), for the reason above.
+
+## 12. The comparator's start-up raised READY after ARM
+- **Failed:** amplitude bench, typical, samples 6 and 7 (after note 11): READY high from 30 to
+  130 ns after ARM, so the cold-start boost ended when RDY_EN rose; branch A then grew at hold
+  current and was at 16 and 74 mV in its window.
+- **Cause:** the comparator's tail was gated by ARM. At start-up the output node Y charges
+  through the input device before the mirror's diode side has come up, so Y (READY) is high
+  until the few-µA tail has charged the mirror: about 100 ns.
+- **Fix:** the tail is always on (gate on VSS, ≈ 12 µW); ARM now only releases the pull-down
+  that holds Y, and READY, low. The comparator is settled when the boost is armed.
