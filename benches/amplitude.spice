@@ -8,9 +8,10 @@
 * The controller is not needed here: the bench drives SEL_A, SEL_B, ARM and RDY_EN as the
 * controller would, and gate_drv ends each boost on READY as in the product.
 *   0.1 us   SEL_A, ARM: branch A starts from noise with its boost
-*   0.2 us   RDY_EN (end of blanking): READY ends the boost; A settles at hold current
+*   0.32 us  RDY_EN (end of blanking, 7 clocks after ARM as the controller with blank = 6): READY
+*            ends the boost; A settles at hold current
 *   3.5 us   SEL_B rises; one clock (31.25 ns) later SEL_A falls and ARM rises again
-*            (ARM fell at 3.45 us, so the latch in gate_drv is reset); RDY_EN 94 ns after ARM
+*            (ARM fell at 3.45 us, so the latch in gate_drv is reset); RDY_EN 7 clocks after ARM
 *   7.0 us   end. A is read over 3.0-3.5 us, B over 6.5-7.0 us (the final 0.5 us of each).
 .include $ROOT/benches/common.spice
 .options method=trap
@@ -27,8 +28,8 @@ XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 VSELA sel_a 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} '3.5u+tck' {vdd} '3.5u+tck+tr' 0)
 VSELB sel_b 0 pwl(0 0 3.5u 0 '3.5u+tr' {vdd})
 VARM arm 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 3.45u {vdd} '3.45u+tr' 0 '3.5u+tck' 0 '3.5u+tck+tr' {vdd})
-VREN rdy_en 0 pwl(0 0 0.2u 0 '0.2u+tr' {vdd} 3.45u {vdd} '3.45u+tr' 0 '3.5u+4*tck' 0
-+ '3.5u+4*tck+tr' {vdd})
+VREN rdy_en 0 pwl(0 0 '0.1u+7*tck' 0 '0.1u+7*tck+tr' {vdd} 3.45u {vdd} '3.45u+tr' 0 '3.5u+8*tck' 0
++ '3.5u+8*tck+tr' {vdd})
 
 .save v(outp) v(outn) v(ready)
 .tran 55p 7u 0 55p

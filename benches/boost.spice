@@ -3,12 +3,12 @@
 * Run by `python3 benches/tranbench.py boost` (a command bench), which prepends the models, the
 * cells, the levels above them and the seeded noise sources, then runs benches/boost_post.py.
 * Trapezoidal, 55 ps maximum step. The bench drives SEL_A, SEL_B, ARM and RDY_EN as the
-* controller does (one-clock select overlap, ARM after it, RDY_EN blank + 1 = 4 clocks after
-* ARM); gate_drv ends the boost on READY as in the product. Times run from SEL_B rising: the
+* controller does (one-clock select overlap, ARM after it, RDY_EN blank + 1 = 7 clocks after
+* ARM, blank = 6); gate_drv ends the boost on READY as in the product. Times run from SEL_B rising: the
 * controller's synchroniser delay before it is the same with and without the boost.
 *   0.1 us  SEL_A, ARM: A starts from noise with its boost (the same in both runs)
 *   2.0 us  the data edge: SEL_B rises; one clock later SEL_A falls and, in the boosted run only,
-*           ARM rises (it fell at 1.95 us); RDY_EN 4 clocks after ARM (blank = 3)
+*           ARM rises (it fell at 1.95 us); RDY_EN 7 clocks after ARM (blank = 6)
 * Run 1 (boost_on = 1) ends at 4 us; run 2 (boost_on = 0, hold only) ends at 12 us, long enough
 * for the hold-only build-up to settle. The seeded noise is the same in both runs.
 .include $ROOT/benches/common.spice
@@ -27,8 +27,8 @@ VSELA sel_a 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te+tck' {vdd} 'te+tck+tr' 0)
 VSELB sel_b 0 pwl(0 0 te 0 'te+tr' {vdd})
 VARM arm 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+tck' 0
 + 'te+tck+tr' {vdd*boost_on})
-VREN rdy_en 0 pwl(0 0 0.2u 0 '0.2u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+5*tck' 0
-+ 'te+5*tck+tr' {vdd*boost_on})
+VREN rdy_en 0 pwl(0 0 '0.1u+7*tck' 0 '0.1u+7*tck+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+8*tck' 0
++ 'te+8*tck+tr' {vdd*boost_on})
 
 .save v(outp) v(outn)
 .control

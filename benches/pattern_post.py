@@ -191,11 +191,18 @@ def post(rundir: Path, raw: str = "pattern.raw") -> bool:
         sw.append((np.max(d["drv"][m]) - np.min(d["drv"][m])) / vdd)
     say("drv_swing_min_pct", 100 * min(sw), "{:.3g}")
 
-    # --- headroom over hold and boost, the active branch: tail V_DS and load V_SD
+    # --- headroom over hold and boost, the active branch: tail V_DS and load V_SD. The first
+    # 30 ns after a tail's drain switch closes are left out: its drain node starts at 0 V.
+    def settled_on(v):
+        on = v > half
+        for t_up in crossings(t, v, half, True):
+            on &= ~((t >= t_up) & (t < t_up + 30e-9))
+        return on
+
     vds, vsd = [], []
     for b in "ab":
-        on = d[f"sel_{b}"] > half
-        bo = d[f"xdut.xl.b{b}"] > half
+        on = settled_on(d[f"sel_{b}"])
+        bo = settled_on(d[f"xdut.xl.b{b}"])
         for side in "pn":
             vds.append(np.min(d[f"xdut.xl.xc.x{b}.xt.h{side}"][on]))
             if bo.any():

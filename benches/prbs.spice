@@ -34,8 +34,8 @@ VDATA data 0 pwl(0 0 '1*tb+1*tph' 0 '1*tb+1*tph+tr' {vdd} '4*tb+2*tph' {vdd} '4*
 + '12*tb+7*tph+tr' {vdd})
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
-* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 3 = 011
-AADC [clk rst_n en data ready hi hi lo lo lo lo lo hi hi]
+* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 6 = 110
+AADC [clk rst_n en data ready hi hi lo lo lo lo hi hi lo]
 + [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
 ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl

@@ -27,9 +27,10 @@
 * C_src = 2 x 4.5 pF (bank at code 31, typical) + ~0.6 pF (pair, switch and tail junctions)
 * = 9.6 pF, C_dr = 2 (C_0 + C_m) + ~1 pF = 17.8 pF, and k_c = C_c / (C_c + C_gg) = 1.6 / (1.6 +
 * 0.3) = 0.84: A = 0.84 x 9.6 / 17.8 = 0.45, -6.9 dB (an upper bound: g_m finite lowers it).
-* Simulated (stability.py prints plateau_c31_db: branch A, hold bias, code 31, at 30 MHz,
-* typical): -8.8 dB, 1.9 dB below the bound as expected from g_m = 5 mS against
-* omega C_src = 1.8 mS at 30 MHz.
+* Simulated (stability.py prints plateau_c31_db: branch A, hold bias, code 31, at 30 MHz;
+* `signoff sim signoff/avelyn.toml stability --corner typical` of 2026-12-19): -9.3 dB, 2.4 dB
+* below the bound, as expected from g_m ~ 5 mS against omega C_src = 1.8 mS at 30 MHz
+* (g_m / (g_m + j omega C_src) = 0.94, and C_src's parasitics and k_c are estimates).
 *
 * Run by `python3 benches/stability.py` (a command bench), which prepends the models, the cells
 * and the levels above them, and fills in the list of runs (the line below .control that holds

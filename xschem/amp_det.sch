@@ -24,9 +24,11 @@ hold amplitude's rectified level} 660 66 0 0 0.25 0.25 {}
 T {same sink as MS1} 660 306 0 0 0.25 0.25 {}
 T {same filter as CF1} 1020 306 0 0 0.25 0.25 {}
 T {~100 kOhm to CMO, the common mode of
-OUTP/OUTN (200 kOhm differential load)} -60 586 0 0 0.25 0.25 {}
+OUTP/OUTN (200 kOhm differential load); no
+filter cap on CMO: DREF must follow a
+common-mode step as fast as DET does
+(a 0.2 pF filter gave false READY: note 13)} -60 586 0 0 0.25 0.25 {}
 T {twin of R1 (OUTN)} 660 586 0 0 0.25 0.25 {}
-T {~0.2 pF: filters CMO} 1020 66 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=OUTP}
 N 20 -50 20 -30 {lab=VDD}
 N 20 30 20 50 {lab=DET}
@@ -53,8 +55,6 @@ N 0 470 0 490 {lab=OUTP}
 N 0 550 0 570 {lab=CMO}
 N 720 470 720 490 {lab=OUTN}
 N 720 550 720 570 {lab=CMO}
-N 1080 -50 1080 -30 {lab=CMO}
-N 1080 30 1080 50 {lab=VSS}
 C {iopin.sym} -400 -120 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -90 0 0 {name=p2 lab=OUTN}
 C {opin.sym} -400 -60 0 0 {name=p3 lab=DET}
@@ -96,6 +96,3 @@ C {lab_pin.sym} 0 570 0 1 {name=l31 lab=CMO}
 C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=R2 w=0.5e-6 l=390e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 470 0 1 {name=l32 lab=OUTN}
 C {lab_pin.sym} 720 570 0 1 {name=l33 lab=CMO}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CM model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 -50 0 1 {name=l34 lab=CMO}
-C {lab_pin.sym} 1080 50 0 1 {name=l35 lab=VSS}

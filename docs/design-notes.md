@@ -115,3 +115,15 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   until the few-µA tail has charged the mirror: about 100 ns.
 - **Fix:** the tail is always on (gate on VSS, ≈ 12 µW); ARM now only releases the pull-down
   that holds Y, and READY, low. The comparator is settled when the boost is armed.
+
+## 13. A common-mode step at select and boost gave a false READY
+- **Failed:** after notes 11 and 12, amplitude bench, typical, sample 6 (a 0.6 µs rerun with the
+  detector's nodes saved): READY high from 30 to 120 ns after ARM again.
+- **Cause:** at a cold start SEL and ARM rise together; OUTP/OUTN move from the idle branch's
+  common mode to the selected one's and then the boost moves it again (review R4's mechanism).
+  DET follows OUTP/OUTN at once, while DREF followed CMO through a 0.2 pF filter, so DET rose
+  above DREF while the common mode recovered.
+- **Fix:** no filter capacitor on CMO (DREF now follows a common-mode step like DET does), and
+  blanking of 7 clocks (blank = 6, 219 ns) in the benches, twice the 110 ns the detector took
+  to settle after the step (same rerun). With both, READY stayed low from 0.22 µs and the boost
+  ran on. The common-mode step itself is printed by the pattern bench (row `cm_step`).
