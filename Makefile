@@ -38,6 +38,7 @@ stability: check-corner
 	@case "$(CODE)" in ''|*[!0-9]*) echo "make: CODE must be a number from 0 to 31 (got '$(CODE)')" >&2; exit 2;; esac
 	@if [ "$(CODE)" -gt 31 ]; then echo "make: CODE must be a number from 0 to 31 (got '$(CODE)')" >&2; exit 2; fi
 	CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) stability --corner $(CORNER)
+	@cat build/signoff/avelyn.sim.stability/spec/stability/$(CORNER)/curves.txt
 
 bench: check-corner rtl
 	@test -n "$(BENCH)" || { echo "make: name a bench, e.g. make bench BENCH=boost" >&2; exit 2; }

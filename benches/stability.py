@@ -92,9 +92,16 @@ def main() -> None:
     for bias in ("hold", "boost"):
         print(f"loop_gain_max_{bias}_db = {max(r[3] for r in res if r[2] == bias):.3f}")
     if only is not None:
+        # the curves, for make stability CODE=N (the tool keeps only figures on its output)
+        text = []
         for code, bl, bias, val in res:
-            print(f"# code {code}, branch {bl.upper()}, {bias}: largest {val:.2f} dB")
-            print((rundir / f"curve_{code}_{bl}_{bias}.txt").read_text())
+            text.append(f"# code {code}, branch {bl.upper()}, {bias} bias: largest {val:.2f} dB")
+            text.append("# frequency (Hz)   loop gain (dB)   phase (deg)")
+            for line in (rundir / f"curve_{code}_{bl}_{bias}.txt").read_text().splitlines():
+                f = line.split()
+                if len(f) == 4 and f[0].isdigit():
+                    text.append(f"{float(f[1]):12.4g} {float(f[2]):10.2f} {float(f[3]):10.1f}")
+        (rundir / "curves.txt").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
