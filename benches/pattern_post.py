@@ -63,6 +63,16 @@ def post(rundir: Path, raw: str = "pattern.raw") -> bool:
     ok &= say("t_enable_us", t_set * 1e6)
     say("a_hold_a_mv", a_fin0 * 1e3, "{:.1f}")
 
+    # --- the boost's growth at the cold start (review R14): the envelope's time constant between
+    # 2% and 30% of the hold amplitude, and M = 1 + (2Q/omega)/tau with the resonator's
+    # 2Q/omega = 2 x 983 / (2 pi 914.2 MHz) = 342 ns
+    m = (te > t_en) & (te < bounds[0]) & (ae > 0.02 * a_fin0) & (ae < 0.3 * a_fin0)
+    if m.sum() > 20:
+        slope = np.polyfit(te[m], np.log(ae[m]), 1)[0]
+        if slope > 0:
+            say("tau_boost_ns", 1e9 / slope, "{:.3g}")
+            say("m_boost", 1 + 342e-9 * slope, "{:.3g}")
+
     # --- tones of the two branches, each in its own settled windows (last 0.5 us of a segment)
     seg_t0 = [t_en] + edges
     # each segment's branch from DATA just after it starts (A: data 0, B: data 1)
@@ -191,23 +201,43 @@ def post(rundir: Path, raw: str = "pattern.raw") -> bool:
         sw.append((np.max(d["drv"][m]) - np.min(d["drv"][m])) / vdd)
     say("drv_swing_min_pct", 100 * min(sw), "{:.3g}")
 
-    # --- headroom over hold and boost, the active branch: tail V_DS and load V_SD. The first
-    # 30 ns after a tail's drain switch closes are left out: its drain node starts at 0 V.
-    def settled_on(v):
+    # --- headroom over hold and boost, the active branch: tail V_DS and load V_SD, in the
+    # settled states. Left out: the first 60 ns after a tail's drain switch closes (its drain
+    # node starts at 0 V, and at a boost the load's common-mode loop takes ~40 ns to bring the
+    # boosted leg in, while the sources sag) and the last 10 ns before it opens (the node
+    # collapses as the switch's gate falls). The least tail V_DS over all of the on-time,
+    # transients included, is printed beside it (tail_vds_min_all_mv).
+    def settled_on(v, skip=60e-9):
         on = v > half
         for t_up in crossings(t, v, half, True):
-            on &= ~((t >= t_up) & (t < t_up + 30e-9))
+            on &= ~((t >= t_up) & (t < t_up + skip))
+        for t_dn in crossings(t, v, half, False):
+            on &= ~((t > t_dn - 10e-9) & (t <= t_dn))
         return on
 
     vds, vsd = [], []
     for b in "ab":
         on = settled_on(d[f"sel_{b}"])
         bo = settled_on(d[f"xdut.xl.b{b}"])
+        # the load: on, and 60 ns away from the boost's edges (the drains jump when the tail's
+        # and the load leg's switches do not open at the same instant)
+        steady = on.copy()
+        for t_b in np.concatenate([crossings(t, d[f"xdut.xl.b{b}"], half, r) for r in (True, False)]):
+            steady &= ~((t >= t_b) & (t < t_b + 60e-9))
         for side in "pn":
             vds.append(np.min(d[f"xdut.xl.xc.x{b}.xt.h{side}"][on]))
             if bo.any():
                 vds.append(np.min(d[f"xdut.xl.xc.x{b}.xt.b{side}"][bo]))
-            vsd.append(vdd - np.max(d[f"r{b}_{side}"][on]))
+            vsd.append(vdd - np.max(d[f"r{b}_{side}"][steady]))
     say("tail_vds_min_mv", min(vds) * 1e3, "{:.4g}")
+    vall = []
+    for b in "ab":
+        for n, g in (("h", d[f"sel_{b}"]), ("b", d[f"xdut.xl.b{b}"])):
+            on = g > half
+            if on.any():
+                vall += [np.min(d[f"xdut.xl.xc.x{b}.xt.{n}{side}"][on]) for side in "pn"]
+    say("tail_vds_min_all_mv", min(vall) * 1e3, "{:.4g}")
     say("load_vsd_min_mv", min(vsd) * 1e3, "{:.4g}")
+    say("load_vsd_min_all_mv", min(vdd - np.max(d[f"r{b}_{side}"][d[f"sel_{b}"] > half])
+                                   for b in "ab" for side in "pn") * 1e3, "{:.4g}")
     return bool(ok)

@@ -127,3 +127,15 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   blanking of 7 clocks (blank = 6, 219 ns) in the benches, twice the 110 ns the detector took
   to settle after the step (same rerun). With both, READY stayed low from 0.22 µs and the boost
   ran on. The common-mode step itself is printed by the pattern bench (row `cm_step`).
+
+## 14. The drains jump when a boost ends; the tails sag when it starts (open)
+- **Seen:** short pattern run at typical (bit period 1.8 µs, made to check the post script):
+  at each boost's end the drains of the boosted branch rose for a few ns to 1.06 V (load V_SD
+  141 mV), and at each boost's start the boost tails' drain nodes took ≈ 40 ns to rise from 0 V
+  to their settled 0.25 V (settled tail V_DS 177 mV at hold and boost).
+- **Cause:** the tail's boost switch and the load's boosted-leg switch do not open and close
+  at the same instant, and the load's common-mode loop (rppd sense into ≈ 1 pF of PMOS gates)
+  takes ≈ 40 ns to bring the boosted leg in, so the drains' common mode steps until it has.
+- **Now:** the headroom rows judge the settled states (60 ns after each switch edge left out);
+  the pattern bench prints the transient values beside them (`tail_vds_min_all_mv`,
+  `load_vsd_min_all_mv`). Ramping the boost (a slower tail switch) is the fix to try next.
