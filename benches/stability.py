@@ -21,6 +21,9 @@ alterparam sela={sela}
 alterparam selb={selb}
 alterparam armv={armv}
 reset
+op
+let bst = v(xdut.b{bl})
+echo "BIAS {code} {bl} {bias} $&bst"
 alter @VZP{b}[acmag]=0.5
 alter @VZN{b}[acmag]=0.5
 alter @VZN{b}[acphase]=180
@@ -81,6 +84,13 @@ def main() -> None:
            re.findall(r"^RESULT (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
     if len(res) != n:
         sys.exit(f"stability: {len(res)} of {n} sweeps gave a result")
+    # each sweep's operating point must be the bias it claims: the boost gate (gate_drv's
+    # output) high at boost bias and low at hold bias
+    vdd = float(tb.env("SIGNOFF_VDD"))
+    bias_ok = [(b == "boost") == (float(v) > vdd / 2) for _, _, b, v in
+               re.findall(r"^BIAS (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
+    if len(bias_ok) != n or not all(bias_ok):
+        sys.exit(f"stability: {bias_ok.count(False)} of {n} sweeps were not at the bias they claim")
     worst = max(res, key=lambda r: r[3])
     print(f"loop_gain_max_db = {worst[3]:.3f}")
     print(f"worst_code = {worst[0]}")

@@ -56,6 +56,13 @@ VSELA sel_a 0 {vdd*sela}
 VSELB sel_b 0 {vdd*selb}
 VARM arm 0 {vdd*armv}
 VREN rdy_en 0 0
+* gate_drv's latch is bistable while ARM is high and READY AND RDY_EN is low; in the product ARM
+* rises from low, where the latch is reset (Q = 0, boost allowed). The .nodeset asks the
+* operating point for that state: it gets it at typical, but at slow_hot, slow_cold and
+* fast_cold the operating point still settles with the latch set (boost off), and
+* stability.py, which checks each sweep's boost gate against the bias it claims, fails the
+* bench there (signoff/pending; docs/design-notes.md, note 16).
+.nodeset v(xdut.xg.q)=0 v(xdut.xg.qb)={vdd}
 .control
 set noaskquit
 @RUNS@

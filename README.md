@@ -40,7 +40,53 @@ Blocks, one a file: the leaf cells are xschem schematics in `xschem/` (netlisted
 
 ## Results
 
-RESULTS_TABLE
+Runs named below (all on this machine, ngspice 45, trapezoidal, 55 ps step):
+- **run1**: `signoff run signoff/avelyn.toml` of this revision's circuit (commits e073713 to
+  c0460f2, 2026-12-19, 22:16–23:25): pattern at the four corners, boost at typical, amplitude
+  with the 8 mismatch samples at the four corners. Its pattern figures were recomputed with the
+  final `benches/pattern_post.py` from run1's raw files (the post script changed while run1 ran;
+  the circuit did not).
+- **stab**: `signoff sim signoff/avelyn.toml stability --corner C` for each corner, and
+  `ringdown --corner typical`, on the same circuit, 23:14–23:25.
+- CI's `signoff run` on the submitted commit repeats all of them; `signoff/pending` lists what it
+  leaves open.
+
+Locked rows (the specification's):
+
+| row | limit | typical | worst corner run so far | run |
+|---|---|---|---|---|
+| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.453 µs | 1.727 µs, slow_hot (unmet) | run1 |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.177 (0.412 / 2.326 µs) | — | run1 |
+| enable to settled amplitude | ≤ 2 µs | 0.918 µs | 2.069 µs, slow_hot (unmet) | run1 |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 259.8 mV | 39.0 mV, slow_cold (unmet) | run1 |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.80 dB (code 31, boost; hold −9.18) | hold bias −8.58 dB, slow_cold; boost bias not measured at the other corners (pending, design note 16) | stab |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 1.076 mW (unmet) | — | run1 |
+| phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | — |
+| model against extraction | within 20% | not built | — | — |
+| transition (stretch) | ≤ 1 µs | 0.453 µs | 1.727 µs, slow_hot | run1 |
+| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 91.5 dB | 56.9 dB, slow_hot | run1 |
+| core area (stretch) | reported | not drawn | — | — |
+
+Project rows and figures the review asked for (pattern bench unless named):
+
+| figure | limit | typical | worst corner run so far | run |
+|---|---|---|---|---|
+| READY to boost off, worst edge (R1) | ≤ 30 ns | 2.88 ns | 4.81 ns, slow_cold | run1 |
+| A at boost end / A_hold (R1) | 0.7 to 1.3 | 0.932–0.935 | 2.71, slow_cold (unmet) | run1 |
+| seed amplitude at the boost's start, least edge (R2) | printed | 6.22 mV | 1.01 mV, slow_cold | run1 |
+| settled tail V_DS / load V_SD (R3) | ≥ 150 mV | 173 / 405 mV | 142.7 mV tail, slow_cold (unmet) | run1 |
+| tail V_DS / load V_SD with switching transients | printed | 0 / 152 mV | 0 / 132 mV | run1 |
+| common-mode step at boost (R4) | ≤ 30 mV | 13.8 mV | 21.6 mV, slow_hot | run1 |
+| driver inverter swing, least tone (R6) | ≥ 90% of VDD | 90.9% | 10.1%, slow_cold (unmet) | run1 |
+| boost charge an edge (R10) | ≤ 0.6 nC | 0.854 nC (unmet) | 1.75 nC, slow_hot | run1 |
+| boosts ended by the cycle limit (R11) | 0 | 0 | 0 | run1 |
+| numerical Q / zero-step frequency error of the bench resonator (R12) | ≤ 5% / ≤ 10 ppm | 1.66% / 2.1 ppm | (an ideal part: the same at every corner) | stab |
+| fixed code; boost M at the cold start (R14) | code ≥ 17 | code 20 (3.26 pF); M = 5.73 | M = 3.95, slow_cold | run1 |
+| simulated tones A / B at the 55 ps step | identified against the pair | 906.03 / 907.59 MHz | — | run1 |
+
+The simulated tones read low by the step's own error: the ring-down bench finds −8195 ppm at 55 ps
+for the bare resonator, which puts the tones near 913.5 and 915.1 MHz; the datasheet's tones
+(extrapolated to zero step, second review case 2) are not made yet.
 
 ## Use
 
@@ -66,7 +112,12 @@ the project's own rows. Its last line is the verdict: only **SIGNOFF PASS** is s
 SIGNOFF OPEN means that all that failed is on the pending list `signoff/pending`, which CI
 prints. This revision ends SIGNOFF OPEN.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. CI_TIME
+CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
+own time (`ci: make test took N minutes`). Time of a whole `signoff run` on this 8-core machine:
+run1's benches took 30–45 CPU-minutes for each pattern corner, 27 for the boost bench, 5–10 for
+each of the 32 amplitude samples and about 10 for each stability corner: about 450
+core-minutes, under the plan's 600, and about 75 minutes of wall time with the benches side by
+side (run1 was stopped before its last benches; this is its measured parts added up).
 
 ## Files
 

@@ -139,3 +139,31 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Now:** the headroom rows judge the settled states (60 ns after each switch edge left out);
   the pattern bench prints the transient values beside them (`tail_vds_min_all_mv`,
   `load_vsd_min_all_mv`). Ramping the boost (a slower tail switch) is the fix to try next.
+
+## 15. Average power at typical is 1.08 mW (limit 1.0 mW) — open
+- **Failed:** `signoff run` of commit c0460f2 (circuit as e073713), pattern, typical:
+  `p_avg_mw` 1.076; the boost drew 0.85 nC an edge (`boost_charge_max_nc`, budget 0.6 nC).
+- **Cause:** the hold current had been raised to 0.28 mA a side for amplitude (note 8), and the
+  overlap seed is 6–9 mV at typical, under the 10 mV the plan's boost budget assumed, so each
+  boost lasts ≈ 3.5 τ_b (τ_b = 72 ns at typical).
+- **Tried:** hold tails at 0.24 mA a side (30 fingers) with the keep-alive halved: amplitude
+  bench, typical, mismatch samples 5 and 6 (the two lowest at 0.28 mA, 260 and 263 mV) fell
+  to 207 and 215 mV; its pattern run and its corners were not finished in this session, and
+  at 0.28 mA the slow corners already hold only 39–124 mV, so the change was not kept.
+- **Next:** a larger seed (wider select switches, or a second overlap clock) to shorten the
+  boost, then the hold current, with the corners (power stays in signoff/pending).
+
+## 16. The stability bench's boost bias is not held at the corners (open)
+- **Failed:** `signoff sim … stability` at slow_hot, slow_cold and fast_cold: the boost-bias
+  sweeps came out identical to the hold-bias ones. With a check added (stability.py reads
+  the boost gate at each sweep's operating point), 64 of 128 sweeps at each of those corners
+  are not at the bias they claim, and the bench fails there; typical holds (its figures:
+  −7.80 dB at boost, −9.18 dB at hold, code 31).
+- **Cause:** gate_drv's NOR latch is bistable while ARM is high and READY AND RDY_EN is low.
+  In the product ARM rises from low, where the latch is reset; a DC operating point has no
+  history and at those corners settles with the latch set, so the boost is off. A `.nodeset`
+  of the latch's nodes did not change that.
+- **Next:** bias the boost for the loop-gain sweeps by a path that has no memory: e.g. an AC
+  run around the state a short transient leaves (a transient op), or a test input of gate_drv.
+  The hold-bias figures at the corners (−8.58 dB slow_cold, −9.16 dB slow_hot, −9.80 dB
+  fast_cold, before the check; stab runs) meet the row.
