@@ -93,8 +93,9 @@ for the bare resonator, which puts the tones near 913.5 and 915.1 MHz; the datas
 Two commands do all the set-up and work on a fresh machine:
 
 - `make typical` — the whole circuit in ngspice at 27 °C and 1.2 V with a 12-bit pseudo-random
-  250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated); prints each edge's transition
-  time, the amplitudes and the supply current.
+  250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated, about an hour); prints each edge's
+  transition time, the amplitudes and the supply current. Its deck and post script are the
+  pattern bench's with other data; it was not run to its end in this revision's session.
 - `make test` — the tests: the leaf netlists regenerated and compared with the committed ones,
   the controller's self-checking bench and synthesis check, the waveform library's tests, then
   `signoff run signoff/avelyn.toml`.
