@@ -4,6 +4,20 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 made them; "branch bench" runs are short ngspice runs of one branch with its resonator and its
 output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept as benches.
 
+## Departures from the plan of record (`../shared/architecture.md`)
+- `xc_couple` is a leaf of its own (the MIM cross-coupling and the gates' rppd bias), so that the
+  loop can be opened at the pair's gates for the stability bench (avelyn_osc_loops brings the
+  two ends out; avelyn_osc joins them).
+- `avelyn_osc` and `gate_drv` have an RDY_EN input (second review, case 1); gate_drv gives both
+  polarities of its outputs (SA/SNA, BA/BNA), as the select switches and the load leg need them.
+- `split_tail` switches its hold and boost devices in their drains (EN, BST), so the large tail
+  gates stay on VBH and VBB; `bias_ref`'s IREF pins are the bias rails themselves.
+- `amp_det` has no ARM pin and the comparator's tail is always on (notes 11, 12): ≈ 20 µW.
+- The benches' step is 55 ps (20 points a cycle), not 30 points a cycle (note 10); the
+  ring-down bench shows the numerical Q within 1.7% at that step.
+- The noise seed is a seeded PWL in a B-source, not trrandom (note 7).
+- Blanking is 7 clocks (blank = 6), for the detector's recovery from the common-mode step (note 13).
+
 ## 1. The branch's first operating point shorted the select complement to a source node
 - **Failed:** the first branch netlist oscillated at no frequency and sat with 0.94 V across the
   resonator after a kick.
