@@ -7,7 +7,7 @@
 .param b2='floor(code/4)-2*floor(code/8)' b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
 VDD vdd 0 {vdd}
 IREFH vdd iref_h 8u
-IREFB vdd iref_b 20u
+IREFB vdd iref_b 10u
 IREFD vdd iref_d 10u
 VD4 d4 0 {vdd*b4}
 VD3 d3 0 {vdd*b3}

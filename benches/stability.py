@@ -5,6 +5,10 @@ Every degeneration code 0..31, both branches, hold and boost bias: 128 loop-gain
 Middlebrook's double injection (see the deck's header), 1 kHz to 100 MHz, 10 points a decade.
 Prints loop_gain_max_db (the largest over all of them), the worst case's code, branch and bias,
 the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz).
+
+The boost bias is reached as in the product (see the deck's header): for each branch a first
+run of the deck is a 60 ns transient from the hold bias with ARM rising; every node's final
+voltage becomes a .nodeset for that branch's sweeps, which run in a deck of their own.
 With CODE=N in the environment only that code runs, and each curve is printed as a table
 (make stability CODE=17).
 """
@@ -13,8 +17,22 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tranbench as tb  # noqa: E402  (compose and run the decks as the transient benches do)
+import wave as wv  # noqa: E402  (benches/wave.py: the raw-file reader)
+
+# the boost bias as the product reaches it: from the hold bias (ARM low, latch reset), ARM rises
+TRAN = """alterparam code={code}
+alterparam sela={sela}
+alterparam selb={selb}
+reset
+tran 0.2n 60n
+set filetype=binary
+write bias_{bl}.raw
+"""
+VARM_RAMP = "VARM arm 0 pwl(0 0 10n {vdd} 60n {vdd})"
 
 RUN = """alterparam code={code}
 alterparam sela={sela}
@@ -66,20 +84,38 @@ def main() -> None:
     rundir = Path(tb.env("SIGNOFF_DIR"))
     rundir.mkdir(parents=True, exist_ok=True)
     tb.write_spiceinit(rundir)
-    runs, n = [], 0
-    for code in codes:
-        for bl in "ab":
+    deck0 = tb.compose(tb.ROOT / "benches/stability.spice", "")
+    if len(re.findall(r"^@RUNS@$", deck0, re.M)) != 1 or \
+            len(re.findall(r"^@NODESET@$", deck0, re.M)) != 1 or \
+            len(re.findall(r"^VARM arm 0 .*$", deck0, re.M)) != 1:
+        sys.exit("stability: the deck needs one line each of @RUNS@, @NODESET@ and VARM")
+    log, n = "", 0
+    for bl in "ab":
+        sel = dict(sela=int(bl == "a"), selb=int(bl == "b"))
+        # 1. the boost bias by a transient from the hold bias
+        tran = re.sub(r"^VARM arm 0 .*$", lambda _: VARM_RAMP, deck0, flags=re.M)
+        tran = re.sub(r"^@NODESET@$", "", tran, flags=re.M)
+        tran = re.sub(r"^@RUNS@$", lambda _: TRAN.format(code=codes[-1], bl=bl, **sel),
+                      tran, flags=re.M)
+        tb.run(tran, f"bias_{bl}", rundir)
+        d = wv.read_raw(rundir / f"bias_{bl}.raw")
+        nodes = [k for k in d if k != "time" and not k.startswith("i(") and "#" not in k]
+        if f"xdut.b{bl}" not in nodes:
+            sys.exit(f"stability: the bias transient of branch {bl} saved no boost gate")
+        sets = [f"v({k})={float(np.asarray(d[k])[-1]):.9g}" for k in nodes]
+        nodeset = "\n".join(".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6))
+        # 2. that branch's sweeps, hold and boost, from that state
+        runs, first = [], n
+        for code in codes:
             for bias, armv in (("hold", 0), ("boost", 1)):
                 n += 1
                 runs.append(RUN.format(
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
-                    sela=int(bl == "a"), selb=int(bl == "b"), prev=f"ac{2 * n - 1}",
+                    prev=f"ac{2 * (n - first) - 1}", **sel,
                     table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
-    deck = tb.compose(tb.ROOT / "benches/stability.spice", "")
-    deck, k = re.subn(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
-    if k != 1:
-        sys.exit("stability: the deck has no line @RUNS@ to fill")
-    log = tb.run(deck, "stability", rundir)
+        deck = re.sub(r"^@NODESET@$", lambda _: nodeset, deck0, flags=re.M)
+        deck = re.sub(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
+        log += tb.run(deck, f"stability_{bl}", rundir)
     res = [(int(c), b, bias, float(v)) for c, b, bias, v in
            re.findall(r"^RESULT (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
     if len(res) != n:

@@ -57,12 +57,15 @@ VSELB sel_b 0 {vdd*selb}
 VARM arm 0 {vdd*armv}
 VREN rdy_en 0 0
 * gate_drv's latch is bistable while ARM is high and READY AND RDY_EN is low; in the product ARM
-* rises from low, where the latch is reset (Q = 0, boost allowed). The .nodeset asks the
-* operating point for that state: it gets it at typical, but at slow_hot, slow_cold and
-* fast_cold the operating point still settles with the latch set (boost off), and
-* stability.py, which checks each sweep's boost gate against the bias it claims, fails the
-* bench there (signoff/pending; docs/design-notes.md, note 16).
-.nodeset v(xdut.xg.q)=0 v(xdut.xg.qb)={vdd}
+* rises from low, where the latch is reset (Q = 0, boost allowed). A DC operating point has no
+* history, and at slow_hot, slow_cold and fast_cold it settled with the latch set (boost off):
+* Newton from a zero start failed there and gmin stepping, which loads every node, lost a
+* .nodeset of the latch alone (docs/design-notes.md, note 16). So the boost bias is reached as
+* the product reaches it: stability.py first runs this deck as a short transient from the hold
+* bias with ARM rising (the line @RUNS@ then holds that transient, and VARM a ramp), and takes
+* every node's final voltage as a .nodeset for the sweeps of that branch (the line @NODESET@),
+* from which Newton converges at once. Each sweep's boost gate is still checked against its bias.
+@NODESET@
 .control
 set noaskquit
 @RUNS@

@@ -128,7 +128,7 @@ def main() -> None:
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
     write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
-    run(compose(body, f".param seed_sigma={sigma:.6g}"), bench, rundir)
+    run(compose(body, ""), bench, rundir)
 
     spec = importlib.util.spec_from_file_location(
         f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")

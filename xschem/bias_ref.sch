@@ -9,7 +9,7 @@ gate bias (VBD), each decoupled by MIM. Driven by bench/top current sources.} -4
 T {2u/0.5u diode for IREF_H (8 uA) -> VBH} -60 66 0 0 0.25 0.25 {}
 T {~1.0 pF: filters the reference's
 noise and kicks} 260 66 0 0 0.25 0.25 {}
-T {4u/1u diode for IREF_B (20 uA) -> VBB, a finger of the boost tails} -60 306 0 0 0.25 0.25 {}
+T {2u/1u diode for IREF_B (10 uA) -> VBB, a finger of the boost tails} -60 306 0 0 0.25 0.25 {}
 T {~2.0 pF: filters VBB's noise and kicks
 (the boost sources' large gates)} 260 306 0 0 0.25 0.25 {}
 T {0.4u/0.13u diode at the pair's boost
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l7 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -50 0 1 {name=l8 lab=IREF_H}
 C {lab_pin.sym} 320 50 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 240 0 0 {name=l10 lab=IREF_B}
 C {lab_pin.sym} 20 190 0 1 {name=l11 lab=IREF_B}
 C {lab_pin.sym} 20 290 0 1 {name=l12 lab=VSS}

@@ -9,7 +9,8 @@ READY is held low while ARM is low (Y pulled down), so it is settled when a boos
 T {ARM inverter PMOS 1u/0.13u} -60 66 0 0 0.25 0.25 {}
 T {ARM inverter NMOS 0.5u/0.13u:
 makes ARMB} -60 306 0 0 0.25 0.25 {}
-T {tail 1u/2u PMOS, gate on VSS: ~10-20 uA,
+T {tail 1u/4u PMOS, gate on VSS: ~8 uA (1u/2u
+drew 15.5 uA at typical),
 always on: gated by ARM, the comparator's
 start-up raised READY for ~100 ns after ARM
 and ended boosts at once (design note 12)} 420 66 0 0 0.25 0.25 {}
@@ -76,7 +77,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=IA l=0.13u w=0.5u ng=1 m=1 model=
 C {lab_pin.sym} -40 240 0 0 {name=l10 lab=ARM}
 C {lab_pin.sym} 20 190 0 1 {name=l11 lab=ARMB}
 C {lab_pin.sym} 20 290 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 0 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 500 -50 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 500 50 0 1 {name=l15 lab=T}

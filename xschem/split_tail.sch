@@ -15,10 +15,11 @@ T {hold 70u/0.5u ng=35, 2u fingers like the
 VBH diode: 35 x 8 uA ~ 0.28 mA a side (sets
 A_hold ~0.29 V against the loaded tank)} 260 306 0 0 0.25 0.25 {}
 T {boost switch 60u/0.13u, gate BST: < 20 mV
-at 1.6 mA; in the drain, so the big boost
+at 1.2 mA; in the drain, so the big boost
 gates stay on VBB (no charge sharing, ns edges)} 580 66 0 0 0.25 0.25 {}
-T {boost 320u/1u ng=80 (4u fingers, like
-the VBB diode): 80 x 20 uA ~ 1.6 mA a side;
+T {boost 240u/1u ng=120 (2u fingers, like
+the VBB diode): 120 x 10 uA ~ 1.2 mA a side
+(1.6 mA drew 0.87 nC an edge, 1.2 mA 0.57);
 L=1u for output resistance: the boosted
 loop gain near the coupling corner fell
 from -5.6 to -7.8 dB at code 31} 580 306 0 0 0.25 0.25 {}
@@ -86,7 +87,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l18 lab=BST}
 C {lab_pin.sym} 660 -50 0 1 {name=l19 lab=SP}
 C {lab_pin.sym} 660 50 0 1 {name=l20 lab=BP}
 C {lab_pin.sym} 780 0 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MBP l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MBP l=1u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 240 0 0 {name=l22 lab=VBB}
 C {lab_pin.sym} 660 190 0 1 {name=l23 lab=BP}
 C {lab_pin.sym} 660 290 0 1 {name=l24 lab=VSS}
@@ -108,7 +109,7 @@ C {lab_pin.sym} 600 480 0 0 {name=l35 lab=BST}
 C {lab_pin.sym} 660 430 0 1 {name=l36 lab=SN}
 C {lab_pin.sym} 660 530 0 1 {name=l37 lab=BN}
 C {lab_pin.sym} 780 480 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MBN l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MBN l=1u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 720 0 0 {name=l39 lab=VBB}
 C {lab_pin.sym} 660 670 0 1 {name=l40 lab=BN}
 C {lab_pin.sym} 660 770 0 1 {name=l41 lab=VSS}
