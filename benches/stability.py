@@ -8,7 +8,8 @@ the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz
 
 The boost bias is reached as in the product (see the deck's header): for each branch a first
 run of the deck is a 60 ns transient from the hold bias with ARM rising; every node's final
-voltage becomes a .nodeset for that branch's sweeps, which run in a deck of their own.
+voltage becomes a .nodeset for that branch's boost-bias sweeps, which run in a deck of their
+own (the hold-bias sweeps, whose operating point is unique, run without it).
 With CODE=N in the environment only that code runs, and each curve is printed as a table
 (make stability CODE=17).
 """
@@ -104,18 +105,19 @@ def main() -> None:
             sys.exit(f"stability: the bias transient of branch {bl} saved no boost gate")
         sets = [f"v({k})={float(np.asarray(d[k])[-1]):.9g}" for k in nodes]
         nodeset = "\n".join(".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6))
-        # 2. that branch's sweeps, hold and boost, from that state
-        runs, first = [], n
-        for code in codes:
-            for bias, armv in (("hold", 0), ("boost", 1)):
+        # 2. that branch's sweeps: at hold bias (ARM low: one operating point, found from a
+        # zero start as always) and at boost bias from the state the transient left
+        for bias, armv, sets_here in (("hold", 0, ""), ("boost", 1, nodeset)):
+            runs = []
+            for k, code in enumerate(codes):
                 n += 1
                 runs.append(RUN.format(
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
-                    prev=f"ac{2 * (n - first) - 1}", **sel,
+                    prev=f"ac{2 * k + 1}", **sel,
                     table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
-        deck = re.sub(r"^@NODESET@$", lambda _: nodeset, deck0, flags=re.M)
-        deck = re.sub(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
-        log += tb.run(deck, f"stability_{bl}", rundir)
+            deck = re.sub(r"^@NODESET@$", lambda _: sets_here, deck0, flags=re.M)
+            deck = re.sub(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
+            log += tb.run(deck, f"stability_{bl}_{bias}", rundir)
     res = [(int(c), b, bias, float(v)) for c, b, bias, v in
            re.findall(r"^RESULT (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
     if len(res) != n:

@@ -63,8 +63,9 @@ VREN rdy_en 0 0
 * .nodeset of the latch alone (docs/design-notes.md, note 16). So the boost bias is reached as
 * the product reaches it: stability.py first runs this deck as a short transient from the hold
 * bias with ARM rising (the line @RUNS@ then holds that transient, and VARM a ramp), and takes
-* every node's final voltage as a .nodeset for the sweeps of that branch (the line @NODESET@),
-* from which Newton converges at once. Each sweep's boost gate is still checked against its bias.
+* every node's final voltage as a .nodeset for the boost-bias sweeps of that branch (the line
+* @NODESET@), from which Newton converges at once. The hold-bias sweeps run without it. Each
+* sweep's boost gate is still checked against its bias.
 @NODESET@
 .control
 set noaskquit

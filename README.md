@@ -40,14 +40,17 @@ Blocks, one a file: the leaf cells are xschem schematics in `xschem/` (netlisted
 
 ## Results
 
-Runs named below (all on this machine, ngspice 45, trapezoidal, 55 ps step):
-- **run1**: `signoff run signoff/avelyn.toml` of this revision's circuit (commits e073713 to
-  c0460f2, 2026-12-19, 22:16–23:25): pattern at the four corners, boost at typical, amplitude
-  with the 8 mismatch samples at the four corners. Its pattern figures were recomputed with the
-  final `benches/pattern_post.py` from run1's raw files (the post script changed while run1 ran;
-  the circuit did not).
-- **stab**: `signoff sim signoff/avelyn.toml stability --corner C` for each corner, and
-  `ringdown --corner typical`, on the same circuit, 23:14–23:25.
+Runs named below (all on this machine, ngspice 45, trapezoidal, 55 ps step, circuit of commit
+5b8e27d):
+- **run2**: `.ci/run` on a clean clone of 5b8e27d (2026-12-20, 02:58–03:41), its
+  `signoff run signoff/avelyn.toml`: the pattern at the four corners, the boost bench at
+  typical, the amplitude bench with the 8 mismatch samples at the four corners, the stability
+  bench at typical, slow_hot and fast_cold. It was stopped there: its stability run at
+  slow_cold had stalled in the hold-bias sweeps (mended in the bench since, design note 16).
+- **stab2**: `signoff sim signoff/avelyn.toml stability --corner slow_cold` with the mended
+  bench, same circuit (03:38–03:40).
+- **rd**: the ringdown bench and its two rows under `signoff run` (a configuration holding only
+  them, not kept; 02:57). The bench resonator and the ringdown bench did not change.
 - CI's `signoff run` on the submitted commit repeats all of them; `signoff/pending` lists what it
   leaves open.
 
@@ -55,37 +58,37 @@ Locked rows (the specification's):
 
 | row | limit | typical | worst corner run so far | run |
 |---|---|---|---|---|
-| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.453 µs | 1.727 µs, slow_hot (unmet) | run1 |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.177 (0.412 / 2.326 µs) | — | run1 |
-| enable to settled amplitude | ≤ 2 µs | 0.918 µs | 2.069 µs, slow_hot (unmet) | run1 |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 259.8 mV | 39.0 mV, slow_cold (unmet) | run1 |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.80 dB (code 31, boost; hold −9.18) | hold bias −8.58 dB, slow_cold; boost bias not measured at the other corners (pending, design note 16) | stab |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 1.076 mW (unmet) | — | run1 |
+| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.4245 µs | 1.668 µs, slow_hot (unmet) | run2 |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.204 (0.391 / 1.92 µs) | — | run2 |
+| enable to settled amplitude | ≤ 2 µs | 1.013 µs | 2.173 µs, slow_hot (unmet) | run2 |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 274.8 mV | 51.4 mV, slow_cold (unmet) | run2 |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −8.14 dB (code 31, boost; hold −9.20) | −7.60 dB, slow_cold (code 31, boost) | run2, stab2 |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.9745 mW | — | run2 |
 | phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | — |
 | model against extraction | within 20% | not built | — | — |
-| transition (stretch) | ≤ 1 µs | 0.453 µs | 1.727 µs, slow_hot | run1 |
-| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 91.5 dB | 56.9 dB, slow_hot | run1 |
+| transition (stretch) | ≤ 1 µs | 0.4245 µs | 1.668 µs, slow_hot | run2 |
+| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 98.7 dB | 62.2 dB, slow_hot | run2 |
 | core area (stretch) | reported | not drawn | — | — |
 
 Project rows and figures the review asked for (pattern bench unless named):
 
 | figure | limit | typical | worst corner run so far | run |
 |---|---|---|---|---|
-| READY to boost off, worst edge (R1) | ≤ 30 ns | 2.88 ns | 4.81 ns, slow_cold | run1 |
-| A at boost end / A_hold (R1) | 0.7 to 1.3 | 0.932–0.935 | 2.71, slow_cold (unmet) | run1 |
-| seed amplitude at the boost's start, least edge (R2) | printed | 6.22 mV | 1.01 mV, slow_cold | run1 |
-| settled tail V_DS / load V_SD (R3) | ≥ 150 mV | 173 / 405 mV | 142.7 mV tail, slow_cold (unmet) | run1 |
-| tail V_DS / load V_SD with switching transients | printed | 0 / 152 mV | 0 / 132 mV | run1 |
-| common-mode step at boost (R4) | ≤ 30 mV | 13.8 mV | 21.6 mV, slow_hot | run1 |
-| driver inverter swing, least tone (R6) | ≥ 90% of VDD | 90.9% | 10.1%, slow_cold (unmet) | run1 |
-| boost charge an edge (R10) | ≤ 0.6 nC | 0.854 nC (unmet) | 1.75 nC, slow_hot | run1 |
-| boosts ended by the cycle limit (R11) | 0 | 0 | 0 | run1 |
-| numerical Q / zero-step frequency error of the bench resonator (R12) | ≤ 5% / ≤ 10 ppm | 1.66% / 2.1 ppm | (an ideal part: the same at every corner) | stab |
-| fixed code; boost M at the cold start (R14) | code ≥ 17 | code 20 (3.26 pF); M = 5.73 | M = 3.95, slow_cold | run1 |
-| simulated tones A / B at the 55 ps step | identified against the pair | 906.03 / 907.59 MHz | — | run1 |
+| READY to boost off, worst edge (R1) | ≤ 30 ns | 2.85 ns | 4.63 ns, slow_cold | run2 |
+| A at boost end / A_hold (R1) | 0.7 to 1.3 | 0.895–0.898 | 2.02, slow_cold; 1.36, fast_cold (unmet) | run2 |
+| seed amplitude at the boost's start, least edge (R2) | printed | 15.8 mV | 3.06 mV, slow_cold | run2 |
+| settled tail V_DS / load V_SD (R3) | ≥ 150 mV | 212 / 391 mV | 176 mV tail, slow_cold; 308 mV load, fast_cold | run2 |
+| tail V_DS / load V_SD with switching transients | printed | 0 / 177 mV | 0 / 133 mV, fast_cold | run2 |
+| common-mode step at boost (R4) | ≤ 30 mV | 7.05 mV | 10.3 mV, fast_cold | run2 |
+| driver inverter swing, least tone (R6) | ≥ 90% of VDD | 92.4% | 13.8%, slow_cold (unmet) | run2 |
+| boost charge an edge (R10) | ≤ 0.6 nC | 0.575 nC | 1.18 nC, slow_hot (unmet) | run2 |
+| boosts ended by the cycle limit (R11) | 0 | 0 | 0 | run2 |
+| numerical Q / zero-step frequency error of the bench resonator (R12) | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (an ideal part: run at typical only) | rd |
+| fixed code; boost M at the cold start (R14) | code ≥ 17 | code 20 (3.26 pF); M = 5.07 | M = 3.84, slow_cold | run2 |
+| simulated tones A / B at the 55 ps step | identified against the pair | 905.97 / 907.53 MHz | — | run2 |
 
 The simulated tones read low by the step's own error: the ring-down bench finds −8195 ppm at 55 ps
-for the bare resonator, which puts the tones near 913.5 and 915.1 MHz; the datasheet's tones
+for the bare resonator, which puts the tones near 913.5 and 915.0 MHz; the datasheet's tones
 (extrapolated to zero step, second review case 2) are not made yet.
 
 ## Use

@@ -12,7 +12,8 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   polarities of its outputs (SA/SNA, BA/BNA), as the select switches and the load leg need them.
 - `split_tail` switches its hold and boost devices in their drains (EN, BST), so the large tail
   gates stay on VBH and VBB; `bias_ref`'s IREF pins are the bias rails themselves.
-- `amp_det` has no ARM pin and the comparator's tail is always on (notes 11, 12): ≈ 20 µW.
+- `amp_det` has no ARM pin and the comparator's tail is always on (notes 11, 12): the detector
+  drew 12.6 µA and the comparator 15.5 µA at typical before note 15 made its tail 1u/4u.
 - The benches' step is 55 ps (20 points a cycle), not 30 points a cycle (note 10); the
   ring-down bench shows the numerical Q within 1.7% at that step.
 - The noise seed is a seeded PWL in a B-source, not trrandom (note 7).
@@ -154,30 +155,49 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   the pattern bench prints the transient values beside them (`tail_vds_min_all_mv`,
   `load_vsd_min_all_mv`). Ramping the boost (a slower tail switch) is the fix to try next.
 
-## 15. Average power at typical is 1.08 mW (limit 1.0 mW) — open
+## 15. Average power at typical was 1.08 mW (limit 1.0 mW)
 - **Failed:** `signoff run` of commit c0460f2 (circuit as e073713), pattern, typical:
   `p_avg_mw` 1.076; the boost drew 0.85 nC an edge (`boost_charge_max_nc`, budget 0.6 nC).
 - **Cause:** the hold current had been raised to 0.28 mA a side for amplitude (note 8), and the
   overlap seed is 6–9 mV at typical, under the 10 mV the plan's boost budget assumed, so each
-  boost lasts ≈ 3.5 τ_b (τ_b = 72 ns at typical).
+  boost lasts ≈ 3.5 τ_b (τ_b = 72 ns at typical). The supply current at hold was 684.7 µA:
+  560 in the hold tails, ≈ 32 in the keep-alives, 38 in the bench references, 28.7 in the
+  driver inverter, 15.5 in the comparator, 12.6 in the detector (a 1.25 µs run of one edge,
+  each block on a supply of its own; not kept).
 - **Tried:** hold tails at 0.24 mA a side (30 fingers) with the keep-alive halved: amplitude
   bench, typical, mismatch samples 5 and 6 (the two lowest at 0.28 mA, 260 and 263 mV) fell
-  to 207 and 215 mV; its pattern run and its corners were not finished in this session, and
-  at 0.28 mA the slow corners already hold only 39–124 mV, so the change was not kept.
-- **Next:** a larger seed (wider select switches, or a second overlap clock) to shorten the
-  boost, then the hold current, with the corners (power stays in signoff/pending).
+  to 207 and 215 mV; at 0.28 mA the slow corners already held only 39–124 mV, so it was not
+  kept. Then, on a short one-edge bench driven like the amplitude bench (not kept), at
+  typical, charge from the edge to 50 ns after the boost (0.87 nC and a 6.0 mV seed as it
+  was): select switches 2.5 times wider gave a 12.5 mV seed and 0.71 nC; 4 times wider,
+  15.5 mV and 0.70 nC (the boost then ended at the end of blanking); a second overlap clock,
+  11.9 mV and 0.73 nC; the boost at 1.0 mA a side with the old switches, 0.69 nC but a 350 ns
+  boost; switches 2.5 times wider with the boost at 1.2 mA a side, 0.57 nC.
+- **Fix:** select switches 10u/20u in two fingers (off capacitance 17 fF a side at DP, AC run
+  at typical, within the 25 fF budget), the boost at 1.2 mA a side (the plan's 2.4 mA a
+  branch; 240u/1u from a 2u/1u diode at IREF_B = 10 µA), the comparator's tail 1u/4u.
+  run2, pattern, typical: seed 15.8 mV (least edge), 0.575 nC an edge, `p_avg_mw` 0.9745;
+  with hold tails at 0.272 mA a side as well the pattern gave 0.959 mW (signoff sim, typical;
+  not kept, as the slow corners need more hold amplitude, not less). The wider switches also
+  raised the amplitude at OUTP/OUTN: least typical sample 274.8 mV (run2), 259.8 before.
 
-## 16. The stability bench's boost bias is not held at the corners (open)
+## 16. The stability bench's boost bias was not held at the corners
 - **Failed:** `signoff sim … stability` at slow_hot, slow_cold and fast_cold: the boost-bias
   sweeps came out identical to the hold-bias ones. With a check added (stability.py reads
   the boost gate at each sweep's operating point), 64 of 128 sweeps at each of those corners
-  are not at the bias they claim, and the bench fails there; typical holds (its figures:
-  −7.80 dB at boost, −9.18 dB at hold, code 31).
+  were not at the bias they claim, and the bench failed there; typical held (−7.80 dB at
+  boost, −9.18 dB at hold, code 31).
 - **Cause:** gate_drv's NOR latch is bistable while ARM is high and READY AND RDY_EN is low.
   In the product ARM rises from low, where the latch is reset; a DC operating point has no
-  history and at those corners settles with the latch set, so the boost is off. A `.nodeset`
-  of the latch's nodes did not change that.
-- **Next:** bias the boost for the loop-gain sweeps by a path that has no memory: e.g. an AC
-  run around the state a short transient leaves (a transient op), or a test input of gate_drv.
-  The hold-bias figures at the corners (−8.58 dB slow_cold, −9.16 dB slow_hot, −9.80 dB
-  fast_cold, before the check; stab runs) meet the row.
+  history. At those corners Newton from a zero start failed and ngspice fell back on gmin
+  stepping, which loads every node and so lost a `.nodeset` of the latch's two nodes; a DC
+  sweep of ARM from 0 lost the state the same way where its Newton failed (ARM = 0.55 V).
+- **Fix:** the bench reaches the boost bias as the product does: for each branch a 60 ns
+  transient from the hold bias with ARM rising, whose final node voltages (all of them) become
+  the `.nodeset` of that branch's sweeps; Newton then converges at once to that state.
+  slow_cold, code 31 (signoff sim, before run2): the boost gate high at both boost sweeps,
+  −7.60 dB at boost. In run2 the same .nodeset on the hold-bias sweeps stalled the slow_cold
+  run (Newton from the boost state failed at hold bias, and the fall-backs ran for over 10
+  minutes without a result, where the other corners took 1.5–4.5 minutes in all); the
+  hold-bias sweeps, whose operating point is unique, now run in a deck without it: slow_cold
+  in 1 min 51 s, −7.60 dB at boost, −8.60 dB at hold (stab2).
