@@ -98,7 +98,10 @@ Two commands do all the set-up and work on a fresh machine:
 - `make typical` — the whole circuit in ngspice at 27 °C and 1.2 V with a 12-bit pseudo-random
   250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated, about an hour); prints each edge's
   transition time, the amplitudes and the supply current. Its deck and post script are the
-  pattern bench's with other data; it was not run to its end in this revision's session.
+  pattern bench's with other data. Run on a clean clone of 5b8e27d (2026-12-20, 02:58–04:01,
+  beside other runs): 7 edges, transitions 0.407–0.425 µs, settled amplitude 284 mV at every
+  edge, mean supply current 0.739 mA (0.887 mW, from its first edge over whole bits; it has
+  fewer edges than the alternating pattern of the power row).
 - `make test` — the tests: the leaf netlists regenerated and compared with the committed ones,
   the controller's self-checking bench and synthesis check, the waveform library's tests, then
   `signoff run signoff/avelyn.toml`.
@@ -117,11 +120,12 @@ SIGNOFF OPEN means that all that failed is on the pending list `signoff/pending`
 prints. This revision ends SIGNOFF OPEN.
 
 CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
-own time (`ci: make test took N minutes`). Time of a whole `signoff run` on this 8-core machine:
-run1's benches took 30–45 CPU-minutes for each pattern corner, 27 for the boost bench, 5–10 for
-each of the 32 amplitude samples and about 10 for each stability corner: about 450
-core-minutes, under the plan's 600, and about 75 minutes of wall time with the benches side by
-side (run1 was stopped before its last benches; this is its measured parts added up).
+own time (`ci: make test took N minutes`). **run3**, `.ci/run` on a clean clone of commit
+7308d1b with an empty HOME (2026-12-20, 03:42–04:19), ended SIGNOFF OPEN with every figure of
+run2, stab2 and rd above repeated, and `make test` took 35 minutes of wall time on this 8-core
+machine (its first 19 minutes beside `make typical`). Its run folders' file times add up to
+about 270 core-minutes: the pattern 74 (four corners), the amplitude samples 177 (32), the
+boost bench 13, the stability bench 7 (four corners), under the plan's 600.
 
 ## Files
 

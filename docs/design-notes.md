@@ -190,14 +190,16 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Cause:** gate_drv's NOR latch is bistable while ARM is high and READY AND RDY_EN is low.
   In the product ARM rises from low, where the latch is reset; a DC operating point has no
   history. At those corners Newton from a zero start failed and ngspice fell back on gmin
-  stepping, which loads every node and so lost a `.nodeset` of the latch's two nodes; a DC
-  sweep of ARM from 0 lost the state the same way where its Newton failed (ARM = 0.55 V).
+  stepping (12 times in a 4-sweep run at slow_cold), which loads every node and so lost a
+  `.nodeset` of the latch's two nodes; a DC sweep of ARM from 0, which also fell back on gmin
+  stepping at one of its points, had the latch set from ARM = 0.55 V on.
 - **Fix:** the bench reaches the boost bias as the product does: for each branch a 60 ns
   transient from the hold bias with ARM rising, whose final node voltages (all of them) become
   the `.nodeset` of that branch's sweeps; Newton then converges at once to that state.
   slow_cold, code 31 (signoff sim, before run2): the boost gate high at both boost sweeps,
-  −7.60 dB at boost. In run2 the same .nodeset on the hold-bias sweeps stalled the slow_cold
-  run (Newton from the boost state failed at hold bias, and the fall-backs ran for over 10
-  minutes without a result, where the other corners took 1.5–4.5 minutes in all); the
-  hold-bias sweeps, whose operating point is unique, now run in a deck without it: slow_cold
-  in 1 min 51 s, −7.60 dB at boost, −8.60 dB at hold (stab2).
+  −7.60 dB at boost. In run2 the slow_cold run did not finish: its branch-A deck ran for over
+  8 minutes (the other corners took 1.5–4.5 minutes in all) and was stopped. The likely cause,
+  not shown by a log (the deck's log is written at its end): the boost state's .nodeset also
+  steered the hold-bias sweeps, whose state is far from it. The hold-bias sweeps, whose
+  operating point is unique, now run in a deck without it: slow_cold in 1 min 51 s, −7.60 dB
+  at boost, −8.60 dB at hold (stab2).
