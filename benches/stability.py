@@ -85,7 +85,7 @@ def main() -> None:
     rundir = Path(tb.env("SIGNOFF_DIR"))
     rundir.mkdir(parents=True, exist_ok=True)
     tb.write_spiceinit(rundir)
-    deck0 = tb.compose(tb.ROOT / "benches/stability.spice", "")
+    deck0 = tb.compose(tb.ROOT / "benches/stability.spice")
     if len(re.findall(r"^@RUNS@$", deck0, re.M)) != 1 or \
             len(re.findall(r"^@NODESET@$", deck0, re.M)) != 1 or \
             len(re.findall(r"^VARM arm 0 .*$", deck0, re.M)) != 1:

@@ -28,7 +28,8 @@
 * = 9.6 pF, C_dr = 2 (C_0 + C_m) + ~1 pF = 17.8 pF, and k_c = C_c / (C_c + C_gg) = 1.6 / (1.6 +
 * 0.3) = 0.84: A = 0.84 x 9.6 / 17.8 = 0.45, -6.9 dB (an upper bound: g_m finite lowers it).
 * Simulated (stability.py prints plateau_c31_db: branch A, hold bias, code 31, at 30 MHz;
-* `signoff sim signoff/avelyn.toml stability --corner typical` of 2026-12-19): -9.3 dB, 2.4 dB
+* `signoff sim signoff/avelyn.toml stability --corner typical` of 2026-12-19, and CI's run of
+* commit 7308d1b on 2026-12-20 after the boost and switch changes): -9.3 dB, 2.4 dB
 * below the bound, as expected from g_m ~ 5 mS against omega C_src = 1.8 mS at 30 MHz
 * (g_m / (g_m + j omega C_src) = 0.94, and C_src's parasitics and k_c are estimates).
 *

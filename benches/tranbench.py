@@ -50,11 +50,10 @@ def env(name: str) -> str:
     return val
 
 
-def compose(body: Path, params: str) -> str:
+def compose(body: Path) -> str:
     lines = [f"* {body.name} under tranbench", f".include {env('SIGNOFF_HEADER')}",
              f".include {env('SIGNOFF_NETLIST')}"]
     lines += [f".include {ROOT / p}" for p in UPPER]
-    lines.append(params)
     text = body.read_text().replace("$ROOT", str(ROOT))
     # the deck's own title line is dropped: ours stands first
     lines.append(text.split("\n", 1)[1])
@@ -113,7 +112,7 @@ def main() -> None:
     rundir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(rundir)
 
-    log = run(compose(ROOT / "benches/seednoise.spice", ""), "seednoise", rundir)
+    log = run(compose(ROOT / "benches/seednoise.spice"), "seednoise", rundir)
     m = re.search(r"^inoise_spectrum\s*=\s*([0-9.eE+-]+)", log, re.M)
     if not m:
         sys.exit("tranbench: the noise run printed no inoise_spectrum")
@@ -128,7 +127,7 @@ def main() -> None:
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
     write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
-    run(compose(body, ""), bench, rundir)
+    run(compose(body), bench, rundir)
 
     spec = importlib.util.spec_from_file_location(
         f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")

@@ -9,8 +9,9 @@ READY is held low while ARM is low (Y pulled down), so it is settled when a boos
 T {ARM inverter PMOS 1u/0.13u} -60 66 0 0 0.25 0.25 {}
 T {ARM inverter NMOS 0.5u/0.13u:
 makes ARMB} -60 306 0 0 0.25 0.25 {}
-T {tail 1u/4u PMOS, gate on VSS: ~8 uA (1u/2u
-drew 15.5 uA at typical),
+T {tail 1u/4u PMOS, gate on VSS: 3-6 uA with
+DET = DREF at 0.3-0.6 V (op, typical), half
+of 1u/2u's (15.5 uA in the whole circuit),
 always on: gated by ARM, the comparator's
 start-up raised READY for ~100 ns after ARM
 and ended boosts at once (design note 12)} 420 66 0 0 0.25 0.25 {}

@@ -19,7 +19,8 @@ at 1.2 mA; in the drain, so the big boost
 gates stay on VBB (no charge sharing, ns edges)} 580 66 0 0 0.25 0.25 {}
 T {boost 240u/1u ng=120 (2u fingers, like
 the VBB diode): 120 x 10 uA ~ 1.2 mA a side
-(1.6 mA drew 0.87 nC an edge, 1.2 mA 0.57);
+(with the wider select switches 0.575 nC an
+edge, run2; 1.6 mA drew 0.85 nC, run1);
 L=1u for output resistance: the boosted
 loop gain near the coupling corner fell
 from -5.6 to -7.8 dB at code 31} 580 306 0 0 0.25 0.25 {}

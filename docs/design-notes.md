@@ -203,3 +203,13 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   steered the hold-bias sweeps, whose state is far from it. The hold-bias sweeps, whose
   operating point is unique, now run in a deck without it: slow_cold in 1 min 51 s, −7.60 dB
   at boost, −8.60 dB at hold (stab2).
+
+## 17. CI failed on the ring-down rows' configuration
+- **Failed:** CI of commit 3051c62: `signoff run` ended SIGNOFF FAIL with `error ringdown_q` and
+  `error ringdown_f`: the ringdown deck never uses `{vdd}`, which the rows' corners set; every
+  other failing row stood in signoff/pending. Not seen earlier because run1 was stopped before
+  its ringdown bench and the ring-down figures came from `signoff sim`, which does not judge this.
+- **Cause:** the rows ran at the four corners of the locked file, and their bench, the bench
+  resonator alone, has no supply.
+- **Fix:** both rows run at typical only, with that reason (signoff/avelyn.toml); run3 judged
+  them: 1.655% and 2.06 ppm, met.
