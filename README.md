@@ -125,7 +125,10 @@ own time (`ci: make test took N minutes`). **run3**, `.ci/run` on a clean clone 
 run2, stab2 and rd above repeated, and `make test` took 35 minutes of wall time on this 8-core
 machine (its first 19 minutes beside `make typical`). Its run folders' file times add up to
 about 270 core-minutes: the pattern 74 (four corners), the amplitude samples 177 (32), the
-boost bench 13, the stability bench 7 (four corners), under the plan's 600.
+boost bench 13, the stability bench 7 (four corners), under the plan's 600. **run4**, `.ci/run`
+on a clean clone of commit 19d3b7a (schematic comments, docs and a simpler bench helper after
+run3; no circuit change) with an empty HOME (04:20–04:49, alone on the machine): SIGNOFF OPEN,
+every value identical to run3's, `make test` 28 minutes.
 
 ## Files
 
