@@ -14,7 +14,7 @@
 .include $ROOT/benches/common.spice
 .options method=trap
 * reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
-* envelope (docs/design-notes.md, note 10)
+* envelope (doc/design-notes.md, note 10)
 .param tr=0.1n tck=31.25n te=2u boost_on=1
 
 .include noise_a.inc

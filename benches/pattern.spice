@@ -16,7 +16,7 @@
 .include $ROOT/benches/common.spice
 .options method=trap
 * reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
-* envelope (docs/design-notes.md, note 10)
+* envelope (doc/design-notes.md, note 10)
 .param t_en=0.2u tb=4u tph=7.8125n tr=0.1n
 
 * seeded noise across each resonator (tranbench writes these, sized from .noise)

@@ -61,7 +61,7 @@ VREN rdy_en 0 0
 * rises from low, where the latch is reset (Q = 0, boost allowed). A DC operating point has no
 * history, and at slow_hot, slow_cold and fast_cold it settled with the latch set (boost off):
 * Newton from a zero start failed there and gmin stepping, which loads every node, lost a
-* .nodeset of the latch alone (docs/design-notes.md, note 16). So the boost bias is reached as
+* .nodeset of the latch alone (doc/design-notes.md, note 16). So the boost bias is reached as
 * the product reaches it: stability.py first runs this deck as a short transient from the hold
 * bias with ARM rising (the line @RUNS@ then holds that transient, and VARM a ramp), and takes
 * every node's final voltage as a .nodeset for the boost-bias sweeps of that branch (the line

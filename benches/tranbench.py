@@ -22,7 +22,7 @@ is 2 sigma^2 TS sinc^4(f TS), so sigma = i_n / sqrt(2 TS sinc^4(f_p TS)) gives
 the .noise density at f_p. Not trrandom and not a PWL voltage source: those
 put a breakpoint at every sample, and ngspice restarts integration with a
 backward-Euler step at each breakpoint, which damped the bench resonator to a
-numerical Q of 739 (25% low) at TS = 0.5 ns (docs/design-notes.md).
+numerical Q of 739 (25% low) at TS = 0.5 ns (doc/design-notes.md).
 
 Both decks get the tool's header ($SIGNOFF_HEADER: models, corner, seed) and
 the leaf cells ($SIGNOFF_NETLIST), then the levels above them from spice/ and

@@ -35,8 +35,8 @@ Blocks, one a file: the leaf cells are xschem schematics in `xschem/` (netlisted
 `degen_bank`, `split_tail`, `pmos_load`, `bias_ref`, `sel_switch`, `amp_det`, `comp5t`,
 `gate_drv`, `drv_inv`. The levels above are hand-written SPICE: `spice/avelyn_branch.spice`,
 `spice/avelyn_core.spice`, `spice/avelyn_osc.spice`. The controller is `rtl/boost_ctrl.sv`
-(`docs/boost_ctrl.md`). Where the design departs from the plan it says why in
-`docs/design-notes.md`.
+(`doc/boost_ctrl.md`). Where the design departs from the plan it says why in
+`doc/design-notes.md`.
 
 ## Results
 
@@ -137,7 +137,7 @@ every value identical to run3's, `make test` 28 minutes.
   sized from `.noise`), the bench resonator `benches/resonator.spice` (BVD from `.param`
   equations) and the waveform library `benches/wave.py`.
 - `signoff/`: the configuration, the locked limits, the pending list.
-- `docs/design-notes.md` (each design failure: cause and fix), `docs/design-review.md` (the
-  review table, R1–R14 and the second review's cases), `docs/boost_ctrl.md`, `docs/resonator.md`.
+- `doc/design-notes.md` (each design failure: cause and fix), `doc/design-review.md` (the
+  review table, R1–R14 and the second review's cases), `doc/boost_ctrl.md`, `doc/resonator.md`.
 - `tests/`: the controller's bench, the waveform library's tests. Test inputs the project
   writes live in `tests/cases/`, files from elsewhere in `tests/fixtures/`.

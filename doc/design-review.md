@@ -17,9 +17,9 @@ slow_cold; rd: the ring-down bench).
 | R4 | the common mode moves with the boost | boosted PMOS leg in pmos_load, ratioed to the boost tail; pattern prints `edgeN_cm_step_mv`, `cm_step_max_mv` (row `cm_step` ≤ 30 mV) and `ready_in_blanking` | met at every corner: 0.3–10.3 mV (run2) |
 | R5 | a shared load puts the switch in the tank | per-branch loads; sel_switch joins only OUTP/OUTN (detector and driver inverter); amplitude bench | amplitude met at typical (least sample 274.8 mV) and fast_cold; the slow corners hold 51–145 mV: pending (run2) |
 | R6 | the driver inverter is biased off its trip point | drv_inv is MIM-coupled and rppd self-biased, with a dummy on OUTN; pattern prints `drv_swing_min_pct` (row `driver_swing` ≥ 90 % of VDD) | met at typical and fast_cold (92.4%, 92.7%); 14–33% at the slow corners: pending (run2) |
-| R7 | a resistive loop-gain region below the plateau | MIM cross-coupling removes the DC loop; stability bench from 1 kHz at hold and boost, every code (a first cut with a 3 MHz coupling corner latched at boost: docs/design-notes.md, note 2) | met at every corner: −8.14 dB typical, −7.60 dB slow_cold, both code 31 at boost (run2, stab2) |
+| R7 | a resistive loop-gain region below the plateau | MIM cross-coupling removes the DC loop; stability bench from 1 kHz at hold and boost, every code (a first cut with a 3 MHz coupling corner latched at boost: doc/design-notes.md, note 2) | met at every corner: −8.14 dB typical, −7.60 dB slow_cold, both code 31 at boost (run2, stab2) |
 | R8 | no margin at the top code | C_0 = 8 pF in benches/resonator.spice; stability bench, code 31, with its hand estimate in the deck's header (`plateau_c31_db` beside it) | code 31 is the worst code at every corner: −7.60 to −8.78 dB at boost; plateau −9.32 dB at typical hold against the hand bound −6.9 dB (deck header) (run2, stab2) |
-| R9 | the hold amplitude is not fully current-limited | pair 128 µm, hold 0.28 mA a side, losses measured (docs/design-notes.md, note 8); amplitude bench with the locked 8 mismatch samples and the project's 3-sigma row | least sample 274.8 mV at typical; 51.4 mV at slow_cold: pending (run2) |
+| R9 | the hold amplitude is not fully current-limited | pair 128 µm, hold 0.28 mA a side, losses measured (doc/design-notes.md, note 8); amplitude bench with the locked 8 mismatch samples and the project's 3-sigma row | least sample 274.8 mV at typical; 51.4 mV at slow_cold: pending (run2) |
 | R10 | power did not close | pattern prints `p_avg_mw` (locked row `power`), `edgeN_boost_charge_nc`, `boost_charge_max_nc` (row `boost_charge` ≤ 0.6 nC); the detector's sinks and the comparator's tail stay on (design notes 11, 12) | power 0.9745 mW at typical, met; boost charge 0.575 nC typical, met; 1.08–1.18 nC at the slow corners: pending (run2; design note 15) |
 | R11 | OOK, clock phase and mismatch escape the benches | pattern's four edges at four phases of the 32 MHz clock; `edgeN_ended_by` (1 READY, 2 limit) and `limit_ends` (row `limit_ends` = 0); amplitude with mismatch; OOK bench and the threshold bench are not built | clock phases and limit endings shown; OOK and threshold pending |
 | R12 | numerical damping and warping | trapezoidal integration everywhere; ringdown bench: `q_err_pct` (row `ringdown_q` ≤ 5 %) and the zero-step frequency `f_err_ppm_extrap_abs` (row `ringdown_f`); tones identified against the simulated pair (`f_a_sim_mhz`, `f_b_sim_mhz`, row `right_tone`) | met: Q error 1.655%, zero-step frequency 2.06 ppm (rd) |
