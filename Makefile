@@ -47,8 +47,10 @@ bench: check-corner rtl
 check-netlist:
 	sh mk/check_netlist.sh
 
+# both files run, each printing its own count; the target fails if either fails
 test-wave:
-	python3 tests/test_wave.py
+	@python3 tests/test_wave.py; wave=$$?; python3 tests/test_post.py; post=$$?; \
+	  test $$wave -eq 0 && test $$post -eq 0
 
 test: check-netlist test-rtl test-wave signoff
 

@@ -1,46 +1,32 @@
 #!/usr/bin/env python3
-"""Runs one transient bench of Avelyn under the sign-off tool (a command bench).
-
-Usage: python3 benches/tranbench.py BENCH
-
-Each transient bench starts from the circuit's own noise (the specification's
-start-up seed). Two plain ngspice decks are run in the run folder $SIGNOFF_DIR:
-
-1. benches/seednoise.spice: a .noise run of the resonators and the core at idle
-   (both branches at keep-alive), which gives the input-referred noise current
-   density i_n across resonator A at f_p. The whole oscillator is not used
-   here: its operating point with the detector, comparator and latch did not
-   converge in .noise.
-2. benches/BENCH.spice, which writes a binary raw file; then
-   benches/BENCH_post.py reads it and prints the figures.
-
-The start-up seed is a seeded PWL current across each resonator: Gaussian
-samples every TS = 0.5 ns (numpy, a fixed seed from $SIGNOFF_SEED and the
-resonator), linearly interpolated, in a B-source's pwl() (noise_a.inc and
-noise_b.inc in the run folder, included by the bench). Its one-sided density
-is 2 sigma^2 TS sinc^4(f TS), so sigma = i_n / sqrt(2 TS sinc^4(f_p TS)) gives
-the .noise density at f_p. Not trrandom and not a PWL voltage source: those
-put a breakpoint at every sample, and ngspice restarts integration with a
-backward-Euler step at each breakpoint, which damped the bench resonator to a
-numerical Q of 739 (25% low) at TS = 0.5 ns (doc/design-notes.md).
-
-Both decks get the tool's header ($SIGNOFF_HEADER: models, corner, seed) and
-the leaf cells ($SIGNOFF_NETLIST), then the levels above them from spice/ and
-the bench resonator. A failed simulation or a missing figure exits non-zero.
-"""
 import importlib.util
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+USAGE = "usage: python3 benches/tranbench.py BENCH   (under signoff, from the project's root)"
 ROOT = Path.cwd()
+CONFIG = "signoff/avelyn.toml"
 UPPER = ["spice/avelyn_branch.spice", "spice/avelyn_core.spice",
          "spice/avelyn_osc.spice", "benches/resonator.spice"]
 TS = 0.5e-9          # the seed's sample step
 F_SEED = 914.2e6     # f_p of resonator A, where the density is matched
+
+# ngspice 45's own words when Newton fails at the operating point
+STEPPING_FAILED = re.compile(r"(dynamic gmin|true gmin|spice3 gmin|source) stepping failed"
+                             r"|last gmin step failed", re.I)
+TRANSIENT_OP = re.compile(r"transient op started", re.I)
+
+# gate_drv at the start of every transient bench: ARM low holds READY low and resets the latch
+LATCH_Q, LATCH_QB = "xdut.xl.xg.q", "xdut.xl.xg.qb"
+GATE_PAIRS = [("xdut.xl.sa", "xdut.xl.sna"), ("xdut.xl.ba", "xdut.xl.bna"),
+              ("xdut.xl.sb", "xdut.xl.snb"), ("xdut.xl.bb", "xdut.xl.bnb")]
+BENCH_INPUTS = ["sel_a", "sel_b", "arm", "rdy_en"]
+RAIL_SHARE = 0.1     # a logic node within 10% of VDD of a rail
 
 
 def env(name: str) -> str:
@@ -49,6 +35,151 @@ def env(name: str) -> str:
         sys.exit(f"tranbench: ${name} is not set (run under signoff)")
     return val
 
+
+# FIGURES
+
+class Figures(dict):
+    """The figures a post script found, printed as `name = value` as they come."""
+
+    def say(self, name: str, value, fmt: str = "{:.4g}") -> bool:
+        if value is None or not math.isfinite(value):
+            return False
+        if fmt.endswith("d}"):
+            value = int(value)
+        print(f"{name} = {fmt.format(value)}")
+        self[name] = float(value)
+        return True
+
+
+def row_figures(bench: str, corner: str | None = None, config: str | Path = CONFIG) -> set[str]:
+    """Names of the figures of BENCH that a [[spec]] row judges at the corner (every corner if None)."""
+    names: set[str] = set()
+    todo, seen = [ROOT / config], set()
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        with path.open("rb") as fh:
+            data = tomllib.load(fh)
+        include = data.get("include", [])
+        todo += [ROOT / p for p in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            prefix, _, name = row.get("figure", "").partition(".")
+            if prefix != bench or not name:
+                continue
+            if corner is None or corner in row.get("corners", [corner]):
+                names.add(name)
+    return names
+
+
+def missing_figures(figures: dict, required: set[str]) -> list[str]:
+    return sorted(n for n in required if not (n in figures and math.isfinite(figures[n])))
+
+
+def check_figures(bench: str, figures: dict | None, extra: set[str] = frozenset()) -> None:
+    """Exits non-zero unless every figure a row of the bench judges at this corner was found."""
+    required = row_figures(bench, os.environ.get("SIGNOFF_CORNER")) | set(extra)
+    missing = missing_figures(figures or {}, required)
+    if not figures or missing:
+        sys.exit(f"tranbench: {bench}_post did not find {', '.join(missing) or 'any figure'}")
+
+
+# OPERATING POINT
+
+def initial_solutions(log: str) -> list[dict[str, float]]:
+    """Every 'Initial Transient Solution' table in an ngspice log, node to voltage."""
+    tables = []
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        if line.strip() != "Initial Transient Solution":
+            continue
+        table: dict[str, float] = {}
+        for row in lines[k + 1:]:
+            words = row.split()
+            if not words:
+                if table:
+                    break
+                continue
+            if len(words) != 2 or set(words[0]) <= set("-"):
+                continue
+            try:
+                table[words[0].lower()] = float(words[1])
+            except ValueError:
+                continue
+        tables.append(table)
+    return tables
+
+
+def state_errors(op: dict[str, float]) -> list[str]:
+    """What is wrong with gate_drv's state at a bench's start: latch reset, READY low, gates at the rails."""
+    needed = ["vdd", "ready", LATCH_Q, LATCH_QB] + BENCH_INPUTS + [n for p in GATE_PAIRS for n in p]
+    absent = [n for n in needed if n not in op]
+    if absent:
+        return [f"not in the operating point: {', '.join(absent)}"]
+    vdd = op["vdd"]
+
+    def level(name):
+        v = op[name]
+        if abs(v) < RAIL_SHARE * vdd:
+            return 0
+        if abs(v - vdd) < RAIL_SHARE * vdd:
+            return 1
+        return None
+
+    errors = [f"{n} is off the rails ({op[n]:.3f} V)" for n in needed[1:] if level(n) is None]
+    if errors:
+        return errors
+    if level("ready"):
+        errors.append("READY is high")
+    if level("arm") == 0 and (level(LATCH_Q), level(LATCH_QB)) != (0, 1):
+        errors.append(f"the latch is not reset (q {op[LATCH_Q]:.3f} V, qb {op[LATCH_QB]:.3f} V)")
+    if level(LATCH_Q) == level(LATCH_QB):
+        errors.append("the latch's q and qb are equal")
+    for true, comp in GATE_PAIRS:
+        if level(true) == level(comp):
+            errors.append(f"{true} and {comp} are equal")
+    for sel, gate in (("sel_a", "xdut.xl.sa"), ("sel_b", "xdut.xl.sb")):
+        if level(sel) != level(gate):
+            errors.append(f"{gate} does not follow {sel.upper()}")
+    if level("arm") == 0 and (level("xdut.xl.ba") or level("xdut.xl.bb")):
+        errors.append("a boost gate is high while ARM is low")
+    return errors
+
+
+def check_operating_point(log: str, name: str, transient: bool) -> tuple[int, int]:
+    """Fails the bench on a fall-back whose state is not checked, or on a wrong state.
+
+    ngspice falls back from Newton to gmin and source stepping and then to a
+    transient operating point without an error, and a bistable latch may be
+    left anywhere by them, so the state reached is read from the log's
+    Initial Transient Solution tables and checked.
+    """
+    stepping = len(STEPPING_FAILED.findall(log))
+    transient_ops = len(TRANSIENT_OP.findall(log))
+    if not transient:
+        if stepping or transient_ops:
+            sys.exit(f"tranbench: {name}: the operating point fell back ({stepping} stepping "
+                     f"failures, {transient_ops} transient ops) and no state is printed to check")
+        return 0, 0
+    tables = initial_solutions(log)
+    if not tables:
+        sys.exit(f"tranbench: {name}: no Initial Transient Solution in the log, so the start "
+                 "state cannot be checked")
+    for k, op in enumerate(tables):
+        errors = state_errors(op)
+        if errors:
+            sys.exit(f"tranbench: {name}, operating point {k + 1}: " + "; ".join(errors))
+        print(f"tranbench: {name} operating point {k + 1} of {len(tables)}: latch reset "
+              f"(q {op[LATCH_Q]:.3f} V, qb {op[LATCH_QB]:.3f} V), READY {op['ready']:.3f} V, "
+              f"gate_drv's outputs at the rails")
+    if stepping or transient_ops:
+        print(f"tranbench: {name}: reached after {stepping} failed stepping methods and "
+              f"{transient_ops} transient operating points (ngspice fall-backs), state checked")
+    return stepping, transient_ops
+
+
+# SIMULATION
 
 def compose(body: Path) -> str:
     lines = [f"* {body.name} under tranbench", f".include {env('SIGNOFF_HEADER')}",
@@ -86,7 +217,12 @@ def spice_time(text: str) -> float:
 
 
 def write_seed(path: Path, head: str, sigma: float, t_end: float, seed: int) -> None:
-    """A B-source line: Gaussian samples every TS, linearly interpolated, to t_end + 2 TS."""
+    """A B-source line: Gaussian samples every TS, linearly interpolated, to t_end + 2 TS.
+
+    The samples sit inside the B-source's pwl(), which sets no breakpoints: a
+    PWL source or trrandom puts one at every sample, and ngspice restarts with
+    a backward-Euler step at each, which damped the bench resonator's Q by 25%.
+    """
     import numpy as np
     n = int(t_end / TS) + 3
     x = np.random.default_rng(seed).standard_normal(n)
@@ -104,38 +240,49 @@ def write_spiceinit(rundir: Path) -> None:
             f"osdi {osdi / n}.osdi\n" for n in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
 
 
+def load_post(bench: str):
+    spec = importlib.util.spec_from_file_location(
+        f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.dont_write_bytecode = True
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def main() -> None:
     if len(sys.argv) != 2:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     bench = sys.argv[1]
     rundir = Path(env("SIGNOFF_DIR"))
     rundir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(rundir)
 
+    # seed density from .noise of the resonators and the core at idle
     log = run(compose(ROOT / "benches/seednoise.spice"), "seednoise", rundir)
+    check_operating_point(log, "seednoise", transient=False)
     m = re.search(r"^inoise_spectrum\s*=\s*([0-9.eE+-]+)", log, re.M)
     if not m:
         sys.exit("tranbench: the noise run printed no inoise_spectrum")
     i_n = float(m.group(1))
+    # the linear interpolation's density is 2 sigma^2 TS sinc^4(f TS), matched at f_p
     sinc = math.sin(math.pi * F_SEED * TS) / (math.pi * F_SEED * TS)
     sigma = i_n / math.sqrt(2 * TS * sinc ** 4)
     print(f"seed_in_pa_rthz = {i_n * 1e12:.4g}")
 
+    # the transient
     body = ROOT / f"benches/{bench}.spice"
     t_end = max(spice_time(x) for x in re.findall(
         r"^\s*\.?tran\s+\S+\s+(\S+)", body.read_text(), re.M | re.I))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
     write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
-    run(compose(body), bench, rundir)
+    log = run(compose(body), bench, rundir)
+    stepping, transient_ops = check_operating_point(log, bench, transient=True)
+    print(f"op_stepping_failures = {stepping}")
+    print(f"op_transient_ops = {transient_ops}")
 
-    spec = importlib.util.spec_from_file_location(
-        f"{bench}_post", ROOT / "benches" / f"{bench}_post.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.dont_write_bytecode = True
-    spec.loader.exec_module(mod)
-    if not mod.post(rundir):
-        sys.exit(f"tranbench: {bench}_post found no figures")
+    mod = load_post(bench)
+    check_figures(bench, mod.post(rundir), set(getattr(mod, "REQUIRED", ())))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,3 @@
-"""Waveform measurements shared by Avelyn's transient post scripts.
-
-The benches write ngspice ``wrdata`` files on the simulator's own, non-uniform
-time grid (trapezoidal integration, at most 36 ps a step, about 30 points a
-cycle at 915 MHz). This module reads them and measures what the specification
-asks of a near-sinusoidal carrier: its amplitude envelope, its frequency, the
-level of each tone in a window, the settling time after a data edge, and the
-zero-step extrapolation of a frequency found at two time steps.
-
-numpy only; every function is pure (no module state).
-"""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -19,12 +7,16 @@ import numpy as np
 
 __all__ = [
     "read_wrdata",
+    "read_raw",
     "local_mean",
     "envelope",
     "tone_freq",
     "tone_levels",
+    "tone_pair",
+    "step_corrected_freq",
     "settle_time",
     "extrapolate_zero_step",
+    "worst",
 ]
 
 
@@ -48,7 +40,9 @@ def read_wrdata(path: str | Path, names: Sequence[str] | None = None) -> dict[st
         ``{"time": t, name: values, ...}``; the scale is the first column.
 
     Raises:
-        ValueError: if the column count fits neither layout.
+        ValueError: if the column count fits neither layout, a line is cut
+            short or garbled, a value is not finite, or the scale does not
+            increase.
     """
     path = Path(path)
     with path.open() as fh:
@@ -60,6 +54,10 @@ def read_wrdata(path: str | Path, names: Sequence[str] | None = None) -> dict[st
         header = first
     data = np.loadtxt(path, skiprows=1 if header is not None else 0, ndmin=2)
     ncol = data.shape[1]
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: fewer than two rows, or a value that is not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise ValueError(f"{path}: the scale column does not increase")
 
     if names is None:
         if header is None:
@@ -122,18 +120,22 @@ def _debounce(tc: np.ndarray, min_gap: float) -> np.ndarray:
     return np.asarray(keep)
 
 
-def envelope(t: np.ndarray, v: np.ndarray, f0_hint: float) -> tuple[np.ndarray, np.ndarray]:
+def envelope(t: np.ndarray, v: np.ndarray, f0: float) -> tuple[np.ndarray, np.ndarray]:
     """Amplitude envelope of a near-sinusoidal signal on a non-uniform grid.
 
-    Method: remove the running mean over one period of ``f0_hint`` (so a
+    Method: remove the running mean over one period of ``f0`` (so a
     slowly drifting DC offset drops out), cut the rest into half cycles at
     its zero crossings (crossings closer than a third of a half period are
     taken as one, which keeps noise near a crossing from splitting a half
     cycle), take the sample of largest magnitude in each half cycle and fit a
     parabola through it and its two neighbours (exact on a non-uniform grid).
-    The parabola's vertex gives the peak's time and amplitude: at 30 points
-    a cycle the error is below 1e-4 of the amplitude, where the bare sample
-    would be up to 0.55 % low.
+    The parabola's vertex gives the peak's time and amplitude: at 20 points
+    a cycle the error is below 1e-3 of the amplitude, where the bare sample
+    would be up to 1.2 % low.
+
+    Pass the tone as simulated, not its nominal value: a running mean over a
+    window a fraction e shorter or longer than the period keeps e of the
+    carrier, so the envelope reads e low (1 % for 906 MHz read at 915 MHz).
 
     The first and last half period lack a full averaging window and are left
     out. An abrupt offset step disturbs the envelope for about one period.
@@ -141,7 +143,7 @@ def envelope(t: np.ndarray, v: np.ndarray, f0_hint: float) -> tuple[np.ndarray, 
     Args:
         t: time points, increasing (s).
         v: signal at those points.
-        f0_hint: the carrier frequency to within a few percent (Hz).
+        f0: the carrier frequency (Hz), best as measured (tone_freq).
 
     Returns:
         (t_env, a_env): one point a half cycle, the time and height of the
@@ -149,7 +151,7 @@ def envelope(t: np.ndarray, v: np.ndarray, f0_hint: float) -> tuple[np.ndarray, 
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    period = 1.0 / f0_hint
+    period = 1.0 / f0
     x = v - local_mean(t, v, period)
     ax = np.abs(x)
 
@@ -200,8 +202,8 @@ def tone_freq(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
     times are fitted by least squares to t_k = t_a + k T, k counted from the
     crossing spacing so that a missed or doubled crossing does not shift the
     count. Rising crossings only, so an offset left over moves every crossing
-    alike and leaves T alone. At 30 points a cycle the interpolation error is
-    a few 1e-5 of a period per crossing and averages out over many cycles:
+    alike and leaves T alone. At 20 points a cycle the interpolation error is
+    about 1e-4 of a period per crossing and averages out over many cycles:
     a decaying ring-down at the bench step reads trapezoidal integration's
     exact frequency, atan(pi f h)/(pi h), to 0.01 ppm.
 
@@ -260,8 +262,8 @@ def tone_levels(
     step of the window, its mean removed, weighted by the window and
     correlated with exp(-j 2 pi f t) at each frequency exactly (a single-bin
     DFT, no bin rounding): A = 2 |sum(x w e^-jwt)| / sum(w). A steady tone
-    at f reads its amplitude; linear resampling at 30 points a cycle reads
-    it about 0.4 % (0.03 dB) low, the same for tones 1.6 MHz apart, so
+    at f reads its amplitude; linear resampling at 20 points a cycle reads
+    it about 0.7 % (0.06 dB) low, the same for tones 1.6 MHz apart, so
     ratios are unaffected. A tone that changes inside the window reads its
     window-weighted mean amplitude.
 
@@ -290,6 +292,97 @@ def tone_levels(
     ph = tu - t0
     levels = [2.0 * np.abs(np.sum(xw * np.exp(-2j * np.pi * f * ph))) / np.sum(w) for f in f_list]
     return np.asarray(levels)
+
+
+# Decay constants tried for each tone's envelope in tone_pair (s)
+PAIR_TAUS = np.geomspace(40e-9, 3e-6, 17)
+
+
+def tone_pair(
+    t: np.ndarray,
+    v: np.ndarray,
+    t0: float,
+    t1: float,
+    f_want: float,
+    f_other: float,
+) -> tuple[float, float]:
+    """Amplitudes of two close tones at t0, from a fit over a short window [t0, t1].
+
+    A window much shorter than 1/|f_want - f_other| cannot separate the tones
+    by a DFT, so v is fitted instead, by least squares, to
+
+        c + (W0 + W1 e^(-s/tau_w)) e^(j 2 pi f_want t) + U e^(-s/tau_u) e^(j 2 pi f_other t)
+
+    (s = t - t0, complex W0, W1, U, real parts taken): a wanted tone settling
+    exponentially onto its final amplitude, phase drift included, and an
+    unwanted tone that rings down. tau_w and tau_u are chosen from PAIR_TAUS
+    (tau_u also infinite) by the least residual. v is resampled linearly at
+    40 points a cycle first. Over 0.4 us, with the tones 1.6 MHz apart, the
+    unwanted tone 30 to 40 dB down reads within about 3 dB; a wanted tone
+    whose envelope bends faster than the grid follows leaks into the other.
+
+    Returns:
+        (|W0 + W1|, |U|): the wanted and the unwanted tone's amplitude at t0.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window {t0:.4g}..{t1:.4g} s lies outside the data")
+    n = int(round((t1 - t0) * 40.0 * max(f_want, f_other))) + 1
+    tu = np.linspace(t0, t1, n)
+    vu = np.interp(tu, t, v)
+    s = tu - t0
+    cw, sw = np.cos(2 * np.pi * f_want * tu), np.sin(2 * np.pi * f_want * tu)
+    co, so = np.cos(2 * np.pi * f_other * tu), np.sin(2 * np.pi * f_other * tu)
+    best = (np.inf, None)
+    for tau_w in PAIR_TAUS:
+        ew = np.exp(-s / tau_w)
+        for tau_u in np.append(PAIR_TAUS, np.inf):
+            eu = np.exp(-s / tau_u)
+            a = np.column_stack([np.ones(n), cw, sw, ew * cw, ew * sw, eu * co, eu * so])
+            coef = np.linalg.lstsq(a, vu, rcond=None)[0]
+            residual = float(np.sum((a @ coef - vu) ** 2))
+            if residual < best[0]:
+                best = (residual, coef)
+    c = best[1]
+    return float(np.hypot(c[1] + c[3], c[2] + c[4])), float(np.hypot(c[5], c[6]))
+
+
+def step_corrected_freq(f_sim: float, t: np.ndarray, t0: float, t1: float) -> float:
+    """A tone measured on the trapezoidal grid t, corrected to zero step.
+
+    Trapezoidal integration turns an oscillation at f into
+    atan(pi f h)/(pi h) at step h, a phase lag of (2 pi f h)^3/12 a step; on
+    a varying step the lags add up as if every step were
+    h_eff = sqrt(sum(h^3)/sum(h)) over t in [t0, t1], and the inverse is
+    applied at h_eff. Near 20 points a cycle the correction is about
+    +8000 ppm; what the step's variation leaves is common to two tones read
+    on the same grid.
+    """
+    t = np.asarray(t, dtype=float)
+    h = np.diff(t[(t >= t0) & (t <= t1)])
+    if h.size == 0:
+        return float("nan")
+    h_eff = float(np.sqrt(np.sum(h ** 3) / np.sum(h)))
+    return float(np.tan(np.pi * f_sim * h_eff) / (np.pi * h_eff))
+
+
+def worst(values: Sequence[float], pick: str) -> float:
+    """The largest ('max'), the least ('min') or the largest magnitude ('maxabs') of values.
+
+    NaN when values is empty or any of them is missing (NaN or None), so a
+    worst-of figure is never taken over part of its edges.
+    """
+    x = np.array([np.nan if value is None else value for value in values], dtype=float)
+    if x.size == 0 or not np.all(np.isfinite(x)):
+        return float("nan")
+    if pick == "max":
+        return float(np.max(x))
+    if pick == "min":
+        return float(np.min(x))
+    if pick == "maxabs":
+        return float(np.max(np.abs(x)))
+    raise ValueError(f"unknown pick {pick!r}")
 
 
 def settle_time(
@@ -352,6 +445,12 @@ def read_raw(path: str | Path) -> dict[str, np.ndarray]:
 
     The names are as ngspice writes them, lower case (``time``, ``v(outp)``,
     ``i(vdd)``); a node saved as ``v(x)`` is also stored under ``x``.
+
+    Raises:
+        ValueError: the header cannot be read, the body does not hold exactly
+            the points the header counts (a file cut short, or more than one
+            plot), a value is not finite, or the scale does not increase.
+        OSError: the file cannot be read.
     """
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
@@ -360,26 +459,42 @@ def read_raw(path: str | Path) -> dict[str, np.ndarray]:
     header = data[:marker].decode("ascii", "replace").splitlines()
     nvar = npts = None
     names: list[str] = []
+    flags = None
     in_vars = False
-    for line in header:
-        if line.startswith("Flags:") and "complex" in line:
-            raise ValueError(f"{path}: complex plots are not read here")
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            in_vars = True
-        elif in_vars and line.strip():
-            names.append(line.split()[1].lower())
-    if nvar is None or npts is None or len(names) != nvar:
-        raise ValueError(f"{path}: unreadable header")
-    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    npts = min(npts, body.size // nvar)
-    body = body[: npts * nvar].reshape(npts, nvar)
+    try:
+        for line in header:
+            if line.startswith("Flags:"):
+                flags = line.split(":", 1)[1].split()
+            elif line.startswith("No. Variables:"):
+                nvar = int(line.split(":", 1)[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":", 1)[1])
+            elif line.startswith("Variables:"):
+                in_vars = True
+            elif in_vars and line.strip():
+                index, name = line.split()[:2]
+                if int(index) != len(names):
+                    raise ValueError(f"variable {index} out of order")
+                names.append(name.lower())
+    except (ValueError, IndexError) as err:
+        raise ValueError(f"{path}: unreadable header ({err})") from None
+    if flags is None or "real" not in flags:
+        raise ValueError(f"{path}: only real plots are read here (flags {flags})")
+    if nvar is None or npts is None or npts < 2 or len(names) != nvar:
+        raise ValueError(f"{path}: unreadable header ({nvar} variables, {npts} points, "
+                         f"{len(names)} names)")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * nvar * npts:
+        raise ValueError(f"{path}: the body holds {len(body)} bytes, the header "
+                         f"counts {npts} points of {nvar} variables ({8 * nvar * npts} bytes)")
+    values = np.frombuffer(body, dtype="<f8").reshape(npts, nvar)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    if not np.all(np.diff(values[:, 0]) > 0):
+        raise ValueError(f"{path}: the scale ({names[0]}) does not increase")
     out: dict[str, np.ndarray] = {}
     for k, name in enumerate(names):
-        out[name] = body[:, k].copy()
+        out[name] = values[:, k].copy()
         if name.startswith("v(") and name.endswith(")"):
             out[name[2:-1]] = out[name]
     return out

@@ -1,0 +1,14 @@
+from pathlib import Path
+
+import numpy as np
+
+
+def write_raw(path: Path, columns: dict[str, np.ndarray], title: str = "test") -> None:
+    """An ngspice binary raw file of one real transient plot; the first column is the scale."""
+    names = list(columns)
+    values = np.column_stack([np.asarray(columns[n], dtype="<f8") for n in names])
+    kinds = ["time" if n == "time" else "current" if n.startswith("i(") else "voltage" for n in names]
+    head = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    head += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())

@@ -4,11 +4,12 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 made them; "branch bench" runs are short ngspice runs of one branch with its resonator and its
 output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept as benches.
 
-## Departures from the plan of record (`../shared/architecture.md`)
+## Departures from the architecture
 - `xc_couple` is a leaf of its own (the MIM cross-coupling and the gates' rppd bias), so that the
   loop can be opened at the pair's gates for the stability bench (avelyn_osc_loops brings the
   two ends out; avelyn_osc joins them).
-- `avelyn_osc` and `gate_drv` have an RDY_EN input (second review, case 1); gate_drv gives both
+- `avelyn_osc` and `gate_drv` have an RDY_EN input, so that the blanking count reaches the gate
+  driver, which ends a boost only on READY AND RDY_EN; gate_drv gives both
   polarities of its outputs (SA/SNA, BA/BNA), as the select switches and the load leg need them.
 - `split_tail` switches its hold and boost devices in their drains (EN, BST), so the large tail
   gates stay on VBH and VBB; `bias_ref`'s IREF pins are the bias rails themselves.
@@ -33,7 +34,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Cause:** above the coupling corner the loop gain of a half is about g_tail / (ω C_drain):
   with the tail near triode (V_DS 0.18 V at 1.6 mA) its output conductance is several mS while
   the drain's 17 pF is only 3 kΩ at 3 MHz, so the loop gain there was well above 1 (the
-  resistive region of review R7, moved up in frequency by the coupling capacitor).
+  resistive region below the loop-gain plateau, moved up in frequency by the coupling capacitor).
 - **Fix:** the pair's gate bias VBD is the pair's V_GS at boost density plus 0.3 V (a replica
   diode over rppd in bias_ref), so the sources sit ≈ 0.3 V at boost and the tails stay in
   saturation; the coupling corner is raised to ≈ 8 MHz, where the drain's reactance is a
@@ -64,7 +65,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 ## 6. XSPICE bridges cut trtol to 1 for the whole circuit
 - **Failed:** 0.6 µs of the whole circuit took 507 s with the controller in the loop.
 - **Cause:** ngspice sets trtol = 1 whenever XSPICE 'A' devices are present, so the analog
-  circuit took several times the time points its 36 ps maximum step asks for.
+  circuit took several times the time points its maximum step (36 ps at the time) asks for.
 - **Fix:** `xtrtol=7` in the configuration's `[spice] options`, the default truncation
   tolerance; the bridges only carry logic levels.
 
@@ -100,7 +101,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 ## 10. The whole-circuit benches did not fit CI's time
 - **Failed:** the pattern bench took about 100 s per simulated µs, the amplitude bench (8
   mismatch samples at 4 corners) alone about 400 core-minutes: with the pattern at 4 corners the
-  sign-off run would not fit the 600 core-minutes of the plan (R13) or CI's two hours.
+  sign-off run would not fit its budget of 600 core-minutes or CI's two hours.
 - **Cause:** three costs: trtol cut to 1 by the XSPICE bridges (note 6), the seed's breakpoints
   (note 7), and `reltol=1e-4`; the step is set by the truncation error at about 50 ps, not
   by the 55 ps maximum, so a larger maximum step would not help (73 ps gave 4% fewer points).
@@ -119,7 +120,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** the detector's two 3 µA sinks stay on (their gates on VDD; amp_det has no ARM pin
   now), so DET and DREF are settled when a boost is armed. Cost: ≈ 7 µW. The comparator's
   tail is still gated by ARM. A departure from the architecture's "detector on only while
-  armed" (R10), for the reason above.
+  armed", for the reason above.
 
 ## 12. The comparator's start-up raised READY after ARM
 - **Failed:** amplitude bench, typical, samples 6 and 7 (after note 11): READY high from 30 to
@@ -135,7 +136,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Failed:** after notes 11 and 12, amplitude bench, typical, sample 6 (a 0.6 µs rerun with the
   detector's nodes saved): READY high from 30 to 120 ns after ARM again.
 - **Cause:** at a cold start SEL and ARM rise together; OUTP/OUTN move from the idle branch's
-  common mode to the selected one's and then the boost moves it again (review R4's mechanism).
+  common mode to the selected one's and then the boost moves it again.
   DET follows OUTP/OUTN at once, while DREF followed CMO through a 0.2 pF filter, so DET rose
   above DREF while the common mode recovered.
 - **Fix:** no filter capacitor on CMO (DREF now follows a common-mode step like DET does), and
@@ -159,7 +160,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Failed:** `signoff run` of commit c0460f2 (circuit as e073713), pattern, typical:
   `p_avg_mw` 1.076; the boost drew 0.85 nC an edge (`boost_charge_max_nc`, budget 0.6 nC).
 - **Cause:** the hold current had been raised to 0.28 mA a side for amplitude (note 8), and the
-  overlap seed is 6–9 mV at typical, under the 10 mV the plan's boost budget assumed, so each
+  overlap seed is 6–9 mV at typical, under the 10 mV the boost budget assumed, so each
   boost lasts ≈ 3.5 τ_b (τ_b = 72 ns at typical). The supply current at hold was 684.7 µA:
   560 in the hold tails, ≈ 32 in the keep-alives, 38 in the bench references, 28.7 in the
   driver inverter, 15.5 in the comparator, 12.6 in the detector (a 1.25 µs run of one edge,
@@ -174,7 +175,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   11.9 mV and 0.73 nC; the boost at 1.0 mA a side with the old switches, 0.69 nC but a 350 ns
   boost; switches 2.5 times wider with the boost at 1.2 mA a side, 0.57 nC.
 - **Fix:** select switches 10u/20u in two fingers (off capacitance 17 fF a side at DP, AC run
-  at typical, within the 25 fF budget), the boost at 1.2 mA a side (the plan's 2.4 mA a
+  at typical, within the 25 fF budget), the boost at 1.2 mA a side (the budget's 2.4 mA a
   branch; 240u/1u from a 2u/1u diode at IREF_B = 10 µA), the comparator's tail 1u/4u.
   run2, pattern, typical: seed 15.8 mV (least edge), 0.575 nC an edge, `p_avg_mw` 0.9745;
   with hold tails at 0.272 mA a side as well the pattern gave 0.959 mW (signoff sim, typical;

@@ -37,45 +37,49 @@ C_0 = 8 pF comes from the specification: the degeneration bank reaches
 
 ## Ring-down at the benches' time step
 
-All transient benches integrate with the trapezoidal rule at a maximum step
-of 36 ps (`tstep_bench`, 30 points a cycle). `benches/ringdown.spice` lets the
-open space-tone resonator ring from an initial condition without a DC part
-(its loop L_m–C_m–C_0 rings at f_p with Q = q), at 36 ps, 18 ps and 9 ps;
-`benches/ringdown_post.py` fits the envelope's decay and the zero crossings
-and extrapolates the frequency to zero step, linear in step²:
+Every transient bench integrates with the trapezoidal rule at a maximum step of 55 ps
+(`tstep_bench`, about 20 points a cycle). `benches/ringdown.spice` lets the open space-tone
+resonator ring from an initial condition without a DC part (its loop L_m–C_m–C_0 rings at f_p
+with Q = q), at 55 ps for 2 µs and at the half and quarter step for 1 µs each.
+`benches/ringdown_post.py` fits the envelope's decay and the zero crossings, and extrapolates
+the frequency to zero step, linear in step². Figures of `signoff sim signoff/avelyn.toml ringdown
+--corner typical` (2026-12-20):
 
 | figure | value |
 |---|---|
-| q_num (36 ps) | 989.99 |
-| q_err_pct | 0.71 % (held within 5 %) |
+| q_num (55 ps) | 999.27 |
+| q_err_pct | 1.655 % |
 | q_extrap | 983.00 |
-| f_sim_mhz (36 ps) | 910.962952 |
-| f_err_ppm_bench | −3540.9 ppm |
-| f_extrap_mhz | 914.199556 |
-| f_err_ppm_extrap | −0.49 ppm |
+| f_sim_mhz (55 ps) | 906.707993 |
+| f_err_ppm_bench | −8195.1 ppm |
+| f_extrap_mhz | 914.198113 |
+| f_err_ppm_extrap | −2.064 ppm |
 
-These are the trapezoidal rule's own errors: with N points a cycle the
-frequency becomes f·atan(π/N)/(π/N), −3541 ppm at N = 30.4, and the Q rises
-by (2π/N)²/6. The extrapolated frequency keeps −0.36 ppm of h⁴ term and the
-damping's −1/(8q²) = −0.13 ppm. So the transient benches read every tone
-3.5 ‰ low and the two tones' 1.6 MHz spacing 1.06 % (17 kHz) narrow, and
-the resonators' Q 0.7 % high, which moves their ring-up and ring-down times
-by as much.
+These are the trapezoidal rule's own errors. With N points a cycle the Q rises by
+(2π/N)²/6, 1.66 % at N = 19.9, as measured, and the frequency becomes f·atan(π/N)/(π/N),
+−8195.0 ppm at 55 ps, within 0.1 ppm of the measured figure. Because the
+error grows as f², the transient benches read every tone 0.82 % low and the two tones'
+1.6 MHz spacing about 2.5 % (39 kHz) narrow, and the resonators' Q 1.7 % high, which moves
+their ring-up and ring-down times by as much. The post scripts therefore measure each tone as
+simulated and identify it against the pair, never against 914.2 or 915.8 MHz.
 
-Run it by hand (the deck in a run folder holding a `.spiceinit` with
-`set num_threads=1`, the post script from the project root):
-
-    mkdir -p /tmp/ringdown && cd /tmp/ringdown && echo 'set num_threads=1' > .spiceinit
-    ngspice -b "$OLDPWD/benches/ringdown.spice"
-    cd - && SIGNOFF_DIR=/tmp/ringdown python3 benches/ringdown_post.py
+Run it alone with `signoff sim signoff/avelyn.toml ringdown --corner typical --out build/NAME`.
 
 ## Waveform library
 
-`benches/wave.py` (numpy only) is shared by the transient post scripts:
-`read_wrdata`, `envelope` (parabolic half-cycle peaks about a one-period
-running mean, < 1e-4 error at 30 points a cycle), `tone_freq`, `tone_levels`
-(windowed single-bin DFT; Blackman–Harris needs ≥ 2.1 µs to read a tone 30 dB
-below one 1.6 MHz away within 1 dB), `settle_time` (the specification's ±10 %
-of the mean over the last 0.5 µs) and `extrapolate_zero_step`. Import it by
-path or with `benches/` first on `sys.path`: the standard library also has a
-module named `wave`. Checks: `python3 tests/test_wave.py`.
+`benches/wave.py` (numpy only) is shared by the post scripts:
+
+| function | what it gives |
+|---|---|
+| `read_raw`, `read_wrdata` | ngspice's binary raw and `wrdata` files; a file cut short, garbled or holding a value that is not finite raises |
+| `envelope` | parabolic half-cycle peaks about a one-period running mean, within 1e-3 at 20 points a cycle when given the tone as simulated |
+| `tone_freq` | frequency from a least-squares fit of interpolated rising zero crossings |
+| `step_corrected_freq` | a tone taken back to zero step through the trapezoidal rule's warping at the grid's effective step |
+| `tone_levels` | windowed single-bin DFT; Blackman–Harris needs ≥ 2.1 µs to read a tone 30 dB below one 1.6 MHz away within 1 dB |
+| `tone_pair` | both tones at the start of a short window, by a fit with a settling wanted tone and a decaying unwanted one; within about 3 dB at 30–40 dB down over 0.4 µs |
+| `settle_time` | the transition time: ±10 % of the mean envelope over the last 0.5 µs |
+| `extrapolate_zero_step` | a figure at zero step from two steps, linear in step² |
+| `worst` | the largest or least of per-edge figures, missing when any edge's is |
+
+Import it by path or with `benches/` first on `sys.path`, as the standard library also has a
+module named `wave`. `make test-wave` runs its tests and those of the post scripts.
