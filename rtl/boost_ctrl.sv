@@ -1,8 +1,11 @@
 // boost_ctrl: tone select and tail-current boost sequencer of Avelyn.
 //
 // One clock (clk, 32 MHz in use), asynchronous active-low reset rst_n.
-// en, data and ready come from other clock domains or from the analog
-// amplitude detector: each passes a two-flop synchroniser first.
+// en and data come from other clock domains: each passes a two-flop
+// synchroniser first. ready comes from the analog amplitude detector and may
+// be a pulse shorter than a clock: a rising edge of ready while arm is high
+// sets ready_seen at once (a flop clocked by ready, cleared while arm is
+// low), and ready_seen passes the two-flop synchroniser in ready's place.
 //
 // Branch A is the space tone (data 0), branch B the mark tone (data 1).
 //
@@ -15,8 +18,11 @@
 //                      that clock; on the next clock the old select falls and
 //                      arm rises.
 //   after arm rises    ready_en rises blank+1 clocks later.
-//   ready & ready_en   the analog gate driver has already ended the boost on
-//                      its own; arm and ready_en fall together (clean-up).
+//   ready_seen &       the analog gate driver has already ended the boost on
+//   ready_en           its own; arm and ready_en fall together (clean-up).
+//                      A ready edge during blanking is kept, as the
+//                      detector's latched READY is: the boost ends once
+//                      ready_en is high.
 //   limit              arm falls after limit clocks high if ready did not end
 //                      it first (limit = 0 means 64, the largest).
 //
@@ -35,7 +41,7 @@ module boost_ctrl (
     input  logic       rst_n,     // asynchronous, active low
     input  logic       en,        // asynchronous
     input  logic       data,      // asynchronous, 0 = space (A), 1 = mark (B)
-    input  logic       ready,     // asynchronous, from the amplitude detector
+    input  logic       ready,     // asynchronous, from the amplitude detector; may be a short pulse
     input  logic [5:0] limit,     // arm clocks before a limit ending, 0 = 64
     input  logic [2:0] blank,     // ready_en rises blank + 1 clocks after arm
     output logic       sel_a,
@@ -44,6 +50,19 @@ module boost_ctrl (
     output logic       ready_en
 );
 
+    // ---- ready pulse catcher ----
+    // Clocked by ready itself and cleared while arm is low: a pulse shorter
+    // than a clock, at any phase, is kept until the state machine has seen it.
+    // arm comes straight from a flop, so the clear has no glitch.
+    logic ready_seen, ready_clr_n;
+    assign ready_clr_n = rst_n & arm;
+
+    always_ff @(posedge ready or negedge ready_clr_n)
+        if (!ready_clr_n)
+            ready_seen <= 1'b0;
+        else
+            ready_seen <= 1'b1;
+
     // ---- synchronisers: two flops each ----
     logic [2:0] sync1, sync2;
     always_ff @(posedge clk or negedge rst_n)
@@ -51,7 +70,7 @@ module boost_ctrl (
             sync1 <= '0;
             sync2 <= '0;
         end else begin
-            sync1 <= {en, data, ready};
+            sync1 <= {en, data, ready_seen};
             sync2 <= sync1;
         end
 

@@ -22,7 +22,7 @@
 XC RA_P RA_N RB_P RB_N OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
 + CPA CNA GPA GNA CPB CNB GPB GNB VDD VSS avelyn_core
 XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDD VSS gate_drv
-XD OUTP OUTN DET DREF VDD VSS amp_det
+XD OUTP OUTN DET DREF IREF_H VDD VSS amp_det
 XK DET DREF READY ARM VDD VSS comp5t
 XI OUTP OUTN DRV VDD VSS drv_inv
 .ends avelyn_osc_loops

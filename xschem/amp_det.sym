@@ -13,6 +13,7 @@ L 4 -120 40 120 40 {}
 L 4 -120 -40 -120 40 {}
 L 4 -140 -20 -120 -20 {}
 L 4 -140 0 -120 0 {}
+L 4 -140 20 -120 20 {}
 L 4 120 -20 140 -20 {}
 L 4 120 0 140 0 {}
 L 4 0 -60 0 -40 {}
@@ -21,12 +22,14 @@ B 5 -142.5 -22.5 -137.5 -17.5 {name=OUTP dir=inout}
 B 5 -142.5 -2.5 -137.5 2.5 {name=OUTN dir=inout}
 B 5 137.5 -22.5 142.5 -17.5 {name=DET dir=out}
 B 5 137.5 -2.5 142.5 2.5 {name=DREF dir=out}
+B 5 -142.5 17.5 -137.5 22.5 {name=VBH dir=in}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {OUTP} -115 -26 0 0 0.2 0.2 {}
 T {OUTN} -115 -6 0 0 0.2 0.2 {}
 T {DET} 115 -26 0 1 0.2 0.2 {}
 T {DREF} 115 -6 0 1 0.2 0.2 {}
+T {VBH} -115 14 0 0 0.2 0.2 {}
 T {VDD} 0 -37 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -120 -66 0 0 0.3 0.3 {}

@@ -4,119 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {comp5t: 5-transistor comparator of DET against DREF, always biased;
-READY is held low while ARM is low (Y pulled down), so it is settled when a boost is armed.} -420 -300 0 0 0.4 0.4 {}
-T {ARM inverter PMOS 1u/0.13u} -60 66 0 0 0.25 0.25 {}
-T {ARM inverter NMOS 0.5u/0.13u:
-makes ARMB} -60 306 0 0 0.25 0.25 {}
-T {tail 1u/4u PMOS, gate on VSS: 3-6 uA with
-DET = DREF at 0.3-0.6 V (op, typical), half
-of 1u/2u's (15.5 uA in the whole circuit),
-always on: gated by ARM, the comparator's
-start-up raised READY for ~100 ns after ARM
-and ended boosts at once (design note 12)} 420 66 0 0 0.25 0.25 {}
-T {PMOS input 4u/0.3u: DET and DREF sit
-~0.25-0.3 V, below an NMOS pair's range} 260 306 0 0 0.25 0.25 {}
-T {twin of M1 (DREF)} 580 306 0 0 0.25 0.25 {}
-T {NMOS mirror 1u/0.3u (diode side)} 260 546 0 0 0.25 0.25 {}
-T {NMOS mirror 1u/0.3u (output side)} 580 546 0 0 0.25 0.25 {}
-T {0.5u/0.13u: holds Y low
-while not armed} 900 546 0 0 0.25 0.25 {}
-T {squaring inverter 1, PMOS 1u} 900 66 0 0 0.25 0.25 {}
-T {squaring inverter 1, NMOS 0.5u} 900 306 0 0 0.25 0.25 {}
-T {inverter 2, PMOS 2u: drives READY} 1220 66 0 0 0.25 0.25 {}
-T {inverter 2, NMOS 1u} 1220 306 0 0 0.25 0.25 {}
+T {comp5t: 5-transistor comparator of DET against DREF, always biased, with a latch on its output:
+READY, once high, stays high until ARM falls; ARM low holds Y, and READY, low.} -420 -300 0 0 0.4 0.4 {}
+T {ARM inverter} -60 66 0 0 0.25 0.25 {}
+T {tail 1u/3u, gate on VSS: 4-10 uA
+over the corners; always on (design note 12)} 700 66 0 0 0.25 0.25 {}
+T {input 16u/1u, bulk on T: DET and
+DREF sit 0.3-0.6 V} 1080 66 0 0 0.25 0.25 {}
+T {twin of M1 (DREF)} -60 326 0 0 0.25 0.25 {}
+T {mirror 2u/4u: long, for a low g_m
+against the inputs' (offset)} 320 326 0 0 0.25 0.25 {}
+T {twin of M3} 700 326 0 0 0.25 0.25 {}
+T {holds Y low while not armed;
+stronger than ML, so it also
+releases the latch} 1080 326 0 0 0.25 0.25 {}
+T {latch: once YB falls, pulls Y high and
+holds READY until ARM falls} -60 586 0 0 0.25 0.25 {}
+T {inverter 1, NMOS 4x the PMOS: a low
+trip point, so the latch closes early} 320 586 0 0 0.25 0.25 {}
+T {inverter 2: drives READY} 1080 586 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=ARM}
-N 20 -50 20 0 {lab=VDD}
+N 20 -50 20 -30 {lab=VDD}
 N 20 30 20 50 {lab=ARMB}
-N -40 240 -20 240 {lab=ARM}
-N 20 190 20 210 {lab=ARMB}
-N 20 240 20 290 {lab=VSS}
-N 440 0 460 0 {lab=VSS}
-N 500 -50 500 0 {lab=VDD}
-N 500 30 500 50 {lab=T}
-N 280 240 300 240 {lab=DET}
-N 340 190 340 210 {lab=T}
-N 340 270 340 290 {lab=X}
-N 340 240 460 240 {lab=VDD}
-N 600 240 620 240 {lab=DREF}
-N 660 190 660 210 {lab=T}
-N 660 270 660 290 {lab=Y}
-N 660 240 780 240 {lab=VDD}
-N 280 480 300 480 {lab=X}
-N 340 430 340 450 {lab=X}
-N 340 480 340 530 {lab=VSS}
-N 600 480 620 480 {lab=X}
-N 660 430 660 450 {lab=Y}
-N 660 480 660 530 {lab=VSS}
-N 920 480 940 480 {lab=ARMB}
-N 980 430 980 450 {lab=Y}
-N 980 480 980 530 {lab=VSS}
-N 920 0 940 0 {lab=Y}
-N 980 -50 980 0 {lab=VDD}
-N 980 30 980 50 {lab=YB}
-N 920 240 940 240 {lab=Y}
-N 980 190 980 210 {lab=YB}
-N 980 240 980 290 {lab=VSS}
-N 1240 0 1260 0 {lab=YB}
-N 1300 -50 1300 0 {lab=VDD}
-N 1300 30 1300 50 {lab=READY}
-N 1240 240 1260 240 {lab=YB}
-N 1300 190 1300 210 {lab=READY}
-N 1300 240 1300 290 {lab=VSS}
+N 20 0 80 0 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=IB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 0 0 0 {name=l1 lab=ARM}
+C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 50 0 1 {name=l3 lab=ARMB}
+C {lab_pin.sym} 80 0 0 1 {name=l4 lab=VDD}
+N 340 0 360 0 {lab=ARM}
+N 400 -50 400 -30 {lab=ARMB}
+N 400 30 400 50 {lab=VSS}
+N 400 0 460 0 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=IA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 0 0 0 {name=l5 lab=ARM}
+C {lab_pin.sym} 400 -50 0 1 {name=l6 lab=ARMB}
+C {lab_pin.sym} 400 50 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 460 0 0 1 {name=l8 lab=VSS}
+N 720 0 740 0 {lab=VSS}
+N 780 -50 780 -30 {lab=VDD}
+N 780 30 780 50 {lab=T}
+N 780 0 840 0 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MT l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 0 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 780 -50 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 780 50 0 1 {name=l11 lab=T}
+C {lab_pin.sym} 840 0 0 1 {name=l12 lab=VDD}
+N 1100 0 1120 0 {lab=DET}
+N 1160 -50 1160 -30 {lab=T}
+N 1160 30 1160 50 {lab=X}
+N 1160 0 1220 0 {lab=T}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 0 0 0 {name=l13 lab=DET}
+C {lab_pin.sym} 1160 -50 0 1 {name=l14 lab=T}
+C {lab_pin.sym} 1160 50 0 1 {name=l15 lab=X}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=T}
+N -40 260 -20 260 {lab=DREF}
+N 20 210 20 230 {lab=T}
+N 20 290 20 310 {lab=Y}
+N 20 260 80 260 {lab=T}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 260 0 0 {name=l17 lab=DREF}
+C {lab_pin.sym} 20 210 0 1 {name=l18 lab=T}
+C {lab_pin.sym} 20 310 0 1 {name=l19 lab=Y}
+C {lab_pin.sym} 80 260 0 1 {name=l20 lab=T}
+N 340 260 360 260 {lab=X}
+N 400 210 400 230 {lab=X}
+N 400 290 400 310 {lab=VSS}
+N 400 260 460 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 260 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 260 0 0 {name=l21 lab=X}
+C {lab_pin.sym} 400 210 0 1 {name=l22 lab=X}
+C {lab_pin.sym} 400 310 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 460 260 0 1 {name=l24 lab=VSS}
+N 720 260 740 260 {lab=X}
+N 780 210 780 230 {lab=Y}
+N 780 290 780 310 {lab=VSS}
+N 780 260 840 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 260 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 260 0 0 {name=l25 lab=X}
+C {lab_pin.sym} 780 210 0 1 {name=l26 lab=Y}
+C {lab_pin.sym} 780 310 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 840 260 0 1 {name=l28 lab=VSS}
+N 1100 260 1120 260 {lab=ARMB}
+N 1160 210 1160 230 {lab=Y}
+N 1160 290 1160 310 {lab=VSS}
+N 1160 260 1220 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=MC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 260 0 0 {name=l29 lab=ARMB}
+C {lab_pin.sym} 1160 210 0 1 {name=l30 lab=Y}
+C {lab_pin.sym} 1160 310 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VSS}
+N -40 520 -20 520 {lab=YB}
+N 20 470 20 490 {lab=VDD}
+N 20 550 20 570 {lab=Y}
+N 20 520 80 520 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=ML l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 520 0 0 {name=l33 lab=YB}
+C {lab_pin.sym} 20 470 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 20 570 0 1 {name=l35 lab=Y}
+C {lab_pin.sym} 80 520 0 1 {name=l36 lab=VDD}
+N 340 520 360 520 {lab=Y}
+N 400 470 400 490 {lab=VDD}
+N 400 550 400 570 {lab=YB}
+N 400 520 460 520 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 520 0 0 {name=I1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 520 0 0 {name=l37 lab=Y}
+C {lab_pin.sym} 400 470 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 400 570 0 1 {name=l39 lab=YB}
+C {lab_pin.sym} 460 520 0 1 {name=l40 lab=VDD}
+N 720 520 740 520 {lab=Y}
+N 780 470 780 490 {lab=YB}
+N 780 550 780 570 {lab=VSS}
+N 780 520 840 520 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=I1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 520 0 0 {name=l41 lab=Y}
+C {lab_pin.sym} 780 470 0 1 {name=l42 lab=YB}
+C {lab_pin.sym} 780 570 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 840 520 0 1 {name=l44 lab=VSS}
+N 1100 520 1120 520 {lab=YB}
+N 1160 470 1160 490 {lab=VDD}
+N 1160 550 1160 570 {lab=READY}
+N 1160 520 1220 520 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 520 0 0 {name=I2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 520 0 0 {name=l45 lab=YB}
+C {lab_pin.sym} 1160 470 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 1160 570 0 1 {name=l47 lab=READY}
+C {lab_pin.sym} 1220 520 0 1 {name=l48 lab=VDD}
+N -40 780 -20 780 {lab=YB}
+N 20 730 20 750 {lab=READY}
+N 20 810 20 830 {lab=VSS}
+N 20 780 80 780 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=I2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 780 0 0 {name=l49 lab=YB}
+C {lab_pin.sym} 20 730 0 1 {name=l50 lab=READY}
+C {lab_pin.sym} 20 830 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 80 780 0 1 {name=l52 lab=VSS}
 C {ipin.sym} -400 -120 0 0 {name=p1 lab=DET}
 C {ipin.sym} -400 -90 0 0 {name=p2 lab=DREF}
 C {opin.sym} -400 -60 0 0 {name=p3 lab=READY}
 C {ipin.sym} -400 -30 0 0 {name=p4 lab=ARM}
 C {iopin.sym} -400 0 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=IB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -40 0 0 0 {name=l7 lab=ARM}
-C {lab_pin.sym} 20 -50 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 20 50 0 1 {name=l9 lab=ARMB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=IA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 240 0 0 {name=l10 lab=ARM}
-C {lab_pin.sym} 20 190 0 1 {name=l11 lab=ARMB}
-C {lab_pin.sym} 20 290 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l13 lab=VSS}
-C {lab_pin.sym} 500 -50 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 500 50 0 1 {name=l15 lab=T}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 240 0 0 {name=l16 lab=DET}
-C {lab_pin.sym} 340 190 0 1 {name=l17 lab=T}
-C {lab_pin.sym} 340 290 0 1 {name=l18 lab=X}
-C {lab_pin.sym} 460 240 0 1 {name=l19 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 240 0 0 {name=l20 lab=DREF}
-C {lab_pin.sym} 660 190 0 1 {name=l21 lab=T}
-C {lab_pin.sym} 660 290 0 1 {name=l22 lab=Y}
-C {lab_pin.sym} 780 240 0 1 {name=l23 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 480 0 0 {name=l24 lab=X}
-C {lab_pin.sym} 340 430 0 1 {name=l25 lab=X}
-C {lab_pin.sym} 340 530 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 480 0 0 {name=l27 lab=X}
-C {lab_pin.sym} 660 430 0 1 {name=l28 lab=Y}
-C {lab_pin.sym} 660 530 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 480 0 0 {name=l30 lab=ARMB}
-C {lab_pin.sym} 980 430 0 1 {name=l31 lab=Y}
-C {lab_pin.sym} 980 530 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=I1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 0 0 0 {name=l33 lab=Y}
-C {lab_pin.sym} 980 -50 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 980 50 0 1 {name=l35 lab=YB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=I1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 240 0 0 {name=l36 lab=Y}
-C {lab_pin.sym} 980 190 0 1 {name=l37 lab=YB}
-C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=I2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1240 0 0 0 {name=l39 lab=YB}
-C {lab_pin.sym} 1300 -50 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 1300 50 0 1 {name=l41 lab=READY}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 240 0 0 {name=I2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1240 240 0 0 {name=l42 lab=YB}
-C {lab_pin.sym} 1300 190 0 1 {name=l43 lab=READY}
-C {lab_pin.sym} 1300 290 0 1 {name=l44 lab=VSS}

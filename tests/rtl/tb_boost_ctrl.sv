@@ -8,8 +8,11 @@
 //              after arm, arm at most limit clocks, an early end only with
 //              ready_en, arm rises only after an overlap clock or from cold),
 //              checked on the sampled outputs alone;
-//   directed   sequences with the expected clock of every output change.
-// The random part uses a fixed seed and a fixed number of clocks.
+//   directed   sequences with the expected clock of every output change,
+//              among them ready pulses shorter than a clock at 16 phases,
+//              each of which must end its boost (a limit ending is a miss).
+// The random part uses a fixed seed and a fixed number of clocks, with short
+// ready pulses between clock edges as well as long ones.
 // Asynchronous inputs change at several phases of the clock, never exactly
 // on the rising edge (there a simulator race, not a circuit, would decide).
 // With a change between edges the synchronisers give a latency of exactly
@@ -61,22 +64,26 @@ module tb_boost_ctrl;
     // ------------------------------------------------------------------
     typedef enum {M_OFF, M_OVERLAP, M_ARMED, M_HOLD} mstate_t;
 
-    logic [2:0] m_sync1, m_sync2;          // {en, data, ready}
+    logic [2:0] m_sync1, m_sync2;          // {en, data, ready seen}
+    bit         m_seen = 0;                // a ready edge while armed
     mstate_t    m_state;
     bit         m_branch;                  // targeted branch, 1 = B
     int         m_age;                     // clocks arm has been high
     bit         m_sel_a, m_sel_b, m_arm, m_ready_en;
     bit         m_en_s, m_data_s, m_ready_s;
 
+    always @(posedge ready)
+        if (rst_n && m_arm) m_seen = 1;
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            m_sync1 = '0; m_sync2 = '0;
+            m_sync1 = '0; m_sync2 = '0; m_seen = 0;
             m_state = M_OFF; m_branch = 0; m_age = 0;
             {m_sel_a, m_sel_b, m_arm, m_ready_en} = '0;
         end else begin
             {m_en_s, m_data_s, m_ready_s} = m_sync2;
             m_sync2 = m_sync1;
-            m_sync1 = {en, data, ready};
+            m_sync1 = {en, data, m_seen};
             if (!m_en_s) begin
                 m_state = M_OFF;
                 {m_sel_a, m_sel_b, m_arm, m_ready_en} = '0;
@@ -106,6 +113,7 @@ module tb_boost_ctrl;
                     default: ;
                 endcase
             end
+            if (!m_arm) m_seen = 0;
         end
     end
 
@@ -125,6 +133,7 @@ module tb_boost_ctrl;
     int         age = 0;                   // samples since arm rose
     int         n_cold = 0, n_overlap = 0, n_ready_end = 0, n_limit_end = 0;
     int         n_restart = 0, n_en_end = 0, n_chain = 0;
+    int         n_pulse = 0, n_pulse_missed = 0, n_short = 0;
 
     always @(negedge rst_n) p = '0;
 
@@ -270,9 +279,9 @@ module tb_boost_ctrl;
         step();
         expect_out(4'b1011, "blank 0: ready_en one clock after arm");
 
-        // ready before ready_en is ignored. Blank 5: ready_en 6 clocks after
-        // arm; a one-clock ready pulse reaches the state machine 4 clocks
-        // after arm and leaves no trace.
+        // ready during blanking is kept, as the detector's latched READY is.
+        // Blank 5: ready_en 6 clocks after arm; a one-clock ready pulse in
+        // the second clock of arm ends the boost one clock after ready_en.
         blank = 3'd5;
         data_edge(1, 20000, "edge A->B");
         at_phase(3000);
@@ -280,20 +289,18 @@ module tb_boost_ctrl;
         at_phase(9000);
         ready = 0;
         step(2);
-        check(arm && !ready_en, "ready before ready_en: arm stays");
+        check(arm && !ready_en, "ready during blanking: arm stays");
         step(2);
         check(arm && ready_en, "ready_en after blanking");
-        step(3);
-        check(arm && ready_en, "early ready left no trace");
+        step();
+        expect_out(4'b0100, "ready during blanking ends the boost after ready_en");
 
         // ready after ready_en: arm and ready_en fall together, 3 edges after
         // ready at any phase, the select stays
         foreach (phases[i]) begin
-            if (i > 0) begin
-                data_edge(!data, phases[i], "edge for ready test");
-                step(7);
-                check(ready_en, "ready_en up before the ready test");
-            end
+            data_edge(!data, phases[i], "edge for ready test");
+            step(7);
+            check(ready_en, "ready_en up before the ready test");
             at_phase(phases[i]);
             ready = 1;
             step(2);
@@ -307,6 +314,30 @@ module tb_boost_ctrl;
             ready = 0;
             step(3);
         end
+
+        // ready pulses shorter than a clock at 16 phases and three widths,
+        // after blanking: each ends its boost three edges after the pulse
+        limit = 6'd40;
+        blank = 3'd1;
+        for (int w = 0; w < 3; w++)
+            for (int k = 0; k < 16; k++) begin
+                int width = (w == 0) ? 300 : (w == 1) ? 9000 : TCLK - 1500;
+                data_edge(!data, 4000, "edge for a short ready pulse");
+                step(3);
+                check(arm && ready_en, "short pulse: armed, ready_en up");
+                at_phase(1 + k * (TCLK / 16));
+                ready = 1;
+                #(width);
+                ready = 0;
+                clocks_until_arm_low(n, 8);
+                check(!arm && n <= 3,
+                      $sformatf("short ready pulse (%0d ps at phase %0d/16) missed: arm still high %0d clocks later",
+                                width, k, n));
+                check(!arm && !ready_en && (sel_a ^ sel_b), "short pulse ending keeps the select");
+                n_pulse++;
+                if (arm) n_pulse_missed++;
+                step(2);
+            end
 
         // limit ending: arm high exactly limit clocks when ready never comes
         foreach (phases[i]) begin
@@ -410,6 +441,13 @@ module tb_boost_ctrl;
             if (arm && rnd(6) == 0) ready = 1;
             else if (!arm && rnd(3) == 0) ready = 0;
             if (rnd(300) == 0) ready = !ready;
+            // a ready pulse shorter than a clock, between two edges
+            if (!ready && rnd(10) == 0) begin
+                ready = 1;
+                #(1 + rnd(TCLK / 2));
+                ready = 0;
+                n_short++;
+            end
             // en: rare; trims change only after en has been low for longer
             // than the synchroniser
             if (rnd(500) == 0) en = !en;
@@ -447,8 +485,12 @@ module tb_boost_ctrl;
         check(n_restart > 30, $sformatf("coverage: %0d restarts", n_restart));
         check(n_en_end > 5, $sformatf("coverage: %0d boosts ended by en", n_en_end));
         check(n_chain > 2, $sformatf("coverage: %0d chained overlaps", n_chain));
-        $display("events: cold %0d, overlap %0d, ready end %0d, limit end %0d, restart %0d, en end %0d, chain %0d",
-                 n_cold, n_overlap, n_ready_end, n_limit_end, n_restart, n_en_end, n_chain);
+        check(n_short > 1000, $sformatf("coverage: %0d short ready pulses", n_short));
+        check(n_pulse == 48 && n_pulse_missed == 0,
+              $sformatf("short ready pulses: %0d driven, %0d missed", n_pulse, n_pulse_missed));
+        $display("events: cold %0d, overlap %0d, ready end %0d, limit end %0d, restart %0d, en end %0d, chain %0d, short pulses %0d",
+                 n_cold, n_overlap, n_ready_end, n_limit_end, n_restart, n_en_end, n_chain, n_short);
+        $display("short ready pulses after blanking: %0d driven, %0d missed", n_pulse, n_pulse_missed);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish_and_return(n_fail > 0 ? 1 : 0);
     end

@@ -18,19 +18,28 @@ FSK only for now: branch A is the space tone (data 0), branch B the mark tone
 | `rst_n` | in | asynchronous, active low; clears all |
 | `en` | in | asynchronous; low: all outputs low |
 | `data` | in | asynchronous; 0 = space (A), 1 = mark (B) |
-| `ready` | in | asynchronous, amplitude detector: new tone is up |
+| `ready` | in | asynchronous, amplitude detector: new tone is up; a pulse of any width is caught while `arm` is high |
 | `limit[5:0]` | in | arm clocks before a limit ending; **0 means 64** |
 | `blank[2:0]` | in | `ready_en` rises `blank + 1` clocks after `arm` |
 | `sel_a`, `sel_b` | out | branch selects |
 | `arm` | out | boost armed on the selected branch |
 | `ready_en` | out | detector enabled to end the boost |
 
-All outputs come straight from flops: no glitches. `en`, `data` and `ready`
-each pass a two-flop synchroniser, so an input change between two clock
-edges acts at the third rising edge after it (2 to 3 clocks, 62.5 to 94 ns).
+All outputs come straight from flops: no glitches. `en` and `data` each
+pass a two-flop synchroniser, so an input change between two clock edges
+acts at the third rising edge after it (2 to 3 clocks, 62.5 to 94 ns).
+
+`ready` may be a pulse shorter than a clock, so it is not sampled directly.
+A rising edge of `ready` while `arm` is high sets `ready_seen`, a flop
+clocked by `ready` itself and cleared asynchronously while `arm` (or
+`rst_n`) is low. `ready_seen` then passes the synchroniser in `ready`'s
+place, with the same latency. The analog READY is latched in the comparator
+until ARM falls, so in the product the pulse catcher sees a level; it keeps
+the controller correct when READY is a pulse all the same.
+
 `limit` and `blank` are read live: change them only while `en` is low.
-Size after `synth`: 18 flops (6 synchroniser, 12 state and outputs), no
-latches.
+Size after `synth`: 19 flops (6 synchroniser, 1 pulse catcher, 12 state and
+outputs), no latches.
 
 ## Behaviour
 
@@ -43,8 +52,10 @@ latches.
   `ready_en` are low in that clock. On the next clock the old select falls
   and `arm` rises. `arm` is never high with both selects.
 * **Blanking**: `ready_en` rises `blank + 1` clocks after `arm`.
-* **Ready ending**: synchronised `ready` high while `ready_en` is high drops
-  `arm` and `ready_en` together. `ready` before `ready_en` is ignored.
+* **Ready ending**: synchronised `ready_seen` high while `ready_en` is high
+  drops `arm` and `ready_en` together. A `ready` edge during blanking is kept,
+  as the comparator's latched READY is, and the boost ends one clock after
+  `ready_en` rises (the gate driver ends it at `ready_en`).
 * **Limit ending**: `arm` falls after `limit` clocks high (0 = 64) if no ready
   ending came first; the select stays.
 * **Data edge during a boost**: the sequence restarts for the new branch
@@ -111,7 +122,12 @@ make -f mk/rtl.mk test-rtl   # yosys check (no latches), then the bench
 
 The bench `tests/rtl/tb_boost_ctrl.sv` runs directed sequences and 40,000
 seeded random clocks against a cycle model and output rules; its last line
-is `N passed, M failed`, and it exits 1 when a check failed.
+is `N passed, M failed`, and it exits 1 when a check failed. Among the
+directed sequences, 48 `ready` pulses of 0.3, 9 and 29.75 ns, each at one
+of 16 phases of the clock after blanking, must each end their boost within
+three clocks (a limit ending counts as a miss); the random run adds short
+pulses between clock edges. The controller of the first cut, which sampled
+`ready` directly, missed 29 of the 48.
 
 `benches/cosim_smoke.spice` runs the controller in ngspice for 2 us (reset,
 enable, two data edges, two ready endings, one limit ending at limit 10,
