@@ -8,7 +8,7 @@
 VDD vdd 0 {vdd}
 IREFH vdd iref_h 8u
 IREFB vdd iref_b 10u
-IREFD vdd iref_d 10u
+IREFD vdd iref_d 16u
 VD4 d4 0 {vdd*b4}
 VD3 d3 0 {vdd*b3}
 VD2 d2 0 {vdd*b2}

@@ -7,7 +7,8 @@ Prints loop_gain_max_db (the largest over all of them), the worst case's code, b
 the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz).
 
 The boost bias is reached as in the product (see the deck's header): for each branch a first
-run of the deck is a 60 ns transient from the hold bias with ARM rising; every node's final
+run of the deck is a 600 ns transient from the hold bias with ARM rising (the load's common-mode
+loop settles in it); every node's final
 voltage becomes a .nodeset for that branch's boost-bias sweeps, which run in a deck of their
 own (the hold-bias sweeps, whose operating point is unique, run without it).
 With CODE=N in the environment only that code runs, and each curve is printed as a table
@@ -29,11 +30,11 @@ TRAN = """alterparam code={code}
 alterparam sela={sela}
 alterparam selb={selb}
 reset
-tran 0.2n 60n
+tran 0.5n 600n
 set filetype=binary
 write bias_{bl}.raw
 """
-VARM_RAMP = "VARM arm 0 pwl(0 0 10n {vdd} 60n {vdd})"
+VARM_RAMP = "VARM arm 0 pwl(0 0 10n {vdd} 600n {vdd})"
 
 RUN = """alterparam code={code}
 alterparam sela={sela}
@@ -43,6 +44,9 @@ reset
 op
 let bst = v(xdut.b{bl})
 echo "BIAS {code} {bl} {bias} $&bst"
+let pm1 = @n.xdut.xc.x{bl}.xp.xm1.nsg13_lv_nmos[vds]-@n.xdut.xc.x{bl}.xp.xm1.nsg13_lv_nmos[vdss]
+let pm2 = @n.xdut.xc.x{bl}.xp.xm2.nsg13_lv_nmos[vds]-@n.xdut.xc.x{bl}.xp.xm2.nsg13_lv_nmos[vdss]
+echo "PAIR {code} {bl} {bias} $&pm1 $&pm2"
 alter @VZP{b}[acmag]=0.5
 alter @VZN{b}[acmag]=0.5
 alter @VZN{b}[acphase]=180
@@ -69,6 +73,31 @@ echo "PLATEAU {code} {bl} {bias} $&plat"
 {table}
 alter @IZP{b}[acmag]=0
 alter @IZN{b}[acmag]=0
+"""
+
+# the load's common-mode loop, opened at the probe VPRB between its sense and its amplifier
+# (voltage injection into a MOS gate: the loaded side's impedance is far above the sense's, so
+# T = -v(sense)/v(amplifier input) is the return ratio); both branches at one operating point
+CMRUN = """alterparam code={code}
+alterparam sela={sela}
+alterparam selb={selb}
+alterparam armv={armv}
+reset
+op
+"""
+CMBRANCH = """alter @v.xdut.xc.x{br}.xl.vprb[acmag]=1
+ac dec 20 1k 1g
+let tcm = -v(xdut.xc.x{br}.xl.cm)/v(xdut.xc.x{br}.xl.cma)
+let tcmdb = db(tcm)
+let tcmph = 180/pi*cph(tcm)
+let ugf = -1
+let phu = 999
+let gdc = 999
+meas ac ugf when tcmdb=0 fall=1
+meas ac phu find tcmph when tcmdb=0 fall=1
+meas ac gdc find tcmdb at=1k
+echo "CMLOOP {bl} {bias} {br} $&ugf $&phu $&gdc"
+alter @v.xdut.xc.x{br}.xl.vprb[acmag]=0
 """
 
 TABLE = """let tph = 180/pi*cph(t)
@@ -108,12 +137,13 @@ def main() -> None:
         # 2. that branch's sweeps: at hold bias (ARM low: one operating point, found from a
         # zero start as always) and at boost bias from the state the transient left
         for bias, armv, sets_here in (("hold", 0, ""), ("boost", 1, nodeset)):
-            runs = []
+            runs = [CMRUN.format(code=20, armv=armv, **sel)] + \
+                [CMBRANCH.format(bl=bl, bias=bias, br=br) for br in "ab"]
             for k, code in enumerate(codes):
                 n += 1
                 runs.append(RUN.format(
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
-                    prev=f"ac{2 * k + 1}", **sel,
+                    prev=f"ac{2 * k + 3}", **sel,
                     table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
             deck = re.sub(r"^@NODESET@$", lambda _: sets_here, deck0, flags=re.M)
             deck = re.sub(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
@@ -129,6 +159,18 @@ def main() -> None:
                re.findall(r"^BIAS (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+)", log, re.M)]
     if len(bias_ok) != n or not all(bias_ok):
         sys.exit(f"stability: {bias_ok.count(False)} of {n} sweeps were not at the bias they claim")
+    # the pair's own margin, V_DS - V_DSsat of both devices of the branch under test
+    pair = [(b, bias, min(float(m1), float(m2))) for _, b, bias, m1, m2 in
+            re.findall(r"^PAIR (\d+) ([ab]) (hold|boost) ([-0-9.eE+]+) ([-0-9.eE+]+)", log, re.M)]
+    if len(pair) != n:
+        sys.exit(f"stability: {len(pair)} of {n} sweeps printed the pair's margin")
+    # the common-mode loops: both branches at each deck's operating point (selected and idle)
+    cml = [(b, bias, br, float(f), float(ph), float(g)) for b, bias, br, f, ph, g in
+           re.findall(r"^CMLOOP ([ab]) (hold|boost) ([ab]) ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)",
+                      log, re.M)]
+    # a failed meas keeps the -1 / 999 set before it
+    if len(cml) != 8 or any(c[3] <= 0 or c[4] > 900 or c[5] > 900 for c in cml):
+        sys.exit(f"stability: {len(cml)} of 8 common-mode loop sweeps, some without a crossing: {cml}")
     worst = max(res, key=lambda r: r[3])
     print(f"loop_gain_max_db = {worst[3]:.3f}")
     print(f"worst_code = {worst[0]}")
@@ -139,6 +181,16 @@ def main() -> None:
         print(f"plateau_c31_db = {float(plat.group(1)):.3f}")
     for bias in ("hold", "boost"):
         print(f"loop_gain_max_{bias}_db = {max(r[3] for r in res if r[2] == bias):.3f}")
+        print(f"pair_margin_{bias}_min_mv = {1e3 * min(p[2] for p in pair if p[1] == bias):.1f}")
+    print(f"pair_margin_min_mv = {1e3 * min(p[2] for p in pair):.1f}")
+    # phase margin: 180 degrees plus the phase where |T| falls through 1; the idle branch is
+    # the one not selected in that deck
+    for state, pick in (("active", lambda c: c[0] == c[2]), ("idle", lambda c: c[0] != c[2])):
+        sel = [c for c in cml if pick(c)]
+        print(f"cm_pm_{state}_min_deg = {min(180 + c[4] for c in sel):.1f}")
+        print(f"cm_ugf_{state}_min_mhz = {min(c[3] for c in sel) / 1e6:.3g}")
+        print(f"cm_gain_dc_{state}_min_db = {min(c[5] for c in sel):.1f}")
+    print(f"cm_pm_min_deg = {min(180 + c[4] for c in cml):.1f}")
     if only is not None:
         # the curves, for make stability CODE=N (the tool keeps only figures on its output)
         text = []

@@ -7,21 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -40 120 -40 {}
-L 4 120 -40 120 40 {}
-L 4 -120 40 120 40 {}
-L 4 -120 -40 -120 40 {}
-L 4 -140 -20 -120 -20 {}
-L 4 -140 0 -120 0 {}
-L 4 -140 20 -120 20 {}
-L 4 0 40 0 60 {}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=IREF_H dir=inout}
-B 5 -142.5 -2.5 -137.5 2.5 {name=IREF_B dir=inout}
-B 5 -142.5 17.5 -137.5 22.5 {name=IREF_D dir=inout}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-T {IREF_H} -115 -26 0 0 0.2 0.2 {}
-T {IREF_B} -115 -6 0 0 0.2 0.2 {}
-T {IREF_D} -115 14 0 0 0.2 0.2 {}
-T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
-T {@symname} -120 -66 0 0 0.3 0.3 {}
-T {@name} 120 -64 0 1 0.25 0.25 {}
+L 4 -120 -70 120 -70 {}
+L 4 120 -70 120 70 {}
+L 4 -120 70 120 70 {}
+L 4 -120 -70 -120 70 {}
+L 4 -140 -50 -120 -50 {}
+B 5 -142.5 -52.5 -137.5 -47.5 {name=IREF_H dir=inout}
+T {IREF_H} -115 -56 0 0 0.2 0.2 {}
+L 4 -140 -30 -120 -30 {}
+B 5 -142.5 -32.5 -137.5 -27.5 {name=IREF_B dir=inout}
+T {IREF_B} -115 -36 0 0 0.2 0.2 {}
+L 4 -140 -10 -120 -10 {}
+B 5 -142.5 -12.5 -137.5 -7.5 {name=IREF_D dir=inout}
+T {IREF_D} -115 -16 0 0 0.2 0.2 {}
+L 4 -140 10 -120 10 {}
+B 5 -142.5 7.5 -137.5 12.5 {name=VCMR dir=out}
+T {VCMR} -115 4 0 0 0.2 0.2 {}
+L 4 -140 30 -120 30 {}
+B 5 -142.5 27.5 -137.5 32.5 {name=VDD dir=inout}
+T {VDD} -115 24 0 0 0.2 0.2 {}
+L 4 -140 50 -120 50 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=VSS dir=inout}
+T {VSS} -115 44 0 0 0.2 0.2 {}
+T {@symname} -120 -96 0 0 0.3 0.3 {}
+T {@name} 120 -94 0 1 0.25 0.25 {}

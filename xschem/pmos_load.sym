@@ -7,21 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -20 120 -20 {}
-L 4 120 -20 120 20 {}
-L 4 -120 20 120 20 {}
-L 4 -120 -20 -120 20 {}
-L 4 -140 0 -120 0 {}
-L 4 0 -40 0 -20 {}
-L 4 -20 20 -20 40 {}
-L 4 20 20 20 40 {}
-B 5 -22.5 37.5 -17.5 42.5 {name=DP dir=inout}
-B 5 17.5 37.5 22.5 42.5 {name=DN dir=inout}
-B 5 -142.5 -2.5 -137.5 2.5 {name=BSTB dir=in}
-B 5 -2.5 -42.5 2.5 -37.5 {name=VDD dir=inout}
-T {BSTB} -115 -6 0 0 0.2 0.2 {}
-T {VDD} 0 -17 0 0 0.2 0.2 {hcenter=true}
-T {DP} -20 5 0 0 0.2 0.2 {hcenter=true}
-T {DN} 20 5 0 0 0.2 0.2 {hcenter=true}
-T {@symname} -120 -46 0 0 0.3 0.3 {}
-T {@name} 120 -44 0 1 0.25 0.25 {}
+L 4 -120 -90 120 -90 {}
+L 4 120 -90 120 90 {}
+L 4 -120 90 120 90 {}
+L 4 -120 -90 -120 90 {}
+L 4 -140 -70 -120 -70 {}
+B 5 -142.5 -72.5 -137.5 -67.5 {name=DP dir=inout}
+T {DP} -115 -76 0 0 0.2 0.2 {}
+L 4 -140 -50 -120 -50 {}
+B 5 -142.5 -52.5 -137.5 -47.5 {name=DN dir=inout}
+T {DN} -115 -56 0 0 0.2 0.2 {}
+L 4 -140 -30 -120 -30 {}
+B 5 -142.5 -32.5 -137.5 -27.5 {name=SELB dir=in}
+T {SELB} -115 -36 0 0 0.2 0.2 {}
+L 4 -140 -10 -120 -10 {}
+B 5 -142.5 -12.5 -137.5 -7.5 {name=BSTB dir=in}
+T {BSTB} -115 -16 0 0 0.2 0.2 {}
+L 4 -140 10 -120 10 {}
+B 5 -142.5 7.5 -137.5 12.5 {name=VCMR dir=in}
+T {VCMR} -115 4 0 0 0.2 0.2 {}
+L 4 -140 30 -120 30 {}
+B 5 -142.5 27.5 -137.5 32.5 {name=VBH dir=in}
+T {VBH} -115 24 0 0 0.2 0.2 {}
+L 4 -140 50 -120 50 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=VDD dir=inout}
+T {VDD} -115 44 0 0 0.2 0.2 {}
+L 4 -140 70 -120 70 {}
+B 5 -142.5 67.5 -137.5 72.5 {name=VSS dir=inout}
+T {VSS} -115 64 0 0 0.2 0.2 {}
+T {@symname} -120 -116 0 0 0.3 0.3 {}
+T {@name} 120 -114 0 1 0.25 0.25 {}

@@ -5,31 +5,33 @@ V {}
 S {}
 E {}
 T {sel_switch: transmission gates from a branch's drains to the shared outputs
-(detector and output inverters). They carry no DC.} -420 -300 0 0 0.4 0.4 {}
-T {TG NMOS 10u/0.13u ng=2, with P1: at the FSK
-overlap the old tank charges the new one through
-two of them: seed 15-17 mV in the 31 ns overlap
-(pattern bench, typical), 6 mV at 4u/8u} -60 66 0 0 0.25 0.25 {}
-T {TG PMOS 20u/0.13u ng=2: off C 17 fF a side
-at DP (AC, typical; <= 25 fF budget)} 300 66 0 0 0.25 0.25 {}
-T {twin of N1 (DN to OUTN)} -60 306 0 0 0.25 0.25 {}
-T {twin of P1 (DN to OUTN)} 300 306 0 0 0.25 0.25 {}
+OUTP/OUTN (detector and driver); they carry no DC.} -420 -300 0 0 0.4 0.4 {}
+T {NMOS 2u/0.13u: conducts only when the
+common mode dips (start-up, boost edges);
+at 0.68 VDD its V_GS is under threshold} -60 66 0 0 0.25 0.25 {}
+T {PMOS 32u/0.13u, n-well on the tank
+side (no body effect): -0.35 dB on
+140 mV into 100 fF at slow_cold
+(0.92 dB with the well on VDD);
+off 23 fF a side} 260 66 0 0 0.25 0.25 {}
+T {twin of N1 (DN to OUTN)} 580 66 0 0 0.25 0.25 {}
+T {twin of P1 (DN to OUTN)} 900 66 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=SEL}
 N 20 -50 20 -30 {lab=DP}
 N 20 30 20 50 {lab=OUTP}
-N 20 0 140 0 {lab=VSS}
-N 320 0 340 0 {lab=SELB}
-N 380 -50 380 -30 {lab=OUTP}
-N 380 30 380 50 {lab=DP}
-N 380 0 500 0 {lab=VDD}
-N -40 240 -20 240 {lab=SEL}
-N 20 190 20 210 {lab=DN}
-N 20 270 20 290 {lab=OUTN}
-N 20 240 140 240 {lab=VSS}
-N 320 240 340 240 {lab=SELB}
-N 380 190 380 210 {lab=OUTN}
-N 380 270 380 290 {lab=DN}
-N 380 240 500 240 {lab=VDD}
+N 20 0 60 0 {lab=VSS}
+N 280 0 300 0 {lab=SELB}
+N 340 -50 340 -30 {lab=OUTP}
+N 340 30 340 50 {lab=DP}
+N 340 0 380 0 {lab=DP}
+N 600 0 620 0 {lab=SEL}
+N 660 -50 660 -30 {lab=DN}
+N 660 30 660 50 {lab=OUTN}
+N 660 0 700 0 {lab=VSS}
+N 920 0 940 0 {lab=SELB}
+N 980 -50 980 -30 {lab=OUTN}
+N 980 30 980 50 {lab=DN}
+N 980 0 1020 0 {lab=DN}
 C {iopin.sym} -400 -120 0 0 {name=p1 lab=DP}
 C {iopin.sym} -400 -90 0 0 {name=p2 lab=DN}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=OUTP}
@@ -38,23 +40,23 @@ C {ipin.sym} -400 0 0 0 {name=p5 lab=SEL}
 C {ipin.sym} -400 30 0 0 {name=p6 lab=SELB}
 C {iopin.sym} -400 60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 90 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=N1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 0 0 0 {name=l9 lab=SEL}
-C {lab_pin.sym} 20 -50 0 1 {name=l10 lab=DP}
-C {lab_pin.sym} 20 50 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 140 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=P1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 0 0 0 {name=l13 lab=SELB}
-C {lab_pin.sym} 380 -50 0 1 {name=l14 lab=OUTP}
-C {lab_pin.sym} 380 50 0 1 {name=l15 lab=DP}
-C {lab_pin.sym} 500 0 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=N2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 240 0 0 {name=l17 lab=SEL}
-C {lab_pin.sym} 20 190 0 1 {name=l18 lab=DN}
-C {lab_pin.sym} 20 290 0 1 {name=l19 lab=OUTN}
-C {lab_pin.sym} 140 240 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 240 0 0 {name=P2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 240 0 0 {name=l21 lab=SELB}
-C {lab_pin.sym} 380 190 0 1 {name=l22 lab=OUTN}
-C {lab_pin.sym} 380 290 0 1 {name=l23 lab=DN}
-C {lab_pin.sym} 500 240 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=N1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 0 0 0 {name=l1 lab=SEL}
+C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=DP}
+C {lab_pin.sym} 20 50 0 1 {name=l3 lab=OUTP}
+C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=P1 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 0 0 0 {name=l5 lab=SELB}
+C {lab_pin.sym} 340 -50 0 1 {name=l6 lab=OUTP}
+C {lab_pin.sym} 340 50 0 1 {name=l7 lab=DP}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=DP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=N2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 0 0 0 {name=l9 lab=SEL}
+C {lab_pin.sym} 660 -50 0 1 {name=l10 lab=DN}
+C {lab_pin.sym} 660 50 0 1 {name=l11 lab=OUTN}
+C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=P2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 0 0 0 {name=l13 lab=SELB}
+C {lab_pin.sym} 980 -50 0 1 {name=l14 lab=OUTN}
+C {lab_pin.sym} 980 50 0 1 {name=l15 lab=DN}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=DN}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {xc_couple: AC cross-coupling of the pair through MIM, gates biased from VBD
-through rppd. No DC path from drain to gate (review R7).} -420 -300 0 0 0.4 0.4 {}
+through rppd. No DC path from drain to gate, so no loop below the high-pass.} -420 -300 0 0 0.4 0.4 {}
 T {~1.6 pF, ~5x the pair's gate C
 (~0.3 pF at 128u): coupling ~0.85} -60 66 0 0 0.25 0.25 {}
 T {twin of C1 (DP to GN)} -60 306 0 0 0.25 0.25 {}

@@ -7,9 +7,10 @@ E {}
 T {xcp_pair: cross-coupled NMOS pair of one resonator branch. Gates are brought
 out: the cross-coupling is through MIM capacitors (xc_couple), not wires.} -420 -300 0 0 0.4 0.4 {}
 T {128u/0.13u ng=16 (8u fingers): near its weak-
-inversion g_m at the 0.28 mA hold (net -1.95 mS
-against the resonator's 0.98 mS: M_hold ~2,
-A_hold ~0.29 V); M ~5 at 1.6 mA boost; min L
+inversion g_m at the 0.25 mA hold: the branch
+gives -1.7 to -2.0 mS at hold and -4.9 to -5.5 mS
+at boost, against ~1.07 mS of the loaded
+resonator (branch bench, four corners); min L
 for f_T; gate out: MIM cross-coupling} -60 66 0 0 0.25 0.25 {}
 T {twin of M1 (N half); 16 fingers of 8u} 260 66 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=GP}

@@ -214,3 +214,75 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   resonator alone, has no supply.
 - **Fix:** both rows run at typical only, with that reason (signoff/avelyn.toml); run3 judged
   them: 1.655% and 2.06 ppm, met.
+
+## 18. The pair sat in triode at the slow corners, so the hold amplitude was voltage-limited
+- **Failed:** amplitude bench of the first cut: 51–116 mV at slow_cold and 63–145 mV at
+  slow_hot (limit 200 mV), and from that one cause the transition, enable, boost-end, boost-charge
+  and driver-swing rows at the slow corners.
+- **Cause:** the pair's gate bias VBD was a ground-referred diode plus 0.2 V (0.97 V at
+  slow_cold) while the drains' common mode was VDD − V_SG of the load (0.49 V there): the pair's
+  V_DS − V_DSsat was −17 mV at slow_cold and −40 mV at slow_hot at hold, and the largest swing
+  before triode about 44 mV. No gate bias alone closes it: with V_G eliminated the hold stack
+  needs V_CM ≥ switch + tail V_DS + overdrive + (1 + k)·A_edge/2 ≈ 0.52 V at slow_cold for
+  A_edge = 250 mV, against 0.485 V.
+- **Fix:** the drains' common mode is held by a loop, not by V_SG. Each pmos_load senses it
+  through its rppd pair and a 5-transistor amplifier drives the legs' gates towards
+  VCMR = 0.68 VDD (an rppd divider in bias_ref, so the ratio holds at every rppd corner). The
+  load has a leg for each tail state (keep-alive always, hold switched by SELB, boost by BSTB),
+  sized in the tails' ratio 1 : 31 : 150, so the gate voltage hardly moves between states and
+  the loop only trims. The gate bias VBD is V_S + V_GS of one pair finger at the pair's hold
+  density (16 µA in 8 µm, as 256 µA in 128 µm) over an rppd, so the pair's sources sit at
+  about 0.4 V at hold whatever the corner. The tails keep their drain switches, 4 times wider
+  for hold: with the common mode at 0.73 V at 1.08 V the stack has 0.2 V to spare, and a
+  switch at the tail's gate would have to pass VBH (0.46 V at slow_cold) with an NMOS or PMOS
+  whose threshold with body effect is above what 1.08 V leaves it.
+- **Stack budget** (branch bench: one branch with its resonator and 50 fF on OUTP/OUTN, `op`,
+  hold and boost bias, code 20, 2026-12-20):
+
+  | | slow_cold hold | slow_cold boost | slow_hot hold | slow_hot boost |
+  |---|---|---|---|---|
+  | V_CM (VCMR 0.734 V) | 0.733 | 0.734 | 0.732 | 0.734 |
+  | load V_SD, leg switch drop | 0.347, 30 mV | 0.346, 18 mV | 0.348, 36 mV | 0.346, 21 mV |
+  | pair gate V_G | 0.956 | 0.956 | 0.890 | 0.890 |
+  | pair sources V_S | 0.399 | 0.319 | 0.407 | 0.313 |
+  | pair V_DS − V_DSsat | 0.231 | 0.277 | 0.184 | 0.250 |
+  | tail switch drop | 28 mV | 40 mV | 24 mV | 38 mV |
+  | tail V_DS (V_DSsat) | 0.372 (0.121) | 0.279 (0.134) | 0.383 (0.172) | 0.276 (0.194) |
+
+  At boost V_S ≥ switch + V_DSsat + 0.05 V holds with 95 mV to spare at slow_cold and 31 mV
+  at slow_hot (0.313 against 0.282 V), which is why the boost tail went to 3 µm fingers
+  (360u/1u, V_DSsat 0.194 V at slow_hot against 0.216 V with 2 µm fingers) and V_S to 0.4 V.
+  The swing before the pair leaves saturation, A_edge = 2(V_CM − V_S − V_ov)/(1 + k) with
+  k = 0.84, is 0.33 V at slow_cold and 0.35 V at slow_hot. Branch bench transients (4 µs, the
+  boost to 0.7 µs, then hold): 279 / 261 / 291 / 303 mV across the tank at slow_cold / slow_hot
+  / typical / fast_cold, still rising at slow_hot; 241 mV at OUTP/OUTN at slow_cold before the
+  switch's well went to the tank side (note 19).
+- **The loop** (branch bench, the loop opened at the amplifier's input by voltage injection):
+  DC gain 52–59 dB; selected branch (hold and boost) unity gain at 4.9–10 MHz with 66–91° of
+  phase margin. The idle branch (keep-alive only) has two low poles and had 30° until a zero
+  was added at the legs' gates (30 kΩ with 4 pF to VDD): 50–58°. The stability bench now prints
+  both, and the pair's margin, at every corner (rows `cm_loop`, `pair_margin`).
+
+## 19. The select switches clipped the tone at slow_cold on the new common mode
+- **Failed:** branch bench, slow_cold: 279 mV across the tank but 241 mV at OUTP/OUTN (−1.3 dB).
+- **Cause:** on a 0.73 V common mode at 1.08 V the NMOS half has V_GS = 0.35 V and never
+  conducts; the PMOS half has V_SG = 0.73 V against a threshold raised by body effect (well on
+  VDD), so on the trough of each cycle it nearly opens and OUTP/OUTN stop following.
+- **Fix:** the PMOS half is 32u/0.13u with its n-well on the tank side (no body effect), the
+  NMOS half 2u for the common-mode dips at start-up and at boost edges. Switch alone, 140 mV
+  peak a side into 100 fF, slow_cold: −0.35 dB (−0.92 dB with the well on VDD, 32u); off
+  capacitance 23 fF a side (AC at 906 MHz).
+
+## 20. The common mode fell 360 mV at every boost's start
+- **Failed:** pattern bench at the four corners on the new load (lead's run of the circuit of
+  note 18, old detector and driver): `cm_step` −339 to −366 mV, tail V_DS down to 72 mV, the
+  common mode back only after about 100 ns; +130 to −166 mV at each boost's end.
+- **Cause:** the boost legs are switched at their common source LB. Off, LB floats down to
+  about 0.82 V (typical), so the legs' channels are gone; when BSTB closes the switch LB steps
+  0.37 V and the channels form, drawing their charge from the legs' gate node G through C_gs.
+  G rose 0.1 V (branch bench, typical), the legs carried a fraction of their current, and the
+  loop took its own settling time to bring G back. The same charge returns at the boost's end.
+- **Fix:** a 0.4 pF MIM from BSTB to G. BSTB falls by VDD as LB rises, so it takes the same
+  charge from G in the other direction. Branch bench, a boost step with no oscillation: the
+  common mode dips 10–12 mV and jumps at most 6 mV at the end at the four corners (0.5 and
+  0.6 pF gave 12–17 mV, the cancellation is broad).
