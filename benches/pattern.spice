@@ -13,11 +13,15 @@
 * Controller: rtl/boost_ctrl.sv in Icarus through d_cosim (build/rtl/boost_ctrl_cosim.vvp, made
 * by `make rtl`), limit = 48 clocks (1.5 us), blank = 6: RDY_EN 7 clocks (219 ns) after ARM,
 * twice the time the detector took to recover from the common-mode step of select and boost.
+* Clock, reset, enable and data reach the controller through 500 ohm sources with 1 ns edges,
+* and its outputs reach the IP through the kit's buffers on a supply of their own
+* (benches/drive.spice); DRV drives the driver's next stage.
 .include $ROOT/benches/common.spice
+.include $ROOT/benches/drive.spice
 .options method=trap
 * reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
 * envelope (doc/design-notes.md, note 10)
-.param t_en=0.2u tb=4u tph=7.8125n tr=0.1n
+.param t_en=0.2u tb=4u tph=7.8125n tr=1n
 
 * seeded noise across each resonator (tranbench writes these, sized from .noise)
 .include noise_a.inc
@@ -25,31 +29,44 @@
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
+XLOAD drv vddn 0 drv_load
 
-* bench clock, reset, enable and data
+* bench clock, reset, enable and data, through the pins into the controller's input buffers
 VHI hi 0 {vdd}
 VLO lo 0 0
-VCLK clk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
-VRST rst_n 0 pwl(0 0 50n 0 '50n+tr' {vdd})
-VEN en 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
-VDATA data 0 pwl(0 0 '1*tb+1*tph' 0 '1*tb+1*tph+tr' {vdd} '2*tb+2*tph' {vdd} '2*tb+2*tph+tr' 0
+VCLK clk_s 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
+VRST rst_n_s 0 pwl(0 0 50n 0 '50n+tr' {vdd})
+VEN en_s 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
+VDATA data_s 0 pwl(0 0 '1*tb+1*tph' 0 '1*tb+1*tph+tr' {vdd} '2*tb+2*tph' {vdd} '2*tb+2*tph+tr' 0
 + '3*tb+3*tph' 0 '3*tb+3*tph+tr' {vdd} '4*tb+4*tph' {vdd} '4*tb+4*tph+tr' 0)
+
+XSCLK clk_s clk clk_c vddl 0 ctrl_src
+XSRST rst_n_s rst_n rst_n_c vddl 0 ctrl_src
+XSEN en_s en en_c vddl 0 ctrl_src
+XSDATA data_s data data_c vddl 0 ctrl_src
+XRRDY ready ready_c vddl 0 ctrl_rx
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
 * d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 6 = 110
-AADC [clk rst_n en data ready hi hi lo lo lo lo hi hi lo]
+AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo hi hi lo]
 + [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
 ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl
 .model ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/boost_ctrl_cosim.vvp"] delay=100p)
 .model d2a dac_bridge(out_low=0 out_high={vdd} out_undef=0.6 t_rise=100p t_fall=100p)
-ADAC [d_sel_a d_sel_b d_arm d_ready_en] [sel_a sel_b arm rdy_en] d2a
+ADAC [d_sel_a d_sel_b d_arm d_ready_en] [sel_a_c sel_b_c arm_c rdy_en_c] d2a
+
+* controller outputs to the IP through its output buffers
+XBSELA sel_a_c sel_a vddl 0 ctrl_out
+XBSELB sel_b_c sel_b vddl 0 ctrl_out
+XBARM arm_c arm vddl 0 ctrl_out
+XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 
 .save v(outp) v(outn) v(ra_p) v(ra_n) v(rb_p) v(rb_n) v(data) v(en) v(arm) v(ready) v(rdy_en)
 + v(sel_a) v(sel_b) v(drv) v(xdut.xl.ba) v(xdut.xl.bb)
-+ v(xdut.xl.xc.xa.xl.cm) v(xdut.xl.xc.xb.xl.cm)
-+ v(xdut.xl.xc.xa.xt.hp) v(xdut.xl.xc.xa.xt.hn) v(xdut.xl.xc.xa.xt.bp) v(xdut.xl.xc.xa.xt.bn)
-+ v(xdut.xl.xc.xb.xt.hp) v(xdut.xl.xc.xb.xt.hn) v(xdut.xl.xc.xb.xt.bp) v(xdut.xl.xc.xb.xt.bn)
++ v(xdut.xl.xla.cm) v(xdut.xl.xlb.cm)
++ v(xdut.xl.xc.xta.hp) v(xdut.xl.xc.xta.hn) v(xdut.xl.xc.xta.bp) v(xdut.xl.xc.xta.bn)
++ v(xdut.xl.xc.xtb.hp) v(xdut.xl.xc.xtb.hn) v(xdut.xl.xc.xtb.bp) v(xdut.xl.xc.xtb.bn)
 + i(vdd)
 .tran 55p 20u 0 55p
 .control

@@ -205,7 +205,7 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
 
         # boosted branch's common mode against its settled hold value: the largest deviation
         # over the boost from its first instant, and over the 100 ns after it
-        cm = d[f"xdut.xl.xc.x{new}.xl.cm"]
+        cm = d[f"xdut.xl.xl{new}.cm"]
         cm_hold = np.mean(cm[settled])
         for key, lo, hi in (("cm_step_mv", b_on, b_off), ("cm_end_jump_mv", b_off, b_off + AFTER_BOOST)):
             dev = cm[(t >= lo) & (t <= hi)] - cm_hold
@@ -258,7 +258,7 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         for t_b in np.concatenate([crossings(t, d[f"xdut.xl.b{b}"], half, r) for r in (True, False)]):
             steady &= ~((t >= t_b) & (t < t_b + 60e-9))
         for side in "pn":
-            hold_tail, boost_tail = d[f"xdut.xl.xc.x{b}.xt.h{side}"], d[f"xdut.xl.xc.x{b}.xt.b{side}"]
+            hold_tail, boost_tail = d[f"xdut.xl.xc.xt{b}.h{side}"], d[f"xdut.xl.xc.xt{b}.b{side}"]
             vds.append(np.min(hold_tail[on]) if on.any() else np.nan)
             if bo.any():
                 vds.append(np.min(boost_tail[bo]))

@@ -34,7 +34,7 @@ tran 0.5n 600n
 set filetype=binary
 write bias_{bl}.raw
 """
-VARM_RAMP = "VARM arm 0 pwl(0 0 10n {vdd} 600n {vdd})"
+VARM_RAMP = "VARM arm_c 0 pwl(0 0 10n {vdd} 600n {vdd})"
 
 RUN = """alterparam code={code}
 alterparam sela={sela}
@@ -44,8 +44,8 @@ reset
 op
 let bst = v(xdut.b{bl})
 echo "BIAS {code} {bl} {bias} $&bst"
-let pm1 = @n.xdut.xc.x{bl}.xp.xm1.nsg13_lv_nmos[vds]-@n.xdut.xc.x{bl}.xp.xm1.nsg13_lv_nmos[vdss]
-let pm2 = @n.xdut.xc.x{bl}.xp.xm2.nsg13_lv_nmos[vds]-@n.xdut.xc.x{bl}.xp.xm2.nsg13_lv_nmos[vdss]
+let pm1 = @n.xdut.xc.xp{bl}.xm1.nsg13_lv_nmos[vds]-@n.xdut.xc.xp{bl}.xm1.nsg13_lv_nmos[vdss]
+let pm2 = @n.xdut.xc.xp{bl}.xm2.nsg13_lv_nmos[vds]-@n.xdut.xc.xp{bl}.xm2.nsg13_lv_nmos[vdss]
 echo "PAIR {code} {bl} {bias} $&pm1 $&pm2"
 alter @VZP{b}[acmag]=0.5
 alter @VZN{b}[acmag]=0.5
@@ -85,9 +85,9 @@ alterparam armv={armv}
 reset
 op
 """
-CMBRANCH = """alter @v.xdut.xc.x{br}.xl.vprb[acmag]=1
+CMBRANCH = """alter @v.xdut.xl{br}.vprb[acmag]=1
 ac dec 20 1k 1g
-let tcm = -v(xdut.xc.x{br}.xl.cm)/v(xdut.xc.x{br}.xl.cma)
+let tcm = -v(xdut.xl{br}.cm)/v(xdut.xl{br}.cma)
 let tcmdb = db(tcm)
 let tcmph = 180/pi*cph(tcm)
 let ugf = -1
@@ -97,7 +97,7 @@ meas ac ugf when tcmdb=0 fall=1
 meas ac phu find tcmph when tcmdb=0 fall=1
 meas ac gdc find tcmdb at=1k
 echo "CMLOOP {bl} {bias} {br} $&ugf $&phu $&gdc"
-alter @v.xdut.xc.x{br}.xl.vprb[acmag]=0
+alter @v.xdut.xl{br}.vprb[acmag]=0
 """
 
 TABLE = """let tph = 180/pi*cph(t)
@@ -117,13 +117,13 @@ def main() -> None:
     deck0 = tb.compose(tb.ROOT / "benches/stability.spice")
     if len(re.findall(r"^@RUNS@$", deck0, re.M)) != 1 or \
             len(re.findall(r"^@NODESET@$", deck0, re.M)) != 1 or \
-            len(re.findall(r"^VARM arm 0 .*$", deck0, re.M)) != 1:
+            len(re.findall(r"^VARM arm_c 0 .*$", deck0, re.M)) != 1:
         sys.exit("stability: the deck needs one line each of @RUNS@, @NODESET@ and VARM")
     log, n = "", 0
     for bl in "ab":
         sel = dict(sela=int(bl == "a"), selb=int(bl == "b"))
         # 1. the boost bias by a transient from the hold bias
-        tran = re.sub(r"^VARM arm 0 .*$", lambda _: VARM_RAMP, deck0, flags=re.M)
+        tran = re.sub(r"^VARM arm_c 0 .*$", lambda _: VARM_RAMP, deck0, flags=re.M)
         tran = re.sub(r"^@NODESET@$", "", tran, flags=re.M)
         tran = re.sub(r"^@RUNS@$", lambda _: TRAN.format(code=codes[-1], bl=bl, **sel),
                       tran, flags=re.M)

@@ -42,6 +42,8 @@
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready cpa cna gpa gna cpb cnb gpb gnb avelyn_osc_loops
+XLOAD drv vddn 0 drv_load
+XRRDY ready ready_c vddl 0 ctrl_rx
 * branch A's break
 VZPA gpa cpa dc 0 ac 0
 VZNA gna cna dc 0 ac 0
@@ -53,10 +55,15 @@ VZNB gnb cnb dc 0 ac 0
 IZPB 0 gpb dc 0 ac 0
 IZNB 0 gnb dc 0 ac 0
 * bias: the branch under test selected; boost bias is ARM high with RDY_EN low (nothing ends it)
-VSELA sel_a 0 {vdd*sela}
-VSELB sel_b 0 {vdd*selb}
-VARM arm 0 {vdd*armv}
-VREN rdy_en 0 0
+.include $ROOT/benches/drive.spice
+VSELA sel_a_c 0 {vdd*sela}
+VSELB sel_b_c 0 {vdd*selb}
+VARM arm_c 0 {vdd*armv}
+VREN rdy_en_c 0 0
+XBSELA sel_a_c sel_a vddl 0 ctrl_out
+XBSELB sel_b_c sel_b vddl 0 ctrl_out
+XBARM arm_c arm vddl 0 ctrl_out
+XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 * gate_drv's latch is bistable while ARM is high and READY AND RDY_EN is low; in the product ARM
 * rises from low, where the latch is reset (Q = 0, boost allowed). A DC operating point has no
 * history, and at slow_hot, slow_cold and fast_cold it settled with the latch set (boost off):

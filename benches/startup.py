@@ -31,7 +31,7 @@ def main() -> None:
     end = t >= t[-1] - WINDOW
 
     # common-mode loops
-    ref = d["xdut.xl.xc.vcmr"]
+    ref = d["xdut.xl.vcmr"]
     errors = []
     for branch in "ab":
         cm = 0.5 * (d[f"r{branch}_p"] + d[f"r{branch}_n"])

@@ -16,8 +16,8 @@ RSB sel_b 0 1k
 RAR arm 0 1k
 RRE rdy_en 0 1k
 
-.save v(vdd) v(xdut.xl.xc.xa.xl.cm) v(xdut.xl.xc.xb.xl.cm) v(xdut.xl.xc.vcmr)
-+ v(xdut.xl.xc.xa.xl.g) v(xdut.xl.xc.xb.xl.g) v(ra_p) v(ra_n) v(rb_p) v(rb_n) v(drv)
+.save v(vdd) v(xdut.xl.xla.cm) v(xdut.xl.xlb.cm) v(xdut.xl.vcmr)
++ v(xdut.xl.xla.g) v(xdut.xl.xlb.g) v(ra_p) v(ra_n) v(rb_p) v(rb_n) v(drv)
 .control
 let vfinal = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 1u $&vfinal ]

@@ -38,7 +38,7 @@ XR iref_h iref_b iref_d vcmr vdd 0 bias_ref
 * HOLD CURRENT
 * A bank of hold-tail fingers on VBH at the tails' settled V_DS; the reference amplitude scales
 * with its current, as the hold amplitude does.
-VHD hd 0 0.2
+VHD hd 0 0.35
 XHOLD hd iref_h 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m={n_hold}
 
 * DIFFERENTIAL TONE

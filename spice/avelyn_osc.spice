@@ -1,4 +1,4 @@
-* avelyn_osc: the whole analog circuit of Avelyn (hand-written SPICE above the xschem leaves)
+* avelyn_osc: the whole analog circuit of Avelyn
 *
 * Two subcircuits in this one block file:
 * - avelyn_osc_loops: everything, with each branch's cross-coupling loop brought out as ports
@@ -16,15 +16,21 @@
 *   SEL_A SEL_B ARM RDY_EN  from the controller (boost_ctrl); RDY_EN is the end of blanking
 *   READY                   to the controller: the detector says the new tone is up
 * The boost is ended asynchronously inside gate_drv on READY AND RDY_EN, and stays off until
-* ARM falls (review R1; second review, case 1).
+* ARM falls. avelyn_core is what is drawn; each branch's PMOS load with its common-mode loop,
+* the bias reference and the gates, detector and driver sit around it.
 .subckt avelyn_osc_loops VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D
 + D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY CPA CNA GPA GNA CPB CNB GPB GNB
-XC RA_P RA_N RB_P RB_N OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
-+ CPA CNA GPA GNA CPB CNB GPB GNB VDD VSS avelyn_core
+XC RA_P RA_N RB_P RB_N OUTP OUTN SA SNA BA SB SNB BB IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
++ CPA CNA GPA GNA CPB CNB GPB GNB VSS avelyn_core
+XLA RA_P RA_N SNA BNA VCMR IREF_H VDD VSS pmos_load
+XLB RB_P RB_N SNB BNB VCMR IREF_H VDD VSS pmos_load
+XR IREF_H IREF_B IREF_D VCMR VDD VSS bias_ref
 XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDD VSS gate_drv
 XD OUTP OUTN DET DREF IREF_H VDD VSS amp_det
 XK DET DREF READY ARM VDD VSS comp5t
-XI OUTP OUTN DRV VDD VSS drv_inv
+XI OUTP OUTN DRV IREF_H VDD VSS drv_inv
+XW OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D VCMR RA_P RA_N RB_P RB_N VSS
++ avelyn_wires
 .ends avelyn_osc_loops
 
 .subckt avelyn_osc VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D

@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -30 120 -30 {}
-L 4 120 -30 120 30 {}
-L 4 -120 30 120 30 {}
-L 4 -120 -30 -120 30 {}
-L 4 -140 -10 -120 -10 {}
-L 4 -140 10 -120 10 {}
-L 4 120 -10 140 -10 {}
-L 4 0 -50 0 -30 {}
-L 4 0 30 0 50 {}
-B 5 -142.5 -12.5 -137.5 -7.5 {name=IN dir=in}
-B 5 -142.5 7.5 -137.5 12.5 {name=INB dir=in}
-B 5 137.5 -12.5 142.5 -7.5 {name=OUT dir=out}
-B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}
-B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
-T {IN} -115 -16 0 0 0.2 0.2 {}
-T {INB} -115 4 0 0 0.2 0.2 {}
-T {OUT} 115 -16 0 1 0.2 0.2 {}
-T {VDD} 0 -27 0 0 0.2 0.2 {hcenter=true}
-T {VSS} 0 15 0 0 0.2 0.2 {hcenter=true}
-T {@symname} -120 -56 0 0 0.3 0.3 {}
-T {@name} 120 -54 0 1 0.25 0.25 {}
+L 4 -120 -40 120 -40 {}
+L 4 120 -40 120 40 {}
+L 4 -120 40 120 40 {}
+L 4 -120 -40 -120 40 {}
+L 4 -140 -20 -120 -20 {}
+L 4 -140 0 -120 0 {}
+L 4 -140 20 -120 20 {}
+L 4 120 -20 140 -20 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=IN dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=INB dir=in}
+B 5 137.5 -22.5 142.5 -17.5 {name=OUT dir=out}
+B 5 -142.5 17.5 -137.5 22.5 {name=VBH dir=in}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {IN} -115 -26 0 0 0.2 0.2 {}
+T {INB} -115 -6 0 0 0.2 0.2 {}
+T {VBH} -115 14 0 0 0.2 0.2 {}
+T {OUT} 115 -26 0 1 0.2 0.2 {}
+T {VDD} 0 -37 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -120 -66 0 0 0.3 0.3 {}
+T {@name} 120 -64 0 1 0.25 0.25 {}

@@ -38,10 +38,11 @@ T {reference input 2u/1u: VCMR =
 T {mirror diode 2u/1u} 580 786 0 0 0.25 0.25 {}
 T {mirror output onto G: CM up, G up,
 less load current (negative feedback)} 900 786 0 0 0.25 0.25 {}
-T {30 kOhm: with CZ a zero near 1.3 MHz;
+T {23 kOhm: with CZ a zero near 0.95 MHz;
 the idle branch's loop has two low
-poles (phase margin 30 deg without it)} -60 1026 0 0 0.25 0.25 {}
-T {~4 pF compensation} 260 1026 0 0 0.25 0.25 {}
+poles (30 deg of phase margin without it,
+51-54 deg with it; branch bench)} -60 1026 0 0 0.25 0.25 {}
+T {~7.3 pF compensation} 260 1026 0 0 0.25 0.25 {}
 T {~0.4 pF from BSTB onto G: as BSTB
 falls it takes from G the charge the
 boost legs' channels draw from it as
@@ -194,10 +195,10 @@ C {lab_pin.sym} 920 720 0 0 {name=l55 lab=D1}
 C {lab_pin.sym} 980 670 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 980 770 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 1020 720 0 1 {name=l58 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RZ w=0.5e-6 l=59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 910 0 1 {name=l59 lab=G}
 C {lab_pin.sym} 0 1010 0 1 {name=l60 lab=Z}
-C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=CZ w=51.7e-6 l=51.7e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=CZ w=70e-6 l=70e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 320 910 0 1 {name=l61 lab=Z}
 C {lab_pin.sym} 320 1010 0 1 {name=l62 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=CK w=16.3e-6 l=16.3e-6 model=cap_cmim spiceprefix=X m=1}

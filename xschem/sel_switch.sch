@@ -38,8 +38,7 @@ C {iopin.sym} -400 -60 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 -30 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -400 0 0 0 {name=p5 lab=SEL}
 C {ipin.sym} -400 30 0 0 {name=p6 lab=SELB}
-C {iopin.sym} -400 60 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 90 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 60 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=N1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=SEL}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=DP}

@@ -7,33 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -50 120 -50 {}
-L 4 120 -50 120 50 {}
-L 4 -120 50 120 50 {}
-L 4 -120 -50 -120 50 {}
-L 4 -140 -30 -120 -30 {}
-L 4 -140 -10 -120 -10 {}
-L 4 -140 10 -120 10 {}
-L 4 -140 30 -120 30 {}
-L 4 120 -30 140 -30 {}
-L 4 120 -10 140 -10 {}
-L 4 0 -70 0 -50 {}
-L 4 0 50 0 70 {}
-B 5 -142.5 -32.5 -137.5 -27.5 {name=DP dir=inout}
-B 5 -142.5 -12.5 -137.5 -7.5 {name=DN dir=inout}
-B 5 137.5 -32.5 142.5 -27.5 {name=OUTP dir=inout}
-B 5 137.5 -12.5 142.5 -7.5 {name=OUTN dir=inout}
-B 5 -142.5 7.5 -137.5 12.5 {name=SEL dir=in}
-B 5 -142.5 27.5 -137.5 32.5 {name=SELB dir=in}
-B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
-B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
-T {DP} -115 -36 0 0 0.2 0.2 {}
-T {DN} -115 -16 0 0 0.2 0.2 {}
-T {SEL} -115 4 0 0 0.2 0.2 {}
-T {SELB} -115 24 0 0 0.2 0.2 {}
-T {OUTP} 115 -36 0 1 0.2 0.2 {}
-T {OUTN} 115 -16 0 1 0.2 0.2 {}
-T {VDD} 0 -47 0 0 0.2 0.2 {hcenter=true}
-T {VSS} 0 35 0 0 0.2 0.2 {hcenter=true}
-T {@symname} -120 -76 0 0 0.3 0.3 {}
-T {@name} 120 -74 0 1 0.25 0.25 {}
+L 4 -120 -80 120 -80 {}
+L 4 120 -80 120 80 {}
+L 4 -120 80 120 80 {}
+L 4 -120 -80 -120 80 {}
+L 4 -140 -60 -120 -60 {}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=DP dir=inout}
+T {DP} -115 -66 0 0 0.2 0.2 {}
+L 4 -140 -40 -120 -40 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=DN dir=inout}
+T {DN} -115 -46 0 0 0.2 0.2 {}
+L 4 -140 -20 -120 -20 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=OUTP dir=inout}
+T {OUTP} -115 -26 0 0 0.2 0.2 {}
+L 4 -140 0 -120 0 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=OUTN dir=inout}
+T {OUTN} -115 -6 0 0 0.2 0.2 {}
+L 4 -140 20 -120 20 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=SEL dir=in}
+T {SEL} -115 14 0 0 0.2 0.2 {}
+L 4 -140 40 -120 40 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=SELB dir=in}
+T {SELB} -115 34 0 0 0.2 0.2 {}
+L 4 -140 60 -120 60 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=VSS dir=inout}
+T {VSS} -115 54 0 0 0.2 0.2 {}
+T {@symname} -120 -106 0 0 0.3 0.3 {}
+T {@name} 120 -104 0 1 0.25 0.25 {}

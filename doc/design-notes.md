@@ -260,8 +260,10 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **The loop** (branch bench, the loop opened at the amplifier's input by voltage injection):
   DC gain 52–59 dB; selected branch (hold and boost) unity gain at 4.9–10 MHz with 66–91° of
   phase margin. The idle branch (keep-alive only) has two low poles and had 30° until a zero
-  was added at the legs' gates (30 kΩ with 4 pF to VDD): 50–58°. The stability bench now prints
-  both, and the pair's margin, at every corner (rows `cm_loop`, `pair_margin`).
+  was added at the legs' gates: 30 kΩ with 4 pF to VDD gave 50–58° on the branch bench but
+  45.1° at slow_cold in the stability bench (the whole circuit, with note 20's capacitor on G);
+  23 kΩ with 7.3 pF gives 51–54° on the branch bench. The stability bench prints both states,
+  and the pair's margin, at every corner (rows `cm_loop`, `pair_margin`).
 
 ## 19. The select switches clipped the tone at slow_cold on the new common mode
 - **Failed:** branch bench, slow_cold: 279 mV across the tank but 241 mV at OUTP/OUTN (−1.3 dB).
@@ -286,3 +288,24 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   charge from G in the other direction. Branch bench, a boost step with no oscillation: the
   common mode dips 10–12 mV and jumps at most 6 mV at the end at the four corners (0.5 and
   0.6 pF gave 12–17 mV, the cancellation is broad).
+
+## 21. The driver inverter could not drive its next stage
+- **Failed:** one self-biased inverter (1.2u/3u), on 200 mV differential peak at 906 MHz with a
+  4x inverter and 10 fF on DRV, swung 16.7 / 6.3 / 4.3 / 34.4% of VDD at typical / slow_hot /
+  slow_cold / fast_cold and idled at 10.5–78 µA (driver deck, scratch runs).
+- **Cause:** one inverter's gain into about 30 fF at 906 MHz is only 1–2, and a self-biased
+  inverter's current is set by VDD less both thresholds: starved at ss and 1.08 V (where the
+  thresholds add up to more than VDD), heavy at ff and 1.32 V.
+- **Fix:** three class-AB stages with split gates. In each stage one gate is MIM-coupled and
+  self-biased through a resistor, the other DC-coupled as a mirror, so every stage's current is a
+  ratio of IREF_H whatever the corner. Driver bench (next stage 1.5u/2.25u and 20 fF): 99.3 /
+  95.7 / 99.8 / 99.6% of VDD on 200 mV at the four corners, 60 µA running at typical.
+
+## 22. rppd bias resistors loaded the driver's nodes
+- **Failed:** with rppd 150 µm (78 kΩ) as the stages' bias resistors, slow_hot reached 91.6% of
+  VDD at about 100 µA; with 40 µm (21 kΩ), 62%.
+- **Cause:** rppd carries 90 aF/µm² and 25 aF/µm of edge capacitance in the kit's model, about
+  7 fF at each end of 78 kΩ, on nodes of 5–10 fF.
+- **Fix:** rhigh, with a fifth of the capacitance for the same resistance: slow_hot 99% and the
+  current cut to 59 µA at typical. A departure from the rppd that the first cut used; rhigh is
+  the kit's high-resistance poly.
