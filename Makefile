@@ -3,13 +3,15 @@
 #   make typical          the whole circuit at 27 C, 1.2 V: 12-bit pseudo-random data at 250 kb/s;
 #                         prints each edge's transition time, the amplitude and the supply current
 #   make stability CODE=17  loop gain of each branch at one degeneration code, hold and boost
-#   make test             every test, then `signoff run signoff/avelyn.toml` (the sign-off)
+#   make core             the drawn core (layout/avelyn_core.tcl): DRC, LVS, extraction and its
+#                         own row (signoff run signoff/avelyn_core.toml)
+#   make test             every test, the core, then `signoff run signoff/avelyn.toml`
 #   make netlist          the leaf cells' netlists from xschem/ into spice/ (committed)
 #   make rtl | test-rtl   the boost controller's d_cosim image | its own bench and synthesis check
 #   make bench BENCH=x    one sign-off bench at the typical corner (while working)
 #
-# Corners, the drawn core, the model and the datasheet are not built yet (signoff/pending):
-#   make corners, make core, make model, make datasheet stop with that message.
+# The corners target, the model and the datasheet are not built yet (signoff/pending):
+#   make corners, make model, make datasheet stop with that message.
 
 .DEFAULT_GOAL := help
 SIGNOFF ?= signoff
@@ -19,12 +21,13 @@ CORNER  ?= typical
 
 include mk/netlist.mk
 include mk/rtl.mk
+include mk/core.mk
 
 .PHONY: help typical stability test check-netlist test-wave signoff bench corners core model \
         datasheet check-corner
 
 help:
-	@sed -n '3,14p' Makefile
+	@sed -n '3,16p' Makefile
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -52,10 +55,10 @@ test-wave:
 	@python3 tests/test_wave.py; wave=$$?; python3 tests/test_post.py; post=$$?; \
 	  test $$wave -eq 0 && test $$post -eq 0
 
-test: check-netlist test-rtl test-wave signoff
+test: check-netlist test-rtl test-wave core signoff
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
-corners core model datasheet:
+corners model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2

@@ -1,0 +1,76 @@
+* blockpower: supply current of each block at typical, one cold start of branch A then hold
+*
+* A bench-only top netlist: the instances of avelyn_osc_loops repeated here with the loops
+* closed, each block on a supply of its own at VDD. A port changed in either must be
+* changed here too (ngspice stops on a port count that does not match). VDD itself feeds only
+* the bench references. Run by tranbench like the other transient benches, for the seed noise.
+*   0.1 us   SEL_A, ARM: branch A starts from noise with its boost
+*   0.32 us  RDY_EN (7 clocks after ARM): READY ends the boost
+*   1.5 us   ARM and RDY_EN fall, as the controller drops them a few clocks after READY
+*   2.5 us   end. Idle is read over 0.02-0.09 us, hold over 2.0-2.5 us, the boost over ARM.
+.include $ROOT/benches/common.spice
+.include $ROOT/benches/drive.spice
+.options method=trap
+.param tr=0.1n tck=31.25n
+
+.include noise_a.inc
+.include noise_b.inc
+
+* BLOCK SUPPLIES
+VDDA vdd_a 0 {vdd}
+VDDB vdd_b 0 {vdd}
+VDDR vdd_r 0 {vdd}
+VDDG vdd_g 0 {vdd}
+VDDD vdd_d 0 {vdd}
+VDDK vdd_k 0 {vdd}
+VDDI vdd_i 0 {vdd}
+
+* AVELYN_OSC_LOOPS, A SUPPLY A BLOCK
+* The core draws no supply of its own: each branch's tails, pair and switches take their current
+* through that branch's load, so VDDA and VDDB carry the branch with its common-mode loop.
+.subckt power_osc_loops VDDA VDDB VDDR VDDG VDDD VDDK VDDI VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV
++ IREF_H IREF_B IREF_D D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY
+XC RA_P RA_N RB_P RB_N OUTP OUTN SA SNA BA SB SNB BB IREF_H IREF_B IREF_D D4 D3 D2 D1 D0
++ GA_P GA_N GA_P GA_N GB_P GB_N GB_P GB_N VSS avelyn_core
+XLA RA_P RA_N SNA BNA VCMR IREF_H VDDA VSS pmos_load
+XLB RB_P RB_N SNB BNB VCMR IREF_H VDDB VSS pmos_load
+XR IREF_H IREF_B IREF_D VCMR VDDR VSS bias_ref
+XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDDG VSS gate_drv
+XD OUTP OUTN DET DREF IREF_H VDDD VSS amp_det
+XK DET DREF READY ARM VDDK VSS comp5t
+XI OUTP OUTN DRV IREF_H VDDI VSS drv_inv
+XW OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D VCMR RA_P RA_N RB_P RB_N VSS
++ avelyn_wires
+.ends power_osc_loops
+
+* one level more, so that node names match those of avelyn_osc in tranbench's state check
+.subckt power_osc VDDA VDDB VDDR VDDG VDDD VDDK VDDI VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV
++ IREF_H IREF_B IREF_D D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY
+XL VDDA VDDB VDDR VDDG VDDD VDDK VDDI VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV
++ IREF_H IREF_B IREF_D D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY power_osc_loops
+.ends power_osc
+
+XDUT vdd_a vdd_b vdd_r vdd_g vdd_d vdd_k vdd_i 0 ra_p ra_n rb_p rb_n outp outn drv
++ iref_h iref_b iref_d d4 d3 d2 d1 d0 sel_a sel_b arm rdy_en ready power_osc
+
+* LOADS AND DRIVE
+XLOAD drv vddn 0 drv_load
+XRRDY ready ready_c vddl 0 ctrl_rx
+VSELA sel_a_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd})
+VSELB sel_b_c 0 0
+VARM arm_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
+VREN rdy_en_c 0 pwl(0 0 '0.1u+7*tck' 0 '0.1u+7*tck+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
+XBSELA sel_a_c sel_a vddl 0 ctrl_out
+XBSELB sel_b_c sel_b vddl 0 ctrl_out
+XBARM arm_c arm vddl 0 ctrl_out
+XBREN rdy_en_c rdy_en vddl 0 ctrl_out
+
+.save v(outp) v(outn) v(arm) v(xdut.xl.ba) v(drv) i(vdd) i(vdda) i(vddb) i(vddr) i(vddg) i(vddd) i(vddk)
++ i(vddi) i(vddl) i(vddn)
+.tran 55p 2.5u 0 55p
+.control
+run
+set filetype=binary
+write blockpower.raw
+.endc
+.end

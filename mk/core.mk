@@ -1,0 +1,35 @@
+# mk/core.mk: the drawn core. Included by the top Makefile.
+#
+#   core       draws the core, then signoff run signoff/avelyn_core.toml (DRC, LVS, extraction
+#              and the bank row at the four corners)
+#   core-gds   build/core/avelyn_core.gds alone, from layout/avelyn_core.tcl
+#   core-png   doc/layout.png from that GDS (committed)
+
+CORE_BUILD := build/core
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+PDK_ROOT   ?= /opt/pdk
+SIGNOFF    ?= signoff
+CORE_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LYP   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: core core-gds core-png
+
+core: core-gds
+	$(SIGNOFF) run signoff/avelyn_core.toml
+
+core-gds: $(CORE_BUILD)/avelyn_core.gds
+
+# Magic exits 0 after a Tcl error, so the script's last line is looked for.
+$(CORE_BUILD)/avelyn_core.gds: layout/avelyn_core.tcl layout/core_gds.py
+	@mkdir -p $(CORE_BUILD)
+	rm -f $@
+	cd $(CORE_BUILD) && CORE_OUT=. $(MAGIC) -dnull -noconsole -rcfile $(CORE_RC) \
+	  ../../layout/avelyn_core.tcl > magic.log 2>&1 < /dev/null
+	@grep -q '^CORE_BBOX' $(CORE_BUILD)/magic.log && test -s $@ || \
+	  { tail -20 $(CORE_BUILD)/magic.log >&2; echo "core: Magic did not draw the core" >&2; rm -f $@; exit 1; }
+	@grep '^CORE_BBOX' $(CORE_BUILD)/magic.log
+	$(PYTHON_EXE) layout/core_gds.py extblock $@
+
+core-png: $(CORE_BUILD)/avelyn_core.gds
+	$(PYTHON_EXE) layout/core_gds.py png $< doc/layout.png $(CORE_LYP)
