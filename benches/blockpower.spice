@@ -5,7 +5,7 @@
 * changed here too (ngspice stops on a port count that does not match). VDD itself feeds only
 * the bench references. Run by tranbench like the other transient benches, for the seed noise.
 *   0.1 us   SEL_A, ARM: branch A starts from noise with its boost
-*   0.32 us  RDY_EN (7 clocks after ARM): READY ends the boost
+*   0.22 us  RDY_EN (4 clocks after ARM): READY ends the boost
 *   1.5 us   ARM and RDY_EN fall, as the controller drops them a few clocks after READY
 *   2.5 us   end. Idle is read over 0.02-0.09 us, hold over 2.0-2.5 us, the boost over ARM.
 .include $ROOT/benches/common.spice
@@ -52,6 +52,9 @@ XL VDDA VDDB VDDR VDDG VDDD VDDK VDDI VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV
 
 XDUT vdd_a vdd_b vdd_r vdd_g vdd_d vdd_k vdd_i 0 ra_p ra_n rb_p rb_n outp outn drv
 + iref_h iref_b iref_d d4 d3 d2 d1 d0 sel_a sel_b arm rdy_en ready power_osc
+* the latches of gate_drv and comp5t start reset (Q low, READY low), as before an enable
+.nodeset v(xdut.xl.xg.q)=0 v(xdut.xl.xg.qb)={vdd} v(xdut.xl.xk.y)=0 v(xdut.xl.xk.yb)={vdd}
++ v(ready)=0
 
 * LOADS AND DRIVE
 XLOAD drv vddn 0 drv_load
@@ -59,7 +62,7 @@ XRRDY ready ready_c vddl 0 ctrl_rx
 VSELA sel_a_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd})
 VSELB sel_b_c 0 0
 VARM arm_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
-VREN rdy_en_c 0 pwl(0 0 '0.1u+7*tck' 0 '0.1u+7*tck+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
+VREN rdy_en_c 0 pwl(0 0 '0.1u+4*tck' 0 '0.1u+4*tck+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
 XBSELA sel_a_c sel_a vddl 0 ctrl_out
 XBSELB sel_b_c sel_b vddl 0 ctrl_out
 XBARM arm_c arm vddl 0 ctrl_out

@@ -8,11 +8,12 @@
 * Sequence: EN rises at 0.2 us with DATA = 0 (space tone, branch A): the cold start from noise.
 * DATA then alternates every 4 us (250 kb/s); since 4 us is exactly 128 periods of the 32 MHz
 * clock, edge k is moved by k x 7.8125 ns so the four edges meet the synchroniser at four
-* different phases of the clock (review R11). The run ends 20 us after t = 0.
+* different phases of the clock . The run ends 20 us after t = 0.
 *
 * Controller: rtl/boost_ctrl.sv in Icarus through d_cosim (build/rtl/boost_ctrl_cosim.vvp, made
-* by `make rtl`), limit = 48 clocks (1.5 us), blank = 6: RDY_EN 7 clocks (219 ns) after ARM,
-* twice the time the detector took to recover from the common-mode step of select and boost.
+* by `make rtl`), limit = 48 clocks (1.5 us), blank = 3: RDY_EN 4 clocks (125 ns) after ARM,
+* past the common-mode transients of select and boost; a longer blanking let the boost run on
+* past READY at typical and fast_cold (design note 23).
 * Clock, reset, enable and data reach the controller through 500 ohm sources with 1 ns edges,
 * and its outputs reach the IP through the kit's buffers on a supply of their own
 * (benches/drive.spice); DRV drives the driver's next stage.
@@ -29,6 +30,9 @@
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
+* the latches of gate_drv and comp5t start reset (Q low, READY low), as before an enable
+.nodeset v(xdut.xl.xg.q)=0 v(xdut.xl.xg.qb)={vdd} v(xdut.xl.xk.y)=0 v(xdut.xl.xk.yb)={vdd}
++ v(ready)=0
 XLOAD drv vddn 0 drv_load
 
 * bench clock, reset, enable and data, through the pins into the controller's input buffers
@@ -47,8 +51,8 @@ XSDATA data_s data data_c vddl 0 ctrl_src
 XRRDY ready ready_c vddl 0 ctrl_rx
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
-* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 6 = 110
-AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo hi hi lo]
+* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 3 = 011
+AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo lo hi hi]
 + [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
 ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl

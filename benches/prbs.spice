@@ -25,6 +25,9 @@
 
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
+* the latches of gate_drv and comp5t start reset (Q low, READY low), as before an enable
+.nodeset v(xdut.xl.xg.q)=0 v(xdut.xl.xg.qb)={vdd} v(xdut.xl.xk.y)=0 v(xdut.xl.xk.yb)={vdd}
++ v(ready)=0
 XLOAD drv vddn 0 drv_load
 
 * bench clock, reset, enable and data, through the pins into the controller's input buffers
@@ -45,8 +48,8 @@ XSDATA data_s data data_c vddl 0 ctrl_src
 XRRDY ready ready_c vddl 0 ctrl_rx
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
-* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 6 = 110
-AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo hi hi lo]
+* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 3 = 011
+AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo lo hi hi]
 + [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
 ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl

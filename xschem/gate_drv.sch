@@ -11,14 +11,16 @@ READY-to-boost-off budget.} -420 -300 0 0 0.4 0.4 {}
 T {select buffers: SEL_A -> SNA -> SA, SEL_B -> SNB -> SB} -60 -140 0 0 0.4 0.4 {layer=4}
 T {set: RS = READY & RDY_EN;  ARMN = !ARM} 1300 -140 0 0 0.4 0.4 {layer=4}
 T {NOR SR latch: Q = NOR(ARMN, QB), QB = NOR(RS, Q)} -60 820 0 0 0.4 0.4 {layer=4}
-T {boost A: BA = SA & ARM & QB} 1300 820 0 0 0.4 0.4 {layer=4}
-T {boost B: BB = SB & ARM & QB} 2660 820 0 0 0.4 0.4 {layer=4}
+T {boost A: BA = SA & ARM & QB, BNA = NOT BA} 1300 820 0 0 0.4 0.4 {layer=4}
+T {boost B: BB = SB & ARM & QB, BNB = NOT BB} 2660 820 0 0 0.4 0.4 {layer=4}
 T {SEL_A buffer, 1st inverter:
-2u PMOS} -60 66 0 0 0.25 0.25 {}
-T {1u NMOS} -60 306 0 0 0.25 0.25 {}
-T {2nd inverter: SA/SNA drive the
-select TGs and hold switches} 260 66 0 0 0.25 0.25 {}
-T {1u NMOS} 260 306 0 0 0.25 0.25 {}
+6u PMOS: SNA drives the select
+switches' and hold leg's PMOS} -60 66 0 0 0.25 0.25 {}
+T {3u NMOS} -60 306 0 0 0.25 0.25 {}
+T {2nd inverter 6u/3u: SA drives
+the tails' hold switches and the
+select NMOS} 260 66 0 0 0.25 0.25 {}
+T {3u NMOS} 260 306 0 0 0.25 0.25 {}
 T {SEL_B buffer, as A1} 580 66 0 0 0.25 0.25 {}
 T {as A1N} 580 306 0 0 0.25 0.25 {}
 T {as A2P} 900 66 0 0 0.25 0.25 {}
@@ -48,18 +50,18 @@ T {NAND3 PMOS 1u} 1940 1026 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 1300 1266 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 1300 1506 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 1300 1746 0 0 0.25 0.25 {}
-T {inverter: BA drives the
-boost switches, PMOS 2u} 2260 1026 0 0 0.25 0.25 {}
-T {1u NMOS} 2260 1266 0 0 0.25 0.25 {}
+T {inverter: BA drives the tails'
+boost switches and GxO, PMOS 6u} 2260 1026 0 0 0.25 0.25 {}
+T {3u NMOS} 2260 1266 0 0 0.25 0.25 {}
 T {NAND3(SB, ARM, QB): PMOS 1u} 2660 1026 0 0 0.25 0.25 {}
 T {NAND3 PMOS 1u} 2980 1026 0 0 0.25 0.25 {}
 T {NAND3 PMOS 1u} 3300 1026 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 2660 1266 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 2660 1506 0 0 0.25 0.25 {}
 T {NAND3 NMOS 1.5u (stack of 3)} 2660 1746 0 0 0.25 0.25 {}
-T {inverter: BB drives the
-boost switches, PMOS 2u} 3620 1026 0 0 0.25 0.25 {}
-T {1u NMOS} 3620 1266 0 0 0.25 0.25 {}
+T {inverter: BB drives the tails'
+boost switches and GxO, PMOS 6u} 3620 1026 0 0 0.25 0.25 {}
+T {3u NMOS} 3620 1266 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=SEL_A}
 N 20 -50 20 0 {lab=VDD}
 N 20 30 20 50 {lab=SNA}
@@ -137,15 +139,15 @@ N 980 1390 980 1410 {lab=QB}
 N 980 1440 980 1490 {lab=VSS}
 N 1320 960 1340 960 {lab=SA}
 N 1380 910 1380 960 {lab=VDD}
-N 1380 990 1380 1010 {lab=BNA}
+N 1380 990 1380 1010 {lab=XA}
 N 1640 960 1660 960 {lab=ARM}
 N 1700 910 1700 960 {lab=VDD}
-N 1700 990 1700 1010 {lab=BNA}
+N 1700 990 1700 1010 {lab=XA}
 N 1960 960 1980 960 {lab=QB}
 N 2020 910 2020 960 {lab=VDD}
-N 2020 990 2020 1010 {lab=BNA}
+N 2020 990 2020 1010 {lab=XA}
 N 1320 1200 1340 1200 {lab=SA}
-N 1380 1150 1380 1170 {lab=BNA}
+N 1380 1150 1380 1170 {lab=XA}
 N 1380 1230 1380 1250 {lab=Y1}
 N 1380 1200 1500 1200 {lab=VSS}
 N 1320 1440 1340 1440 {lab=ARM}
@@ -155,23 +157,23 @@ N 1380 1440 1500 1440 {lab=VSS}
 N 1320 1680 1340 1680 {lab=QB}
 N 1380 1630 1380 1650 {lab=Y2}
 N 1380 1680 1380 1730 {lab=VSS}
-N 2280 960 2300 960 {lab=BNA}
+N 2280 960 2300 960 {lab=XA}
 N 2340 910 2340 960 {lab=VDD}
 N 2340 990 2340 1010 {lab=BA}
-N 2280 1200 2300 1200 {lab=BNA}
+N 2280 1200 2300 1200 {lab=XA}
 N 2340 1150 2340 1170 {lab=BA}
 N 2340 1200 2340 1250 {lab=VSS}
 N 2680 960 2700 960 {lab=SB}
 N 2740 910 2740 960 {lab=VDD}
-N 2740 990 2740 1010 {lab=BNB}
+N 2740 990 2740 1010 {lab=XB}
 N 3000 960 3020 960 {lab=ARM}
 N 3060 910 3060 960 {lab=VDD}
-N 3060 990 3060 1010 {lab=BNB}
+N 3060 990 3060 1010 {lab=XB}
 N 3320 960 3340 960 {lab=QB}
 N 3380 910 3380 960 {lab=VDD}
-N 3380 990 3380 1010 {lab=BNB}
+N 3380 990 3380 1010 {lab=XB}
 N 2680 1200 2700 1200 {lab=SB}
-N 2740 1150 2740 1170 {lab=BNB}
+N 2740 1150 2740 1170 {lab=XB}
 N 2740 1230 2740 1250 {lab=Z1}
 N 2740 1200 2860 1200 {lab=VSS}
 N 2680 1440 2700 1440 {lab=ARM}
@@ -181,10 +183,10 @@ N 2740 1440 2860 1440 {lab=VSS}
 N 2680 1680 2700 1680 {lab=QB}
 N 2740 1630 2740 1650 {lab=Z2}
 N 2740 1680 2740 1730 {lab=VSS}
-N 3640 960 3660 960 {lab=BNB}
+N 3640 960 3660 960 {lab=XB}
 N 3700 910 3700 960 {lab=VDD}
 N 3700 990 3700 1010 {lab=BB}
-N 3640 1200 3660 1200 {lab=BNB}
+N 3640 1200 3660 1200 {lab=XB}
 N 3700 1150 3700 1170 {lab=BB}
 N 3700 1200 3700 1250 {lab=VSS}
 C {ipin.sym} -400 -120 0 0 {name=p1 lab=SEL_A}
@@ -202,35 +204,35 @@ C {opin.sym} -400 210 0 0 {name=p12 lab=BB}
 C {opin.sym} -400 240 0 0 {name=p13 lab=BNB}
 C {iopin.sym} -400 270 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -400 300 0 0 {name=p15 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=A1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=A1P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l16 lab=SEL_A}
 C {lab_pin.sym} 20 -50 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 50 0 1 {name=l18 lab=SNA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=A1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=A1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 240 0 0 {name=l19 lab=SEL_A}
 C {lab_pin.sym} 20 190 0 1 {name=l20 lab=SNA}
 C {lab_pin.sym} 20 290 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=A2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=A2P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=SNA}
 C {lab_pin.sym} 340 -50 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 340 50 0 1 {name=l24 lab=SA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=A2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=A2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 240 0 0 {name=l25 lab=SNA}
 C {lab_pin.sym} 340 190 0 1 {name=l26 lab=SA}
 C {lab_pin.sym} 340 290 0 1 {name=l27 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=B1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=B1P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 0 0 0 {name=l28 lab=SEL_B}
 C {lab_pin.sym} 660 -50 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 660 50 0 1 {name=l30 lab=SNB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=B1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=B1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 240 0 0 {name=l31 lab=SEL_B}
 C {lab_pin.sym} 660 190 0 1 {name=l32 lab=SNB}
 C {lab_pin.sym} 660 290 0 1 {name=l33 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=B2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=B2P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 0 0 0 {name=l34 lab=SNB}
 C {lab_pin.sym} 980 -50 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 50 0 1 {name=l36 lab=SB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=B2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=B2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 240 0 0 {name=l37 lab=SNB}
 C {lab_pin.sym} 980 190 0 1 {name=l38 lab=SB}
 C {lab_pin.sym} 980 290 0 1 {name=l39 lab=VSS}
@@ -304,18 +306,18 @@ C {lab_pin.sym} 980 1490 0 1 {name=l90 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 960 0 0 {name=GA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 960 0 0 {name=l91 lab=SA}
 C {lab_pin.sym} 1380 910 0 1 {name=l92 lab=VDD}
-C {lab_pin.sym} 1380 1010 0 1 {name=l93 lab=BNA}
+C {lab_pin.sym} 1380 1010 0 1 {name=l93 lab=XA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 960 0 0 {name=GA2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 960 0 0 {name=l94 lab=ARM}
 C {lab_pin.sym} 1700 910 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 1700 1010 0 1 {name=l96 lab=BNA}
+C {lab_pin.sym} 1700 1010 0 1 {name=l96 lab=XA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 960 0 0 {name=GA3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 960 0 0 {name=l97 lab=QB}
 C {lab_pin.sym} 2020 910 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 2020 1010 0 1 {name=l99 lab=BNA}
+C {lab_pin.sym} 2020 1010 0 1 {name=l99 lab=XA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1200 0 0 {name=GA1N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1200 0 0 {name=l100 lab=SA}
-C {lab_pin.sym} 1380 1150 0 1 {name=l101 lab=BNA}
+C {lab_pin.sym} 1380 1150 0 1 {name=l101 lab=XA}
 C {lab_pin.sym} 1380 1250 0 1 {name=l102 lab=Y1}
 C {lab_pin.sym} 1500 1200 0 1 {name=l103 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1440 0 0 {name=GA2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -327,29 +329,29 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1680 0 0 {name=GA3N l=0.13u w=1.5u ng=1 m=1 
 C {lab_pin.sym} 1320 1680 0 0 {name=l108 lab=QB}
 C {lab_pin.sym} 1380 1630 0 1 {name=l109 lab=Y2}
 C {lab_pin.sym} 1380 1730 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 960 0 0 {name=GAIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 960 0 0 {name=l111 lab=BNA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 960 0 0 {name=GAIP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 960 0 0 {name=l111 lab=XA}
 C {lab_pin.sym} 2340 910 0 1 {name=l112 lab=VDD}
 C {lab_pin.sym} 2340 1010 0 1 {name=l113 lab=BA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1200 0 0 {name=GAIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1200 0 0 {name=l114 lab=BNA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1200 0 0 {name=GAIN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 1200 0 0 {name=l114 lab=XA}
 C {lab_pin.sym} 2340 1150 0 1 {name=l115 lab=BA}
 C {lab_pin.sym} 2340 1250 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 960 0 0 {name=GB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 960 0 0 {name=l117 lab=SB}
 C {lab_pin.sym} 2740 910 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 2740 1010 0 1 {name=l119 lab=BNB}
+C {lab_pin.sym} 2740 1010 0 1 {name=l119 lab=XB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 960 0 0 {name=GB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 960 0 0 {name=l120 lab=ARM}
 C {lab_pin.sym} 3060 910 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 3060 1010 0 1 {name=l122 lab=BNB}
+C {lab_pin.sym} 3060 1010 0 1 {name=l122 lab=XB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 960 0 0 {name=GB3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 960 0 0 {name=l123 lab=QB}
 C {lab_pin.sym} 3380 910 0 1 {name=l124 lab=VDD}
-C {lab_pin.sym} 3380 1010 0 1 {name=l125 lab=BNB}
+C {lab_pin.sym} 3380 1010 0 1 {name=l125 lab=XB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1200 0 0 {name=GB1N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 1200 0 0 {name=l126 lab=SB}
-C {lab_pin.sym} 2740 1150 0 1 {name=l127 lab=BNB}
+C {lab_pin.sym} 2740 1150 0 1 {name=l127 lab=XB}
 C {lab_pin.sym} 2740 1250 0 1 {name=l128 lab=Z1}
 C {lab_pin.sym} 2860 1200 0 1 {name=l129 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1440 0 0 {name=GB2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -361,11 +363,52 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1680 0 0 {name=GB3N l=0.13u w=1.5u ng=1 m=1 
 C {lab_pin.sym} 2680 1680 0 0 {name=l134 lab=QB}
 C {lab_pin.sym} 2740 1630 0 1 {name=l135 lab=Z2}
 C {lab_pin.sym} 2740 1730 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 960 0 0 {name=GBIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3640 960 0 0 {name=l137 lab=BNB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 960 0 0 {name=GBIP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 960 0 0 {name=l137 lab=XB}
 C {lab_pin.sym} 3700 910 0 1 {name=l138 lab=VDD}
 C {lab_pin.sym} 3700 1010 0 1 {name=l139 lab=BB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 1200 0 0 {name=GBIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3640 1200 0 0 {name=l140 lab=BNB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 1200 0 0 {name=GBIN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3640 1200 0 0 {name=l140 lab=XB}
 C {lab_pin.sym} 3700 1150 0 1 {name=l141 lab=BB}
 C {lab_pin.sym} 3700 1250 0 1 {name=l142 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 960 0 0 {name=GAOP l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4260 960 4280 960 {lab=BA}
+N 4320 910 4320 930 {lab=VDD}
+N 4320 990 4320 1010 {lab=BNA}
+N 4320 960 4360 960 {lab=VDD}
+C {lab_pin.sym} 4260 960 0 0 {name=l901 lab=BA}
+C {lab_pin.sym} 4320 910 0 1 {name=l902 lab=VDD}
+C {lab_pin.sym} 4320 1010 0 1 {name=l903 lab=BNA}
+C {lab_pin.sym} 4360 960 0 1 {name=l904 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1200 0 0 {name=GAON l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4260 1200 4280 1200 {lab=BA}
+N 4320 1150 4320 1170 {lab=BNA}
+N 4320 1230 4320 1250 {lab=VSS}
+N 4320 1200 4360 1200 {lab=VSS}
+C {lab_pin.sym} 4260 1200 0 0 {name=l905 lab=BA}
+C {lab_pin.sym} 4320 1150 0 1 {name=l906 lab=BNA}
+C {lab_pin.sym} 4320 1250 0 1 {name=l907 lab=VSS}
+C {lab_pin.sym} 4360 1200 0 1 {name=l908 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 960 0 0 {name=GBOP l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4660 960 4680 960 {lab=BB}
+N 4720 910 4720 930 {lab=VDD}
+N 4720 990 4720 1010 {lab=BNB}
+N 4720 960 4760 960 {lab=VDD}
+C {lab_pin.sym} 4660 960 0 0 {name=l909 lab=BB}
+C {lab_pin.sym} 4720 910 0 1 {name=l910 lab=VDD}
+C {lab_pin.sym} 4720 1010 0 1 {name=l911 lab=BNB}
+C {lab_pin.sym} 4760 960 0 1 {name=l912 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1200 0 0 {name=GBON l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4660 1200 4680 1200 {lab=BB}
+N 4720 1150 4720 1170 {lab=BNB}
+N 4720 1230 4720 1250 {lab=VSS}
+N 4720 1200 4760 1200 {lab=VSS}
+C {lab_pin.sym} 4660 1200 0 0 {name=l913 lab=BB}
+C {lab_pin.sym} 4720 1150 0 1 {name=l914 lab=BNB}
+C {lab_pin.sym} 4720 1250 0 1 {name=l915 lab=VSS}
+C {lab_pin.sym} 4760 1200 0 1 {name=l916 lab=VSS}
+T {BNA = NOT BA, 12u/6u in two fingers: drives the
+load's 320u boost-leg switch and its 0.4 pF, so the
+switch's edge and the charge that cancels it on G
+meet within a fraction of a ns} 4240 1306 0 0 0.25 0.25 {}
+T {as GAOP/GAON, branch B} 4640 1306 0 0 0.25 0.25 {}

@@ -43,12 +43,16 @@ the idle branch's loop has two low
 poles (30 deg of phase margin without it,
 51-54 deg with it; branch bench)} -60 1026 0 0 0.25 0.25 {}
 T {~7.3 pF compensation} 260 1026 0 0 0.25 0.25 {}
+T {~0.08 pF from SELB onto G, as CK for
+the hold legs: a select step's common-
+mode swing falls from -145/+40 mV to
+about +-65 mV (branch bench)} 580 1026 0 0 0.25 0.25 {}
 T {~0.4 pF from BSTB onto G: as BSTB
 falls it takes from G the charge the
 boost legs' channels draw from it as
 LB rises; the common mode dips
 10-12 mV at a boost's start, not 310 mV
-(branch bench, four corners)} 580 1026 0 0 0.25 0.25 {}
+(branch bench, four corners)} 900 1026 0 0 0.25 0.25 {}
 N 0 -50 0 -30 {lab=DP}
 N 0 30 0 50 {lab=CM}
 N 320 -50 320 -30 {lab=DN}
@@ -111,8 +115,10 @@ N 0 910 0 930 {lab=G}
 N 0 990 0 1010 {lab=Z}
 N 320 910 320 930 {lab=Z}
 N 320 990 320 1010 {lab=VDD}
-N 640 910 640 930 {lab=BSTB}
+N 640 910 640 930 {lab=SELB}
 N 640 990 640 1010 {lab=G}
+N 960 910 960 930 {lab=BSTB}
+N 960 990 960 1010 {lab=G}
 C {iopin.sym} -400 -120 0 0 {name=p1 lab=DP}
 C {iopin.sym} -400 -90 0 0 {name=p2 lab=DN}
 C {ipin.sym} -400 -60 0 0 {name=p3 lab=SELB}
@@ -201,6 +207,9 @@ C {lab_pin.sym} 0 1010 0 1 {name=l60 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=CZ w=70e-6 l=70e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 320 910 0 1 {name=l61 lab=Z}
 C {lab_pin.sym} 320 1010 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=CK w=16.3e-6 l=16.3e-6 model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 640 910 0 1 {name=l63 lab=BSTB}
+C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=CKH w=7.3e-6 l=7.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 640 910 0 1 {name=l63 lab=SELB}
 C {lab_pin.sym} 640 1010 0 1 {name=l64 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 960 960 0 0 {name=CK w=16.3e-6 l=16.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 960 910 0 1 {name=l65 lab=BSTB}
+C {lab_pin.sym} 960 1010 0 1 {name=l66 lab=G}

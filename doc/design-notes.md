@@ -18,7 +18,12 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - The benches' step is 55 ps (20 points a cycle), not 30 points a cycle (note 10); the
   ring-down bench shows the numerical Q within 1.7% at that step.
 - The noise seed is a seeded PWL in a B-source, not trrandom (note 7).
-- Blanking is 7 clocks (blank = 6), for the detector's recovery from the common-mode step (note 13).
+- Blanking is 4 clocks (blank = 3, 125 ns): 7 clocks first (note 13), then shortened (note 23).
+- The core drawn in Magic holds only the pairs, couplings, banks, tails and select switches;
+  each branch's load with its common-mode loop and the bias reference sit one level up, in
+  avelyn_osc.
+- The select switches' PMOS halves have their n-wells on the tank nodes (note 19), and the
+  driver's bias resistors are rhigh (note 22).
 
 ## 1. The branch's first operating point shorted the select complement to a source node
 - **Failed:** the first branch netlist oscillated at no frequency and sat with 0.94 V across the
@@ -309,3 +314,98 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** rhigh, with a fifth of the capacitance for the same resistance: slow_hot 99% and the
   current cut to 59 µA at typical. A departure from the rppd that the first cut used; rhigh is
   the kit's high-resistance poly.
+
+## 23. The boost ran on past READY at typical and fast_cold
+- **Failed:** pattern bench, four corners (lead's run of commit ee058db): the amplitude at the
+  boost's end was 1.36–1.41 times the hold amplitude at typical and 1.84–1.86 at fast_cold
+  (limit 1.3), and the transitions there 1.0–1.24 µs; kill latency 2.8–4.6 ns.
+- **Cause:** READY fired during blanking. With the new seed (33 mV at typical, 56 mV at
+  fast_cold) the tone reached the threshold about 160 ns after ARM, while RDY_EN came 7 clocks
+  (219 ns) after it, so the boost ended at RDY_EN, well above the threshold.
+- **Fix:** blanking of 4 clocks (blank = 3, 125 ns). The common-mode transients of the select
+  and the boost settle within about 40 ns (note 24), and the threshold bench's ±50 mV
+  common-mode steps raise no false READY.
+
+## 24. The common mode still swung 230–440 mV at the boost's edges in the whole circuit
+- **Failed:** the same run as note 23: `cm_step` −220 to −441 mV and `headroom_tail` 33–63 mV at
+  the four corners, although the branch bench had shown 10–12 mV with the charge-cancelling
+  capacitor of note 20. At the select edge the common mode also dipped 70 mV.
+- **Cause:** in the whole circuit BNA came straight from gate_drv's NAND3 (1u PMOS, three
+  1.5u NMOS in series) into the 320u leg switch and the 0.4 pF, a slow edge: the capacitor
+  took its charge from G throughout the edge, the leg's channel only near its threshold, so
+  the two no longer met. The hold legs, switched by SNA, had no cancellation at all.
+- **Fix:** BNA = NOT BA through a 12u/6u inverter and BA from a 6u/3u one, the select buffers
+  6u/3u; a 0.08 pF MIM from SELB to G for the hold legs (branch bench: a select step's swing
+  from −145/+40 mV to about ±65 mV).
+
+## 25. The rectifier's threshold drifted with temperature
+- **Failed:** with the followers and the replica at equal density, the threshold against a fixed
+  target read +15.7 / +17.6 / −4.5 / +10.1% at typical / slow_hot / slow_cold / fast_cold
+  (scratch decks of amp_det and comp5t, no mismatch).
+- **Cause:** the rectifier's shortfall from the peak grows with n·kT/q: DET rose 0.31 mV per mV
+  of amplitude at 85 °C and 0.36 at −40 °C.
+- **Fix:** the replica at twice the followers' density; its PTAT step of about 22 mV cancels most
+  of the drift, and the spread over corners fell to about 11%.
+
+## 26. A replica in wider fingers sat 17 mV off its followers
+- **Failed:** a replica in 16 µm fingers against followers in 8 µm fingers, at equal density.
+- **Cause:** the narrow-width threshold shift, as in note 3.
+- **Fix:** every follower and the replica in 4 µm fingers.
+
+## 27. I_T·R_T spread 5% over mismatch samples
+- **Failed:** σ 5% over 16 samples (scratch run).
+- **Cause:** mostly bias_ref's 2u/0.5u diode, whose mismatch the hold tails share, and a single
+  finger for I_T.
+- **Fix:** the threshold bench scales its reference with a bank of hold fingers on the same VBH,
+  so the diode's mismatch moves both; I_T is a 6 × 6 array of hold fingers; R_T is 2 µm wide.
+  The 3σ offset referred to amplitude is still 11–12% against 3% (signoff/pending).
+
+## 28. A rising common mode gave a false READY
+- **Failed:** threshold bench, fast_cold, one mismatch sample: READY at the +50 mV common-mode step.
+- **Cause:** DREF followed CMO through 2 × 200 kΩ into the replica's gate, about 5 ns behind DET.
+- **Fix:** the CMO resistors at 130 µm (about 68 kΩ each); no false READY in 32 runs since.
+
+## 29. The comparator decided too slowly
+- **Failed:** 18 ns with a 2.5 µA tail and a 4u/4u mirror (scratch bench, typical); then, in
+  the threshold bench with a 1u/3u tail, 16.9 ns at slow_hot (limit 15 ns).
+- **Cause:** the tail's gate is on VSS, so its current falls with VDD and rises with the
+  threshold: 4 µA at slow_hot.
+- **Fix:** a 2u/4u mirror, a latch that closes early, and the tail at 1.5u/3u: 8.2 ns at typical
+  and 14.1 ns at slow_hot (threshold bench).
+
+## 30. The first threshold fired near 0.7 of the hold amplitude
+- **Failed:** R_T 64 µm fired at 170–213 mV at typical, while the pattern bench measured a hold
+  amplitude of 272 mV there.
+- **Cause:** the design figure of 500 Ω per ampere of hold current (250 mV at 0.5 mA) was low:
+  the loaded, current-limited tank gives about 530 Ω.
+- **Fix:** R_T 77 µm; the threshold bench's reference uses 531 Ω and all 64 hold and keep-alive
+  fingers at the tails' settled V_DS of 0.35 V (0.2 V read 10% low).
+
+## 31. Layout: ext2spice hung on a crossing gate bus
+- **Failed:** Magic's ext2spice looped forever printing coupling capacitances.
+- **Cause:** a row's second gate bus reached through Metal2 stubs that crossed the first bus.
+- **Fix:** the second gate net is contacted at the bottom of the row.
+
+## 32. Layout: tap cuts on the diffusion edge, and the generator's gate pads
+- **Failed:** DRC Cnt.c and Cnt.g2 at the substrate taps; M1.b and M2.d at short fingers' gates.
+- **Cause:** Magic's psc/nsc layers are the cut area only; the generator leaves 80 nm of Metal1
+  between short fingers' gate pads, each with under the minimum Metal2 area.
+- **Fix:** the tap diffusion painted first, 0.1 µm larger; the pads bridged in Metal1 and joined
+  in Metal2 by a bar beyond them.
+
+## 33. Layout: rppd without its EXTBlock, and sources open through the substrate
+- **Failed:** LVS saw the rppd as the wrong device, and opens on the tails' sources.
+- **Cause:** Magic writes rppd without the EXTBlock layer; the substrate strips and branch B's
+  ring reached VSS only through the substrate, which LVS does not count.
+- **Fix:** layout/core_gds.py adds EXTBlock over each resistor; the strips and rings are joined
+  to VSS in metal.
+
+## 34. The extracted core is too slow to simulate in every bench
+- **Failed:** the start-up bench took 58 s on the extracted core against about 10 s on the
+  schematic (typical); the pattern bench would take about two and a half hours a corner.
+- **Cause:** Magic's flat extraction writes every finger as a device of its own, 1124 MOS
+  devices against about 200 in the schematic. ext2spice's `merge aggressive` brings it to 183,
+  but with other node names and diffusion areas gathered on one device of each node.
+- **Now:** the core is drawn, DRC-clean and LVS-matched, and its bank is simulated extracted
+  (signoff/avelyn_core.toml); the whole-circuit benches run on the schematic with estimated
+  wire loads (signoff/pending).
