@@ -1,7 +1,7 @@
 * Avelyn bench: ring-down of the bench resonator at the benches' time step
 *
 * What it checks: that the transient benches' integration (trapezoidal, at
-* most tstep_bench = 36 ps a step, about 30 points a cycle at 915 MHz) keeps
+* most tstep_bench = 55 ps a step, about 20 points a cycle at 915 MHz) keeps
 * the resonator's Q and frequency, and how far it moves them.
 *
 * Method. The space-tone resonator (the values of resonator_a) is left open
@@ -29,16 +29,15 @@
 *   q_extrap          q_num extrapolated the same way from h0/2 and h0/4
 *                     (trapezoidal damping raises Q by about (2 pi/N)^2/6)
 *
-* Figures found (ngspice-45, fp = 914.2 MHz, q = 983, tstep_bench = 36 ps):
-*   q_num = 989.99, q_err_pct = 0.711, q_extrap = 983.00
-*   f_sim_mhz = 910.962952, f_err_ppm_bench = -3540.85
-*   f_extrap_mhz = 914.199556, f_err_ppm_extrap = -0.486
-* They agree with trapezoidal integration's own error: at N = 30.4 points a
-* cycle atan(pi/N)/(pi/N) - 1 = -3540.9 ppm and Q (1 + (2 pi/N)^2/6) = 990.0;
-* the extrapolation leaves -0.36 ppm (h^4) and -0.13 ppm (damping).
-* So at the bench step every tone reads 3.5 per mille low, and the
-* resonator's Q 0.7 % high; the error grows as f^2, so the 1.6 MHz spacing
-* of the two tones reads three times that, 1.06 % (17 kHz) narrow.
+* Figures found (ngspice-45, fp = 914.2 MHz, q = 983, tstep_bench = 55 ps; signoff sim,
+* slow_cold, 2026-12-20; the resonator has no corner):
+*   q_num = 999.27, q_err_pct = 1.655, q_extrap = 983.0
+*   f_sim_mhz = 906.71, f_err_ppm_bench = -8195.1
+*   f_extrap_mhz = 914.2, f_err_ppm_extrap = -2.064
+* They agree with trapezoidal integration's own error: at N = 19.9 points a cycle
+* atan(pi/N)/(pi/N) - 1 = -8200 ppm and Q (1 + (2 pi/N)^2/6) = 999.4. So at the bench step
+* every tone reads about 8 per mille low and the resonator's Q 1.7 % high; the error grows as
+* f^2, so the 1.6 MHz spacing of the two tones reads 2.5 % (40 kHz) narrow.
 * Run time on one core: about 0.5 s (h0), 0.5 s (h1), 1 s (h2); post 0.7 s.
 *
 * Output in the run folder: ringdown_h0.txt, ringdown_h1.txt, ringdown_h2.txt

@@ -3,141 +3,180 @@
 Avelyn is a dual-resonator FSK/OOK carrier oscillator for a 915 MHz ISM sensor-node radio, on
 IHP SG13G2 (kit `ihp-sg13g2`, 1.2 V `sg13_lv` devices). Two MEMS resonators (space tone at
 914.2 MHz, mark tone at 915.8 MHz, the customer's parts) each have their own cross-coupled NMOS
-pair; a select switch brings the chosen branch to the driver. At each data edge the tail
-current of the new branch is boosted until an amplitude detector says the new tone is up, then
-it falls back to a low hold current, so the tone switches within the specification's 1.5 µs
-and the radio can be duty-cycled. The specification is `../shared/specification.md`; the plan
-of record is `../shared/architecture.md`.
+pair, and a select switch brings the chosen branch to the detector and the driver. At each data
+edge the tail current of the new branch is boosted until an amplitude detector says the new tone
+is up, then it falls back to a low hold current, so the tone switches within 1.5 µs and the radio
+can be duty-cycled.
 
-This revision is the first cut of the whole circuit at the typical corner (issue 2): every
-block as transistors, the controller, every row's bench. Corners, the drawn core, the model,
-OOK and the datasheet are not built yet; `signoff/pending` lists all that is open.
+Each branch's PMOS load holds the drains' common mode at 0.68 VDD with a small loop of its own,
+so the pair keeps its headroom at ss and 1.08 V, and its hold amplitude is set by its current at
+every corner. The detector's threshold is a current from the hold reference through an rppd, so
+it follows the hold amplitude, and a latched READY ends the boost within a nanosecond of the
+threshold. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
+
+This revision closes the corners on the schematic and draws the core. The model, OOK, the
+controller's OpenROAD flow, the corners target and the datasheet are not built yet, and the
+benches still simulate the core's schematic with estimated wire loads: `signoff/pending` lists
+all that is open.
 
 ## Block diagram
 
 ```
- DATA EN ─▶ boost_ctrl (SystemVerilog, 32 MHz, ngspice d_cosim + Icarus) ─▶ SEL_A SEL_B ARM RDY_EN
-               ▲ READY (two-flop synchroniser, for its state)                      │
-               │                                                                   ▼
-               │                            gate_drv: boost = SEL·ARM·not(latched READY·RDY_EN)
-               │                                 │ SA/SNA BA/BNA (A)   SB/SNB BB/BNB (B)
-   ┌───────────┼─────────── branch A (branch B the same, resonator B) ─────────────┐
-   │ resonator A ═ RA_P/RA_N = drains ─ pmos_load (rppd CM sense, boosted leg) ◀ BNA│
-   │               xcp_pair (128 µm) ◀─ xc_couple (1.6 pF MIM cross-coupling, VBD) │
+ DATA EN ─▶ boost_ctrl (SystemVerilog, 32 MHz, d_cosim + Icarus) ─▶ SEL_A SEL_B ARM RDY_EN
+               ▲ READY (caught, then synchronised)                                │
+               │                                    gate_drv: boost = SEL·ARM·not(READY·RDY_EN latched)
+               │                                        │ SA/SNA BA/BNA (A)   SB/SNB BB/BNB (B)
+   ┌───────────┼──────── branch A (branch B the same, resonator B) ───────────────────┐
+   │ resonator A ═ RA_P/RA_N = drains ─ pmos_load: keep-alive, hold ◀ SNA, boost ◀ BNA legs;
+   │               │                    common-mode loop to VCMR = 0.68 VDD
+   │      avelyn_core (drawn): xcp_pair (128 µm) ◀─ xc_couple (1.6 pF MIM, VBD)
    │               degen_bank (D4..D0, 1.0–4.5 pF)   split_tail (hold ◀ SA, boost ◀ BA)
-   └──── sel_switch A ═▶ OUTP/OUTN ─┬─▶ drv_inv (MIM-coupled, self-biased) ─▶ DRV   │
-                                    └─▶ amp_det (DET, DREF) ─▶ comp5t ─▶ READY ────┘
-   bias_ref: IREF_H → VBH (hold tails), IREF_B → VBB (boost tails), IREF_D → VBD (pair gates)
+   └──── sel_switch A ═▶ OUTP/OUTN ─┬─▶ drv_inv (three class-AB stages) ─▶ DRV ─▶ next stage
+                                    └─▶ amp_det (I_T·R_T threshold) ─▶ comp5t (latched) ─▶ READY
+   bias_ref: IREF_H → VBH (hold tails, detector, driver), IREF_B → VBB (boost tails),
+             IREF_D → VBD (pair gates: V_S + V_GS of one pair finger), VCMR (rppd divider)
 ```
 
-Blocks, one a file: the leaf cells are xschem schematics in `xschem/` (netlisted by
-`make netlist` into `spice/`, committed, each saying it is generated): `xcp_pair`, `xc_couple`,
-`degen_bank`, `split_tail`, `pmos_load`, `bias_ref`, `sel_switch`, `amp_det`, `comp5t`,
-`gate_drv`, `drv_inv`. The levels above are hand-written SPICE: `spice/avelyn_branch.spice`,
-`spice/avelyn_core.spice`, `spice/avelyn_osc.spice`. The controller is `rtl/boost_ctrl.sv`
-(`doc/boost_ctrl.md`). Where the design departs from the plan it says why in
-`doc/design-notes.md`.
+| block | file | what it does |
+|---|---|---|
+| `xcp_pair` | `xschem/xcp_pair.sch` | the cross-coupled NMOS pair, 128u/0.13u a side |
+| `xc_couple` | `xschem/xc_couple.sch` | MIM cross-coupling and the gates' rppd bias from VBD |
+| `degen_bank` | `xschem/degen_bank.sch` | 5-bit MIM source degeneration, 1.0–4.5 pF |
+| `split_tail` | `xschem/split_tail.sch` | keep-alive, hold and boost sources a side |
+| `sel_switch` | `xschem/sel_switch.sch` | joins the selected drains to OUTP/OUTN |
+| `pmos_load` | `xschem/pmos_load.sch` | the legs and the common-mode loop of one branch |
+| `bias_ref` | `xschem/bias_ref.sch` | the bias rails and VCMR |
+| `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
+| `amp_det`, `comp5t` | `xschem/amp_det.sch`, `xschem/comp5t.sch` | detector, threshold and latched comparator |
+| `drv_inv` | `xschem/drv_inv.sch` | the driver's first stage |
+| `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches |
+| `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, its estimated wire loads) |
+| `boost_ctrl` | `rtl/boost_ctrl.sv` | the controller (`doc/boost_ctrl.md`) |
+
+The leaf cells are netlisted by `make netlist` into `spice/` (committed, each saying it is
+generated). Where the design departs from the first plan, `doc/design-notes.md` says why, and
+`doc/layout.md` describes the drawn core.
 
 ## Results
 
-Runs named below (all on this machine, ngspice 45, trapezoidal, 55 ps step, circuit of commit
-5b8e27d):
-- **run2**: `.ci/run` on a clean clone of 5b8e27d (2026-12-20, 02:58–03:41), its
-  `signoff run signoff/avelyn.toml`: the pattern at the four corners, the boost bench at
-  typical, the amplitude bench with the 8 mismatch samples at the four corners, the stability
-  bench at typical, slow_hot and fast_cold. It was stopped there: its stability run at
-  slow_cold had stalled in the hold-bias sweeps (mended in the bench since, design note 16).
-- **stab2**: `signoff sim signoff/avelyn.toml stability --corner slow_cold` with the mended
-  bench, same circuit (03:38–03:40).
-- **rd**: the ringdown bench and its two rows under `signoff run` (a configuration holding only
-  them, not kept; 02:57). The bench resonator and the ringdown bench did not change.
-- CI's `signoff run` on the submitted commit repeats all of them; `signoff/pending` lists what it
-  leaves open.
+Figures come from **run5**, `.ci/run` on a clean clone of commit c6ae977 with an empty HOME
+(2026-12-20, 10:49–12:04), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
+55 ps step, the schematic with estimated wire loads (the drawn core's extraction is not yet
+simulated in these benches), four corners and 8 mismatch samples where a row has them. The
+drawn core's own figures come from the same run's `signoff run signoff/avelyn_core.toml`.
 
 Locked rows (the specification's):
 
-| row | limit | typical | worst corner run so far | run |
+| row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.4245 µs | 1.668 µs, slow_hot (unmet) | run2 |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.204 (0.391 / 1.92 µs) | — | run2 |
-| enable to settled amplitude | ≤ 2 µs | 1.013 µs | 2.173 µs, slow_hot (unmet) | run2 |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 274.8 mV | 51.4 mV, slow_cold (unmet) | run2 |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −8.14 dB (code 31, boost; hold −9.20) | −7.60 dB, slow_cold (code 31, boost) | run2, stab2 |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.9745 mW | — | run2 |
-| phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | — |
-| model against extraction | within 20% | not built | — | — |
-| transition (stretch) | ≤ 1 µs | 0.4245 µs | 1.668 µs, slow_hot | run2 |
-| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 98.7 dB | 62.2 dB, slow_hot | run2 |
-| core area (stretch) | reported | not drawn | — | — |
+| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.271 µs | 0.805 µs, slow_hot | met, schematic |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.121 (0.209 / 1.727 µs) | — | met |
+| enable to settled amplitude | ≤ 2 µs | 0.946 µs | 1.437 µs, slow_hot | met, schematic |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 246.1 mV | 216.8 mV, slow_hot (219.7 slow_cold) | met |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.99 dB (code 31, boost) | −7.10 dB, slow_cold | met |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.932 mW | — | met |
+| phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | pending |
+| model against extraction | within 20% | not built | — | pending |
+| transition (stretch) | ≤ 1 µs | 0.271 µs | 0.805 µs, slow_hot | met |
+| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 12.4 dB | 12.4 dB, typical (53 at slow_hot) | unmet |
+| core area (stretch) | reported | 1.324e5 µm² (346.8 × 381.6 µm) | — | drawn |
 
-Project rows and figures the review asked for (pattern bench unless named):
+Project rows (pattern bench unless named):
 
-| figure | limit | typical | worst corner run so far | run |
+| row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| READY to boost off, worst edge (R1) | ≤ 30 ns | 2.85 ns | 4.63 ns, slow_cold | run2 |
-| A at boost end / A_hold (R1) | 0.7 to 1.3 | 0.895–0.898 | 2.02, slow_cold; 1.36, fast_cold (unmet) | run2 |
-| seed amplitude at the boost's start, least edge (R2) | printed | 15.8 mV | 3.06 mV, slow_cold | run2 |
-| settled tail V_DS / load V_SD (R3) | ≥ 150 mV | 212 / 391 mV | 176 mV tail, slow_cold; 308 mV load, fast_cold | run2 |
-| tail V_DS / load V_SD with switching transients | printed | 0 / 177 mV | 0 / 133 mV, fast_cold | run2 |
-| common-mode step at boost (R4) | ≤ 30 mV | 7.05 mV | 10.3 mV, fast_cold | run2 |
-| driver inverter swing, least tone (R6) | ≥ 90% of VDD | 92.4% | 13.8%, slow_cold (unmet) | run2 |
-| boost charge an edge (R10) | ≤ 0.6 nC | 0.575 nC | 1.18 nC, slow_hot (unmet) | run2 |
-| boosts ended by the cycle limit (R11) | 0 | 0 | 0 | run2 |
-| numerical Q / zero-step frequency error of the bench resonator (R12) | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (an ideal part: run at typical only) | rd |
-| fixed code; boost M at the cold start (R14) | code ≥ 17 | code 20 (3.26 pF); M = 5.07 | M = 3.84, slow_cold | run2 |
-| simulated tones A / B at the 55 ps step | identified against the pair | 905.97 / 907.53 MHz | — | run2 |
+| READY to boost off, worst edge | ≤ 30 ns | 0.49 ns | 0.74 ns, slow_hot | met |
+| A at boost end / A_hold | 0.7 to 1.3 | 0.986–0.990 | 1.28, slow_hot | met |
+| boosts ended by the cycle limit | 0 | 0 | 0 | met |
+| common-mode deviation over the boost | ≤ 30 mV | 82 mV | 111 mV, slow_cold | unmet, pending |
+| boost charge an edge | ≤ 0.6 nC | 0.426 nC | 0.641 nC, slow_hot | unmet, pending |
+| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.7% | 97.2%, slow_hot | met |
+| segments on the wrong tone | 0 | 0 | 0 | met |
+| least tail V_DS, hold and boost | ≥ 150 mV | 206 mV | 175 mV, fast_cold | met |
+| least load V_SD, hold and boost | ≥ 150 mV | 249 mV | 207 mV, slow_hot | met |
+| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.17 dB | 0.77 dB, slow_cold | met |
+| the pair's V_DS − V_DSsat (stability bench) | ≥ 100 mV | 308 mV | 184 mV, slow_hot | met |
+| common-mode loop phase margin (stability bench) | ≥ 45° | 54.5° (idle branch) | 50.9°, slow_cold | met |
+| power-up common-mode error (startup bench) | ≤ 20 mV | 0.35 mV | 0.72 mV, slow_cold | met |
+| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 228.3 mV | 204.7 mV, slow_cold | met |
+| driver alone on 200 mV, loaded (driver bench) | ≥ 90% | 99.3% | 95.7%, slow_hot | met |
+| driver drift after power-up (driver bench) | ≤ 1 mV | 0.013 mV | 0.068 mV, slow_cold | met |
+| threshold against 0.85 × hold, mean ± 3σ (threshold bench, typical) | ±15% | −9.3 to +6.8% | — | met |
+| threshold offset σ (threshold bench, typical) | ≤ 1% | 2.7% | — | unmet, pending |
+| comparator delay (threshold bench) | ≤ 15 ns | 8.2 ns | 14.1 ns, slow_hot | met |
+| READY false or dropped (threshold bench) | 0 | 0 | 0 | met |
+| ring-down Q error / zero-step frequency error | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (ideal part, typical only) | met |
+| controller's bench (tests/rtl) | 0 failed | 0 of 170670 | — | met |
+| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.396 / 4.516 pF | 1.500 pF slow_hot / 4.192 pF fast_cold | met, extracted |
 
-The simulated tones read low by the step's own error: the ring-down bench finds −8195 ppm at 55 ps
-for the bare resonator, which puts the tones near 913.5 and 915.0 MHz; the datasheet's tones
-(extrapolated to zero step, second review case 2) are not made yet.
+Printed beside them: the seed at the boost's start, least edge, 35.3 mV at typical and 16.6 mV
+at slow_cold; the boost's growth M at the cold start, 4.94 at typical and 4.31 at slow_cold;
+the simulated tones at the 55 ps step, 905.72 and 907.28 MHz at typical, about 8 per mille low
+by the step's own error (`doc/resonator.md`). Supply current by block at typical
+(`benches/blockpower.spice`, not a sign-off bench; lead's run of the circuit of commit
+ee058db): branch A at hold 522 µA with its load loop, the idle branch 21 µA, bias_ref 5 µA,
+detector 14 µA, comparator 5 µA idle, driver 63 µA, bench references 34 µA.
+
+The unwanted tone is fitted in 0.4 µs from the moment the new tone settles. With the fast
+transitions of this revision (0.23–0.38 µs at typical, slow_cold and fast_cold) the old tank
+still rings in that window, 12–20 dB down; at slow_hot, whose transition is 0.8 µs, it is 53 dB
+down. It is a stretch row and gates nothing.
 
 ## Use
 
 Two commands do all the set-up and work on a fresh machine:
 
-- `make typical` — the whole circuit in ngspice at 27 °C and 1.2 V with a 12-bit pseudo-random
-  250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated, about an hour); prints each edge's
-  transition time, the amplitudes and the supply current. Its deck and post script are the
-  pattern bench's with other data. Run on a clean clone of 5b8e27d (2026-12-20, 02:58–04:01,
-  beside other runs): 7 edges, transitions 0.407–0.425 µs, settled amplitude 284 mV at every
-  edge, mean supply current 0.739 mA (0.887 mW, from its first edge over whole bits; it has
-  fewer edges than the alternating pattern of the power row).
-- `make test` — the tests: the leaf netlists regenerated and compared with the committed ones,
-  the controller's self-checking bench and synthesis check, the waveform library's tests, then
-  `signoff run signoff/avelyn.toml`.
+- `make typical`: the whole circuit in ngspice at 27 °C and 1.2 V with a 12-bit pseudo-random
+  250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated, about an hour and a half); prints
+  each edge's transition time, the amplitudes and the supply current. It was not run on this
+  revision.
+- `make test`: the tests, then the sign-off: the leaf netlists regenerated and compared with
+  the committed ones, the controller's self-checking bench and synthesis check, the
+  measurement code's tests, `make core`, then `signoff run signoff/avelyn.toml`.
 
-Also: `make stability CODE=17` (loop gain of each branch at one code, hold and boost, with the
-curves), `make bench BENCH=pattern` (one sign-off bench at the typical corner), `make netlist`,
-`make rtl`. A `CODE` outside 0–31 or an unknown `CORNER` stops a target before any simulation.
+Also:
+
+| target | what it prints | time here |
+|---|---|---|
+| `make core` | draws the core, then DRC, LVS, extraction, the bank row and the layout fault (`signoff run signoff/avelyn_core.toml`) | about 1 minute |
+| `make stability CODE=17` | loop gain of each branch at one code, hold and boost, with the curves | about 1 minute |
+| `make bench BENCH=pattern` | one sign-off bench at the typical corner | 35–40 minutes for the pattern |
+| `make netlist`, `make rtl` | the leaf netlists, the controller's d_cosim image | seconds |
+
+A `CODE` outside 0–31 or an unknown `CORNER` stops a target before any simulation.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command on this machine's image (not part of this
-repository; the project needs it): `signoff run signoff/avelyn.toml` judges every row of the
+repository; the project needs it). `signoff run signoff/avelyn.toml` judges every row of the
 locked limits file `signoff/avelyn.limits.toml` (an unchanged copy of the specification's) and
-the project's own rows. Its last line is the verdict: only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that all that failed is on the pending list `signoff/pending`, which CI
-prints. This revision ends SIGNOFF OPEN.
+the project's own rows; `signoff run signoff/avelyn_core.toml` judges the drawn core. The last
+line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
+is on the pending list `signoff/pending`, which CI prints. This revision ends SIGNOFF OPEN.
 
 CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
-own time (`ci: make test took N minutes`). **run3**, `.ci/run` on a clean clone of commit
-7308d1b with an empty HOME (2026-12-20, 03:42–04:19), ended SIGNOFF OPEN with every figure of
-run2, stab2 and rd above repeated, and `make test` took 35 minutes of wall time on this 8-core
-machine (its first 19 minutes beside `make typical`). Its run folders' file times add up to
-about 270 core-minutes: the pattern 74 (four corners), the amplitude samples 177 (32), the
-boost bench 13, the stability bench 7 (four corners), under the plan's 600. **run4**, `.ci/run`
-on a clean clone of commit 19d3b7a (schematic comments, docs and a simpler bench helper after
-run3; no circuit change) with an empty HOME (04:20–04:49, alone on the machine): SIGNOFF OPEN,
-every value identical to run3's, `make test` 28 minutes.
+own time.
+
+**run5**, `.ci/run` on a clean clone of commit c6ae977 with an empty HOME (10:49–12:04 on this
+8-core machine, beside a stability run of the lead's): every check passed or stood on the pending
+list but one, a pending row for `threshold_error`, which the run met; `signoff run` then ends
+SIGNOFF FAIL on a pending row under which nothing fails. The row was removed in the next commit,
+which changes only the pending list and documents. The sign-off's spec benches took 68 minutes of
+wall time (4054 s), the planted faults 6 minutes, `make core` 1 minute. By the run folders' file
+times the spec benches took 530 core-minutes (the amplitude samples 338, the pattern 141 for four
+corners, the boost bench 23, the stability bench 21, the threshold samples 6), and the planted
+stability fault about 20 more: about 550, under the 600 budgeted.
 
 ## Files
 
-- `xschem/`, `spice/`: the circuit; `rtl/`: the controller; `benches/`: the benches (plain
-  ngspice decks; `tranbench.py` and `stability.py` run them under signoff with the seed noise
-  sized from `.noise`), the bench resonator `benches/resonator.spice` (BVD from `.param`
-  equations) and the waveform library `benches/wave.py`.
-- `signoff/`: the configuration, the locked limits, the pending list.
-- `doc/design-notes.md` (each design failure: cause and fix), `doc/design-review.md` (the
-  review table, R1–R14 and the second review's cases), `doc/boost_ctrl.md`, `doc/resonator.md`.
-- `tests/`: the controller's bench, the waveform library's tests. Test inputs the project
-  writes live in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+- `xschem/`, `spice/`: the circuit; `layout/`: the core's Magic script and its GDS and PNG
+  helper; `rtl/`: the controller.
+- `benches/`: plain ngspice decks and their post scripts. `tranbench.py` runs the transient
+  benches with a noise seed sized from `.noise`, `stability.py` the loop-gain sweeps,
+  `startup.py` the power-up; `resonator.spice` is the bench resonator (BVD from `.param`
+  equations) and `wave.py` the waveform library.
+- `signoff/`: the configurations, the locked limits, the pending list.
+- `doc/`: the design notes, the review table (`design_review.rst`), the layout, the controller
+  and the bench resonator.
+- `tests/`: the controller's bench, the measurement code's tests, the planted faults
+  (`tests/faults/`) and the small decks the tests write into (`tests/cases/`).

@@ -409,3 +409,25 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Now:** the core is drawn, DRC-clean and LVS-matched, and its bank is simulated extracted
   (signoff/avelyn_core.toml); the whole-circuit benches run on the schematic with estimated
   wire loads (signoff/pending).
+
+## Crossed corners
+Each block's shortest bench was run once, outside CI, at the crossings the specification's
+ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
+the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with wcs at 1.32 V and
+−40 °C). Run: `signoff sim` of a scratch configuration holding those six corners and the
+project's stability, startup, threshold and driver benches, without mismatch, on commit
+f400820 (2026-12-20). Nothing stopped working, so no row was added:
+
+| bench and figure | worst crossed case | limit | locked corners' worst |
+|---|---|---|---|
+| stability: loop gain under 100 MHz | −6.87 dB, ss 1.32 V −40 °C (code 31, boost) | ≤ −6 dB | −7.10 dB, slow_cold |
+| stability: the pair's V_DS − V_DSsat | 235 mV, ff 1.08 V 85 °C | ≥ 100 mV | 184 mV, slow_hot |
+| stability: common-mode loop phase margin | 49.7°, ss 1.32 V −40 °C (idle branch) | ≥ 45° | 50.9°, slow_cold (idle branch) |
+| startup: common-mode error after power-up | 0.97 mV, ss 1.32 V −40 °C | ≤ 20 mV | 0.72 mV, slow_cold |
+| threshold: firing amplitude against its reference | −9.6%, ss 1.32 V −40 °C; +2.9%, ff 1.08 V 85 °C | ±15% | −10.0%, slow_cold |
+| threshold: comparator delay | 11.3 ns, ss 1.32 V 85 °C | ≤ 15 ns | 14.1 ns, slow_hot |
+| driver alone: swing on 200 mV | 96.7%, ss with bcs | ≥ 90% | 95.7%, slow_hot |
+
+The loop gain at ss with 1.32 V is the closest to its limit: the pair's g_m rises with the
+supply while the slow corner's capacitances stay. The amplitude and pattern benches were not run
+at the crossed corners.

@@ -57,7 +57,7 @@ bench at four corners 46 s, the planted fault 8 s).
 | wiring capacitance, whole core | 6129 fF |
 | planted fault (coupling rppd ten times too short) | caught by LVS |
 
-Bank capacitance on the extracted core (`layout/core_bank.spice`, differential at 906 MHz, tails,
+Bank capacitance on the extracted core (`benches/core_bank.spice`, differential at 906 MHz, tails,
 pair and switches off; schematic for comparison at typical, `--schematic`):
 
 | code | limit | typical | slow_hot | slow_cold | fast_cold | schematic, typical |
