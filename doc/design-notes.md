@@ -416,7 +416,9 @@ ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), 
 the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with wcs at 1.32 V and
 −40 °C). Run: `signoff sim` of a scratch configuration holding those six corners and the
 project's stability, startup, threshold and driver benches, without mismatch, on commit
-f400820 (2026-12-20). Nothing stopped working, so no row was added:
+f400820 (2026-12-20). Nothing stopped working, so no row was added. The locked corners' column
+is the same circuit: the stability bench and the threshold bench without mismatch from the
+lead's runs of 2026-12-20, the rest from run5 (README).
 
 | bench and figure | worst crossed case | limit | locked corners' worst |
 |---|---|---|---|
