@@ -11,22 +11,12 @@ sys.dont_write_bytecode = True  # leave no __pycache__ in the source tree
 # benches/ first, ahead of the standard library's own `wave` module.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tranbench import missing_figures, row_figures  # noqa: E402
-from wave import envelope, extrapolate_zero_step, read_wrdata, tone_freq  # noqa: E402
+from wave import envelope, extrapolate_zero_step, read_params, read_wrdata, tone_freq  # noqa: E402
 
 FIT_START = 0.1e-6  # past the start (the first steps are backward Euler)
 FIT_END_MARGIN = 0.2e-6  # before the end of each run
 FREQ_START = 0.02e-6
 RUN_LENGTH = {"h0": 2e-6, "h1": 1e-6, "h2": 1e-6}  # as benches/ringdown.spice runs them
-
-
-def read_params(path: Path) -> dict[str, float]:
-    """The `name = value` lines the deck printed into ringdown_params.txt."""
-    out: dict[str, float] = {}
-    for line in path.read_text().splitlines():
-        name, sep, value = line.partition("=")
-        if sep:
-            out[name.strip()] = float(value)
-    return out
 
 
 def measure(path: Path, length: float) -> tuple[float, float, float] | None:

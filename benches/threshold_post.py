@@ -17,25 +17,13 @@ import numpy as np
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wave import local_mean, read_raw  # noqa: E402
+from wave import local_mean, read_params, read_raw  # noqa: E402
 
 SETTLE = 20e-9          # after ARM rises, before READY is judged
 SIGNALS = ["time", "v(outp)", "v(outn)", "v(ready)", "v(arm)", "v(det)", "v(dref)",
            "i(vddd)", "i(vddk)", "i(vhd)"]
 PARAMS = ["f_tone", "a_design", "frac", "z_hold", "rt_scale", "vdd_run", "t_arm1", "t_cm", "t_ramp", "t_ramp_end",
           "t_arm_fall", "t_arm2", "t_step", "t_end"]
-
-
-def read_params(path: Path) -> dict[str, float]:
-    out: dict[str, float] = {}
-    for line in path.read_text().splitlines():
-        name, sep, value = line.partition("=")
-        if sep:
-            out[name.strip()] = float(value)
-    missing = [p for p in PARAMS if p not in out]
-    if missing:
-        raise ValueError(f"{path}: no value for {', '.join(missing)}")
-    return out
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
@@ -125,7 +113,7 @@ def post(rundir: Path) -> bool:
     absent = [s for s in SIGNALS if s not in w]
     if absent:
         raise ValueError(f"threshold.raw holds no {', '.join(absent)}")
-    fig = figures(w, read_params(rundir / "threshold_params.txt"))
+    fig = figures(w, read_params(rundir / "threshold_params.txt", PARAMS))
     for name, value in fig.items():
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")

@@ -8,6 +8,7 @@ import numpy as np
 __all__ = [
     "read_wrdata",
     "read_raw",
+    "read_params",
     "local_mean",
     "envelope",
     "tone_freq",
@@ -497,4 +498,18 @@ def read_raw(path: str | Path) -> dict[str, np.ndarray]:
         out[name] = values[:, k].copy()
         if name.startswith("v(") and name.endswith(")"):
             out[name[2:-1]] = out[name]
+    return out
+
+
+def read_params(path: str | Path, required: Sequence[str] = ()) -> dict[str, float]:
+    """The `name = value` lines a deck printed into a file; a required name missing is an error."""
+    path = Path(path)
+    out: dict[str, float] = {}
+    for line in path.read_text().splitlines():
+        name, sep, value = line.partition("=")
+        if sep:
+            out[name.strip()] = float(value)
+    missing = [p for p in required if p not in out]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
     return out

@@ -1,3 +1,4 @@
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -12,3 +13,21 @@ def write_raw(path: Path, columns: dict[str, np.ndarray], title: str = "test") -
             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
     head += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
     Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
+
+
+def run_tests(names: dict) -> int:
+    """Runs every test_* function of a module's globals, reports each, returns the exit code."""
+    tests = [(name, fn) for name, fn in sorted(names.items()) if name.startswith("test_") and callable(fn)]
+    passed = failed = 0
+    for name, fn in tests:
+        try:
+            fn()
+        except Exception:  # report every failure, keep going
+            failed += 1
+            print(f"FAIL {name}")
+            traceback.print_exc()
+        else:
+            passed += 1
+            print(f"ok   {name}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0

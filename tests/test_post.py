@@ -4,7 +4,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import traceback
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,7 @@ import boost_post  # noqa: E402
 import pattern_post  # noqa: E402
 import tranbench  # noqa: E402
 import wave as wv  # noqa: E402
-from rawfile import write_raw  # noqa: E402
+from rawfile import run_tests, write_raw  # noqa: E402
 
 tranbench.ROOT = ROOT
 VDD = 1.2
@@ -337,22 +336,5 @@ def test_amplitude_and_boost_picks() -> None:
     assert abs(figs["t_ratio"] - 0.2) < 0.01, figs
 
 
-def _main() -> int:
-    tests = [(name, fn) for name, fn in sorted(globals().items()) if name.startswith("test_") and callable(fn)]
-    passed = failed = 0
-    for name, fn in tests:
-        try:
-            fn()
-        except Exception:  # report every failure, keep going
-            failed += 1
-            print(f"FAIL {name}")
-            traceback.print_exc()
-        else:
-            passed += 1
-            print(f"ok   {name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(_main())
+    sys.exit(run_tests(globals()))

@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import traceback
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,7 @@ _spec = importlib.util.spec_from_file_location("avelyn_wave", _WAVE_PATH)
 wave = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(wave)
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rawfile import write_raw  # noqa: E402
+from rawfile import run_tests, write_raw  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -362,22 +361,5 @@ def test_worst_both_orders() -> None:
     raises(ValueError, wave.worst, values, "largest")
 
 
-def _main() -> int:
-    tests = [(name, fn) for name, fn in sorted(globals().items()) if name.startswith("test_") and callable(fn)]
-    passed = failed = 0
-    for name, fn in tests:
-        try:
-            fn()
-        except Exception:  # report every failure, keep going
-            failed += 1
-            print(f"FAIL {name}")
-            traceback.print_exc()
-        else:
-            passed += 1
-            print(f"ok   {name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(_main())
+    sys.exit(run_tests(globals()))
