@@ -11,8 +11,8 @@ can be duty-cycled.
 Each branch's PMOS load holds the drains' common mode at 0.68 VDD with a small loop of its own,
 so the pair keeps its headroom at ss and 1.08 V, and its hold amplitude is set by its current at
 every corner. The detector's threshold is a current from the hold reference through an rppd, so
-it follows the hold amplitude, and a latched READY ends the boost within a nanosecond of the
-threshold. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
+it follows the hold amplitude; the comparator decides within 15 ns and its latched READY ends
+the boost in gate_drv within a nanosecond. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
 
 This revision closes the corners on the schematic and draws the core. The model, OOK, the
 controller's OpenROAD flow, the corners target and the datasheet are not built yet, and the
