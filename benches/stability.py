@@ -8,9 +8,8 @@ the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz
 
 The boost bias is reached as in the product (see the deck's header): for each branch a first
 run of the deck is a 600 ns transient from the hold bias with ARM rising (the load's common-mode
-loop settles in it); every node's final
-voltage becomes a .nodeset for that branch's boost-bias sweeps, which run in a deck of their
-own (the hold-bias sweeps, whose operating point is unique, run without it).
+loop settles in it); every node's final voltage becomes a .nodeset for that branch's
+boost-bias sweeps, which run in a deck of their own (the hold-bias sweeps, whose operating point is unique, run without it).
 With CODE=N in the environment only that code runs, and each curve is printed as a table
 (make stability CODE=17).
 """

@@ -113,7 +113,7 @@ Printed beside them: the seed at the boost's start, least edge, 35.3 mV at typic
 at slow_cold; the boost's growth M at the cold start, 4.94 at typical and 4.31 at slow_cold;
 the simulated tones at the 55 ps step, 905.72 and 907.28 MHz at typical, about 8 per mille low
 by the step's own error (`doc/resonator.md`). Supply current by block at typical
-(`benches/blockpower.spice`, not a sign-off bench; lead's run of the circuit of commit
+(`benches/blockpower.spice`, not a sign-off bench; a run of the circuit of commit
 ee058db): branch A at hold 522 µA with its load loop, the idle branch 21 µA, bias_ref 5 µA,
 detector 14 µA, comparator 5 µA idle, driver 63 µA, bench references 34 µA.
 
@@ -158,7 +158,7 @@ CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/
 own time.
 
 **run5**, `.ci/run` on a clean clone of commit c6ae977 with an empty HOME (10:49–12:04 on this
-8-core machine, beside a stability run of the lead's): every check passed or stood on the pending
+8-core machine, beside another stability run): every check passed or stood on the pending
 list but one, a pending row for `threshold_error`, which the run met; `signoff run` then ends
 SIGNOFF FAIL on a pending row under which nothing fails. The row was removed in the next commit,
 which changes only the pending list and documents. The sign-off's spec benches took 68 minutes of

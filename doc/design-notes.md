@@ -281,7 +281,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   capacitance 23 fF a side (AC at 906 MHz).
 
 ## 20. The common mode fell 360 mV at every boost's start
-- **Failed:** pattern bench at the four corners on the new load (lead's run of the circuit of
+- **Failed:** pattern bench at the four corners on the new load (a run of the circuit of
   note 18, old detector and driver): `cm_step` −339 to −366 mV, tail V_DS down to 72 mV, the
   common mode back only after about 100 ns; +130 to −166 mV at each boost's end.
 - **Cause:** the boost legs are switched at their common source LB. Off, LB floats down to
@@ -316,7 +316,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   the kit's high-resistance poly.
 
 ## 23. The boost ran on past READY at typical and fast_cold
-- **Failed:** pattern bench, four corners (lead's run of commit ee058db): the amplitude at the
+- **Failed:** pattern bench, four corners (a run of commit ee058db): the amplitude at the
   boost's end was 1.36–1.41 times the hold amplitude at typical and 1.84–1.86 at fast_cold
   (limit 1.3), and the transitions there 1.0–1.24 µs; kill latency 2.8–4.6 ns.
 - **Cause:** READY fired during blanking. With the new seed (33 mV at typical, 56 mV at
@@ -417,8 +417,8 @@ the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with 
 −40 °C). Run: `signoff sim` of a scratch configuration holding those six corners and the
 project's stability, startup, threshold and driver benches, without mismatch, on commit
 f400820 (2026-12-20). Nothing stopped working, so no row was added. The locked corners' column
-is the same circuit: the stability bench and the threshold bench without mismatch from the
-lead's runs of 2026-12-20, the rest from run5 (README).
+is the same circuit: the stability bench and the threshold bench without mismatch from
+recorded runs of 2026-12-20, the rest from run5 (README).
 
 | bench and figure | worst crossed case | limit | locked corners' worst |
 |---|---|---|---|
