@@ -4,7 +4,8 @@
 #                         prints each edge's transition time, the amplitude and the supply current
 #   make stability CODE=17  loop gain of each branch at one degeneration code, hold and boost
 #   make core             the drawn core (layout/avelyn_core.tcl): DRC, LVS, extraction and its
-#                         own row (signoff run signoff/avelyn_core.toml)
+#                         own row (signoff run signoff/avelyn_core.toml), then its gathered
+#                         extraction, which every bench of the whole circuit simulates
 #   make test             every test, the core, then `signoff run signoff/avelyn.toml`
 #   make netlist          the leaf cells' netlists from xschem/ into spice/ (committed)
 #   make rtl | test-rtl   the boost controller's d_cosim image | its own bench and synthesis check
@@ -27,37 +28,38 @@ include mk/core.mk
         datasheet check-corner
 
 help:
-	@sed -n '3,16p' Makefile
+	@sed -n '3,15p' Makefile
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-typical: rtl
+typical: rtl core-netlist
 	$(SIGNOFF) sim $(CONFIG) prbs --corner typical
 
 # CODE: one degeneration code, 0 to 31; the bench reads it from the environment.
-stability: check-corner
+stability: check-corner core-netlist
 	@case "$(CODE)" in ''|*[!0-9]*) echo "make: CODE must be a number from 0 to 31 (got '$(CODE)')" >&2; exit 2;; esac
 	@if [ "$(CODE)" -gt 31 ]; then echo "make: CODE must be a number from 0 to 31 (got '$(CODE)')" >&2; exit 2; fi
 	CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) stability --corner $(CORNER)
 	@cat build/signoff/avelyn.sim.stability/spec/stability/$(CORNER)/curves.txt
 
-bench: check-corner rtl
+bench: check-corner rtl core-netlist
 	@test -n "$(BENCH)" || { echo "make: name a bench, e.g. make bench BENCH=boost" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check-netlist:
 	sh mk/check_netlist.sh
 
-# both files run, each printing its own count; the target fails if either fails
+# the three files run, each printing its own count; the target fails if any fails
 test-wave:
 	@python3 tests/test_wave.py; wave=$$?; python3 tests/test_post.py; post=$$?; \
-	  test $$wave -eq 0 && test $$post -eq 0
+	  python3 tests/test_fingers.py; fingers=$$?; \
+	  test $$wave -eq 0 && test $$post -eq 0 && test $$fingers -eq 0
 
 test: check-netlist test-rtl test-wave core signoff
 
-signoff: rtl
+signoff: rtl core-netlist
 	$(SIGNOFF) run $(CONFIG)
 
 corners model datasheet:

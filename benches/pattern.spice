@@ -69,8 +69,8 @@ XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 .save v(outp) v(outn) v(ra_p) v(ra_n) v(rb_p) v(rb_n) v(data) v(en) v(arm) v(ready) v(rdy_en)
 + v(sel_a) v(sel_b) v(drv) v(xdut.xl.ba) v(xdut.xl.bb)
 + v(xdut.xl.xla.cm) v(xdut.xl.xlb.cm)
-+ v(xdut.xl.xc.xta.hp) v(xdut.xl.xc.xta.hn) v(xdut.xl.xc.xta.bp) v(xdut.xl.xc.xta.bn)
-+ v(xdut.xl.xc.xtb.hp) v(xdut.xl.xc.xtb.hn) v(xdut.xl.xc.xtb.bp) v(xdut.xl.xc.xtb.bn)
++ v(xdut.xl.xc.xta_hp) v(xdut.xl.xc.xta_hn) v(xdut.xl.xc.xta_bp) v(xdut.xl.xc.xta_bn)
++ v(xdut.xl.xc.xtb_hp) v(xdut.xl.xc.xtb_hn) v(xdut.xl.xc.xtb_bp) v(xdut.xl.xc.xtb_bn)
 + i(vdd)
 .tran 55p 20u 0 55p
 .control

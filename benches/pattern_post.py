@@ -258,7 +258,7 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         for t_b in np.concatenate([crossings(t, d[f"xdut.xl.b{b}"], half, r) for r in (True, False)]):
             steady &= ~((t >= t_b) & (t < t_b + 60e-9))
         for side in "pn":
-            hold_tail, boost_tail = d[f"xdut.xl.xc.xt{b}.h{side}"], d[f"xdut.xl.xc.xt{b}.b{side}"]
+            hold_tail, boost_tail = d[f"xdut.xl.xc.xt{b}_h{side}"], d[f"xdut.xl.xc.xt{b}_b{side}"]
             vds.append(np.min(hold_tail[on]) if on.any() else np.nan)
             if bo.any():
                 vds.append(np.min(boost_tail[bo]))

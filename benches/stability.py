@@ -43,8 +43,8 @@ reset
 op
 let bst = v(xdut.b{bl})
 echo "BIAS {code} {bl} {bias} $&bst"
-let pm1 = @n.xdut.xc.xp{bl}.xm1.nsg13_lv_nmos[vds]-@n.xdut.xc.xp{bl}.xm1.nsg13_lv_nmos[vdss]
-let pm2 = @n.xdut.xc.xp{bl}.xm2.nsg13_lv_nmos[vds]-@n.xdut.xc.xp{bl}.xm2.nsg13_lv_nmos[vdss]
+let pm1 = @n.xdut.xc.{pair1}.nsg13_lv_nmos[vds]-@n.xdut.xc.{pair1}.nsg13_lv_nmos[vdss]
+let pm2 = @n.xdut.xc.{pair2}.nsg13_lv_nmos[vds]-@n.xdut.xc.{pair2}.nsg13_lv_nmos[vdss]
 echo "PAIR {code} {bl} {bias} $&pm1 $&pm2"
 alter @VZP{b}[acmag]=0.5
 alter @VZN{b}[acmag]=0.5
@@ -99,6 +99,10 @@ echo "CMLOOP {bl} {bias} {br} $&ugf $&phu $&gdc"
 alter @v.xdut.xl{br}.vprb[acmag]=0
 """
 
+# the pair's transistors in the extracted core, named after their drain, gate and source nets
+# (layout/parallel_fingers.py): XM1 of xcp_pair is R?_P, GP?, ?_SP
+PAIR = "xr{bl}_{side}__g{side}{bl}__{bl}_s{side}"
+
 TABLE = """let tph = 180/pi*cph(t)
 print frequency tdb tph > curve_{code}_{bl}_{bias}.txt
 echo "CURVE {code} {bl} {bias}"
@@ -142,6 +146,7 @@ def main() -> None:
                 n += 1
                 runs.append(RUN.format(
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
+                    pair1=PAIR.format(bl=bl, side="p"), pair2=PAIR.format(bl=bl, side="n"),
                     prev=f"ac{2 * k + 3}", **sel,
                     table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
             deck = re.sub(r"^@NODESET@$", lambda _: sets_here, deck0, flags=re.M)

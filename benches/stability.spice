@@ -25,13 +25,14 @@
 * with the pair's g_m well above the source capacitance's admittance, so the drain current is
 * the source capacitance's current): A = k_c C_src / C_dr, with, per side to AC ground,
 * C_src = 2 x 4.5 pF (bank at code 31, typical) + ~0.6 pF (pair, switch and tail junctions)
-* = 9.6 pF, C_dr = 2 (C_0 + C_m) + ~1 pF = 17.8 pF, and k_c = C_c / (C_c + C_gg) = 1.6 / (1.6 +
-* 0.3) = 0.84: A = 0.84 x 9.6 / 17.8 = 0.45, -6.9 dB (an upper bound: g_m finite lowers it).
-* Simulated (stability.py prints plateau_c31_db: branch A, hold bias, code 31, at 30 MHz;
-* `signoff sim signoff/avelyn.toml stability --corner typical` of 2026-12-19, and CI's run of
-* commit 7308d1b on 2026-12-20 after the boost and switch changes): -9.3 dB, 2.4 dB
-* below the bound, as expected from g_m ~ 5 mS against omega C_src = 1.8 mS at 30 MHz
-* (g_m / (g_m + j omega C_src) = 0.94, and C_src's parasitics and k_c are estimates).
+* = 9.6 pF, C_dr = 2 (C_0 + C_m) + ~1 pF = 17.8 pF, and k_c = C_c / (C_c + C_gg + C_w) = 2.4 /
+* (2.4 + 0.3 + 0.09) = 0.86 with the drawn gate wiring C_w: A = 0.86 x 9.6 / 17.8 = 0.46, -6.7 dB
+* (an upper bound: g_m finite lowers it). Simulated (stability.py prints plateau_c31_db: branch
+* A, hold bias, code 31, at 30 MHz) with the schematic's 1.6 pF coupling and no wiring
+* (`signoff sim signoff/avelyn.toml stability --corner typical` of 2026-12-19, and CI's run of
+* commit 7308d1b on 2026-12-20): -9.3 dB against its bound of -6.9 dB, as expected from
+* g_m ~ 5 mS against omega C_src = 1.8 mS at 30 MHz (g_m / (g_m + j omega C_src) = 0.94, and
+* C_src's parasitics and k_c are estimates).
 *
 * Run by `python3 benches/stability.py` (a command bench), which prepends the models, the cells
 * and the levels above them, and fills in the list of runs (the line below .control that holds

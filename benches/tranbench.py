@@ -11,7 +11,7 @@ from pathlib import Path
 USAGE = "usage: python3 benches/tranbench.py BENCH   (under signoff, from the project's root)"
 ROOT = Path.cwd()
 CONFIG = "signoff/avelyn.toml"
-UPPER = ["spice/avelyn_core.spice", "spice/avelyn_osc.spice", "spice/avelyn_wires.spice",
+UPPER = ["spice/avelyn_osc.spice", "spice/avelyn_wires.spice",
          "benches/resonator.spice"]
 TS = 0.5e-9          # the seed's sample step
 F_SEED = 914.2e6     # f_p of resonator A, where the density is matched

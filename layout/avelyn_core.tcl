@@ -29,9 +29,11 @@ proc generated {kind args} {
 }
 
 # A net's trunk is a Metal4 column in its branch's field; every track ends on it with a via3.
+# The trunk runs up only to its net's highest track (reach).
 proc track {net y1 y2 xend} {
-    global column
+    global column reach
     set x $column($net)
+    if {![info exists reach($net)] || $y2 > $reach($net)} { set reach($net) $y2 }
     r metal3 [expr {$x - 0.1}] $y1 $xend $y2
     r via3 $x $y1 [expr {$x + 0.6}] $y2
 }
@@ -222,10 +224,15 @@ proc bank {x0 y0 side} {
 
 # ONE BRANCH
 
+# Trunk order: the swinging nets (DP, DN, CP, CN, GP, GN, SP, SN, OUTP, OUTN) each between
+# two quiet ones (VSS, the code lines, the bias rails and the gate lines), so no two of them
+# run side by side. OUTP and OUTN also have an empty column (_) on each side: the tank reaches
+# them through the select switch's on-resistance, so their capacitance costs amplitude.
 proc branch {bx by tag} {
-    global column xrow
-    set nets {VSS DP DN CP GP GN CN SP SN HP HN BP BN SEL BST SELB OUTP OUTN VBH VBB VBD
-              D0 D1 D2 D3 D4 N0P N1P N2P N3P N4P N0N N1N N2N N3N N4N}
+    global column xrow reach
+    array unset reach
+    set nets {VSS DP D0 DN D1 CP D2 CN D3 GP D4 GN VBB SP VBH SN HP HN BP BN SEL _ OUTP _ BST
+              _ OUTN _ SELB VBD N0P N1P N2P N3P N4P N0N N1N N2N N3N N4N}
     set i 0
     foreach net $nets {
         set column($net) [expr {$bx + 1.5 + $i * 1.2}]
@@ -286,36 +293,39 @@ proc branch {bx by tag} {
     row sg13_lv_nmos $y 6 0.13 {{4 N4P D4 VSS} {4 N4N D4 VSS} {4 N4N D4 VSS} {4 N4P D4 VSS}}
     set y [expr {$y + 6 + 3.0}]
 
-    # coupling resistors, mirrored
+    # coupling resistors, mirrored; h is half the body, the end contacts just beyond it
+    set rl 10.0
+    set h [expr {$rl / 2.0}]
     set yc [expr {$y + 9.0}]
     foreach x [list [expr {$xrow + 2.0}] [expr {$xrow + 7.0}]] top {CP CN} {
-        place [generated rppd w 0.5 l 15 bar 0 guard 0] $x $yc
-        r metal2 [expr {$x - 0.25}] [expr {$yc + 7.555}] [expr {$x + 0.25}] [expr {$yc + 7.925}]
-        r metal2 [expr {$x - 0.25}] [expr {$yc - 7.925}] [expr {$x + 0.25}] [expr {$yc - 7.555}]
+        place [generated rppd w 0.5 l $rl bar 0 guard 0] $x $yc
+        r metal2 [expr {$x - 0.25}] [expr {$yc + $h + 0.055}] [expr {$x + 0.25}] [expr {$yc + $h + 0.425}]
+        r metal2 [expr {$x - 0.25}] [expr {$yc - $h - 0.425}] [expr {$x + 0.25}] [expr {$yc - $h - 0.055}]
         if {$top eq "CN"} {
-            r metal2 [expr {$x - 0.18}] [expr {$yc + 7.6}] [expr {$x + 0.18}] [expr {$yc + 9.1}]
-            r via2 [expr {$x - 0.18}] [expr {$yc + 8.8}] [expr {$x + 0.18}] [expr {$yc + 9.1}]
-            track CN [expr {$yc + 8.8}] [expr {$yc + 9.1}] [expr {$x + 0.3}]
+            r metal2 [expr {$x - 0.18}] [expr {$yc + $h + 0.1}] [expr {$x + 0.18}] [expr {$yc + $h + 1.6}]
+            r via2 [expr {$x - 0.18}] [expr {$yc + $h + 1.3}] [expr {$x + 0.18}] [expr {$yc + $h + 1.6}]
+            track CN [expr {$yc + $h + 1.3}] [expr {$yc + $h + 1.6}] [expr {$x + 0.3}]
         } else {
-            r via2 [expr {$x - 0.18}] [expr {$yc + 7.59}] [expr {$x + 0.18}] [expr {$yc + 7.89}]
-            track CP [expr {$yc + 7.59}] [expr {$yc + 7.89}] [expr {$x + 0.3}]
+            r via2 [expr {$x - 0.18}] [expr {$yc + $h + 0.09}] [expr {$x + 0.18}] [expr {$yc + $h + 0.39}]
+            track CP [expr {$yc + $h + 0.09}] [expr {$yc + $h + 0.39}] [expr {$x + 0.3}]
         }
-        r via2 [expr {$x - 0.18}] [expr {$yc - 7.89}] [expr {$x + 0.18}] [expr {$yc - 7.59}]
+        r via2 [expr {$x - 0.18}] [expr {$yc - $h - 0.39}] [expr {$x + 0.18}] [expr {$yc - $h - 0.09}]
     }
-    track VBD [expr {$yc - 7.89}] [expr {$yc - 7.59}] [expr {$xrow + 7.3}]
-    set y [expr {$yc + 12.0}]
+    track VBD [expr {$yc - $h - 0.39}] [expr {$yc - $h - 0.09}] [expr {$xrow + 7.3}]
+    set y [expr {$yc + $h + 4.5}]
 
     # coupling capacitors, mirrored, and the bank's fixed part
-    set plate 17.0
+    set side 40.0
+    set plate [expr {$side / 2.0 + 0.65}]
     set yc [expr {$y + 4.0 + $plate}]
     set x1 [expr {$xrow + $plate}]
     set x2 [expr {$x1 + 2 * $plate + 3.0}]
-    mim $x1 $yc 32.7 32.7
-    mim $x2 $yc 32.7 32.7
+    mim $x1 $yc $side $side
+    mim $x2 $yc $side $side
     mim_bottom $x1 [expr {$yc - $plate}] CN [expr {$yc - $plate - 1.5}]
     mim_bottom $x2 [expr {$yc - $plate}] CP [expr {$yc - $plate - 2.7}]
-    mim_top $x1 [expr {$yc + 16.05}] [expr {$yc + $plate + 1.5}] DP
-    mim_top $x2 [expr {$yc + 16.05}] [expr {$yc + $plate + 2.7}] DN
+    mim_top $x1 [expr {$yc + $side / 2.0 - 0.3}] [expr {$yc + $plate + 1.5}] DP
+    mim_top $x2 [expr {$yc + $side / 2.0 - 0.3}] [expr {$yc + $plate + 2.7}] DN
     set x3 [expr {$x2 + $plate + 3.0 + 13.45}]
     set yf [expr {$yc - $plate + 13.45}]
     mim $x3 $yf 25.7 25.7
@@ -329,10 +339,12 @@ proc branch {bx by tag} {
     set top [expr {$y + 2.0}]
     set right [expr {max($right, $x3 + 13.45, $xrow + 7 * 14.4 + 13.4)}]
 
-    # trunks, VSS also to the ring
+    # trunks, VSS full height and also to the ring
     foreach net $nets {
+        if {$net eq "_"} continue
         set x $column($net)
-        r metal4 $x [expr {$by + 1.0}] [expr {$x + 0.6}] $top
+        set end [expr {$net eq "VSS" ? $top : max($by + 3.5, $reach($net) + 0.3)}]
+        r metal4 $x [expr {$by + 1.0}] [expr {$x + 0.6}] $end
     }
     set x $column(VSS)
     r metal4 $x [expr {$by - 0.5}] [expr {$x + 0.6}] [expr {$by + 1.0}]
@@ -350,7 +362,7 @@ proc branch {bx by tag} {
 
 # CORE
 
-set shared {VSS VBH VBB VBD OUTP OUTN D0 D1 D2 D3 D4}
+set shared {VSS _ _ OUTP _ _ D0 _ _ OUTN _ _ D1 VBH D2 VBB D3 VBD D4}
 set corner [branch 0 0 A]
 array set columnsA [array get column]
 set xb [expr {[lindex $corner 0] + 20.0}]
@@ -361,6 +373,7 @@ array set columnsB [array get column]
 set i 0
 foreach net $shared {
     set y [expr {-2.0 - $i * 1.2}]
+    if {$net eq "_"} { incr i; continue }
     set xa $columnsA($net)
     set xbb $columnsB($net)
     r metal4 $xa $y [expr {$xa + 0.6}] 1.0

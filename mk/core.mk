@@ -4,6 +4,9 @@
 #              and the bank row at the four corners)
 #   core-gds   build/core/avelyn_core.gds alone, from layout/avelyn_core.tcl
 #   core-png   doc/layout.png from that GDS (committed)
+#   core-netlist  build/extracted/avelyn_core_m.spice: signoff's flat extraction of the core with
+#              its parallel fingers gathered (layout/parallel_fingers.py), the netlist that the
+#              whole circuit's benches simulate (signoff/avelyn.toml)
 
 CORE_BUILD := build/core
 MAGIC      ?= magic
@@ -13,10 +16,16 @@ SIGNOFF    ?= signoff
 CORE_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LYP   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: core core-gds core-png
+.PHONY: core core-gds core-png core-netlist
 
 core: core-gds
 	$(SIGNOFF) run signoff/avelyn_core.toml
+	$(MAKE) --no-print-directory core-netlist
+
+core-netlist: $(CORE_BUILD)/avelyn_core.gds layout/parallel_fingers.py
+	$(SIGNOFF) extract signoff/avelyn_core.toml avelyn_core
+	$(PYTHON_EXE) layout/parallel_fingers.py build/extracted/avelyn_core.spice \
+	  build/extracted/avelyn_core_m.spice
 
 core-gds: $(CORE_BUILD)/avelyn_core.gds
 

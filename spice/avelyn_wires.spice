@@ -1,9 +1,12 @@
 * ESTIMATED WIRE CAPACITANCE
 *
-* Parasitic estimates, to VSS, on the nets that run between blocks, until the layout is drawn
-* and its extraction stands in for them. Floorplan assumed: the two branches side by side, each
-* about 150 um wide, with the select outputs, detector, comparator, driver, gate_drv and
-* bias_ref between them, and the four resonator pads at the die edge.
+* Parasitic estimates, to VSS, on the nets that run between blocks outside the drawn core.
+* The core (layout/avelyn_core.tcl: both branches side by side, about 370 um tall and 350 um
+* wide, their select switches joined on OUTP/OUTN along its bottom edge) is simulated from its
+* extraction, which holds its own wiring, so only the runs outside it are estimated here.
+* Floorplan assumed: gate_drv, bias_ref, detector, comparator and driver along the core's
+* bottom edge where its pins are, the loads beside the branches' drains, and the four resonator
+* pads at the die edge.
 *
 * Per unit length, from the kit's Magic extraction rules (ihp-sg13g2-extract.tech, over
 * substrate): Metal2 18.2 aF/um2 and 34.8 aF/um of fringe a side, Metal3 12.0 aF/um2 and
@@ -13,27 +16,28 @@
 + RA_P RA_N RB_P RB_N VSS
 
 * SELECTED TONE
-* switch A to switch B across the middle, detector and driver tapped on the way: 300 um, Metal3
-CWOP OUTP VSS 30f
-CWON OUTN VSS 30f
+* from the core's OUTP/OUTN pins to the detector and the driver: 200 um, Metal3
+CWOP OUTP VSS 20f
+CWON OUTN VSS 20f
 
 * GATE LINES FROM GATE_DRV
-* 150 um from the middle into each branch and 100 um along its tails and switch: 250 um, Metal2
-CWSA SA VSS 25f
-CWSNA SNA VSS 25f
-CWBA BA VSS 25f
+* to the core's pins, 150 um, Metal2 (the runs along the tails and switches are in the core's
+* extraction); BNA and BNB go only to the loads, 250 um
+CWSA SA VSS 15f
+CWSNA SNA VSS 15f
+CWBA BA VSS 15f
 CWBNA BNA VSS 25f
-CWSB SB VSS 25f
-CWSNB SNB VSS 25f
-CWBB BB VSS 25f
+CWSB SB VSS 15f
+CWSNB SNB VSS 15f
+CWBB BB VSS 15f
 CWBNB BNB VSS 25f
 
 * BIAS RAILS
-* from bias_ref in the middle to both branches (VCMR to both loads), 200 um each way: 400 um,
-* Metal2
-CWIH IREF_H VSS 40f
-CWIB IREF_B VSS 40f
-CWID IREF_D VSS 40f
+* from bias_ref to the core's pins, the loads, detector and driver: 200 um, Metal2 (the rails
+* along the tails are in the core's extraction); VCMR to both loads, 400 um
+CWIH IREF_H VSS 20f
+CWIB IREF_B VSS 20f
+CWID IREF_D VSS 20f
 CWCM VCMR VSS 40f
 
 * RESONATOR PADS

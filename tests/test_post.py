@@ -230,8 +230,8 @@ def pattern_raw(path: Path, edge: dict) -> None:
         col[f"xdut.xl.b{b}"] = bst[b]
         col[f"xdut.xl.xl{b}.cm"] = cm[b]
         for side in "pn":
-            col[f"xdut.xl.xc.xt{b}.h{side}"] = edge["tail_v"][b] + z
-            col[f"xdut.xl.xc.xt{b}.b{side}"] = 0.3 + z
+            col[f"xdut.xl.xc.xt{b}_h{side}"] = edge["tail_v"][b] + z
+            col[f"xdut.xl.xc.xt{b}_b{side}"] = 0.3 + z
     write_raw(path, {("time" if n == "time" else n if n.startswith("i(") or "(" in n else f"v({n})"): v
                      for n, v in col.items()})
 

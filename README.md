@@ -14,10 +14,9 @@ every corner. The detector's threshold is a current from the hold reference thro
 it follows the hold amplitude; the comparator decides within 15 ns and its latched READY ends
 the boost in gate_drv within a nanosecond. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
 
-This revision closes the corners on the schematic and draws the core. The model, OOK, the
-controller's OpenROAD flow, the corners target and the datasheet are not built yet, and the
-benches still simulate the core's schematic with estimated wire loads: `signoff/pending` lists
-all that is open.
+Every bench of the whole circuit simulates the drawn core's extraction, with estimated wire
+loads only on the nets outside it. The model, OOK, the controller's OpenROAD flow, the corners
+target and the datasheet are not built yet: `signoff/pending` lists all that is open.
 
 ## Block diagram
 
@@ -29,7 +28,7 @@ all that is open.
    ┌───────────┼──────── branch A (branch B the same, resonator B) ───────────────────┐
    │ resonator A ═ RA_P/RA_N = drains ─ pmos_load: keep-alive, hold ◀ SNA, boost ◀ BNA legs;
    │               │                    common-mode loop to VCMR = 0.68 VDD
-   │      avelyn_core (drawn): xcp_pair (128 µm) ◀─ xc_couple (1.6 pF MIM, VBD)
+   │      avelyn_core (drawn): xcp_pair (128 µm) ◀─ xc_couple (2.4 pF MIM, VBD)
    │               degen_bank (D4..D0, 1.0–4.5 pF)   split_tail (hold ◀ SA, boost ◀ BA)
    └──── sel_switch A ═▶ OUTP/OUTN ─┬─▶ drv_inv (three class-AB stages) ─▶ DRV ─▶ next stage
                                     └─▶ amp_det (I_T·R_T threshold) ─▶ comp5t (latched) ─▶ READY
@@ -49,8 +48,8 @@ all that is open.
 | `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
 | `amp_det`, `comp5t` | `xschem/amp_det.sch`, `xschem/comp5t.sch` | detector, threshold and latched comparator |
 | `drv_inv` | `xschem/drv_inv.sch` | the driver's first stage |
-| `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches |
-| `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, its estimated wire loads) |
+| `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches; the benches simulate its extraction |
+| `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, the estimated wire loads outside the core) |
 | `boost_ctrl` | `rtl/boost_ctrl.sv` | the controller (`doc/boost_ctrl.md`) |
 
 The leaf cells are netlisted by `make netlist` into `spice/` (committed, each saying it is
@@ -79,7 +78,7 @@ Locked rows (the specification's):
 | model against extraction | within 20% | not built | — | pending |
 | transition (stretch) | ≤ 1 µs | 0.271 µs | 0.805 µs, slow_hot | met |
 | unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 12.4 dB | 12.4 dB, typical (53 at slow_hot) | unmet |
-| core area (stretch) | reported | 1.324e5 µm² (346.8 × 381.6 µm) | — | drawn |
+| core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | drawn |
 
 Project rows (pattern bench unless named):
 

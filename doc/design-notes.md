@@ -400,15 +400,61 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** layout/core_gds.py adds EXTBlock over each resistor; the strips and rings are joined
   to VSS in metal.
 
-## 34. The extracted core is too slow to simulate in every bench
-- **Failed:** the start-up bench took 58 s on the extracted core against about 10 s on the
-  schematic (typical); the pattern bench would take about two and a half hours a corner.
-- **Cause:** Magic's flat extraction writes every finger as a device of its own, 1124 MOS
-  devices against about 200 in the schematic. ext2spice's `merge aggressive` brings it to 183,
-  but with other node names and diffusion areas gathered on one device of each node.
-- **Now:** the core is drawn, DRC-clean and LVS-matched, and its bank is simulated extracted
-  (signoff/avelyn_core.toml); the whole-circuit benches run on the schematic with estimated
-  wire loads (signoff/pending).
+## 34. The extracted core was too slow to simulate in every bench
+- **Failed:** the start-up bench took 58 s on Magic's flat extraction of the core against about
+  10 s on the schematic (typical), so the pattern bench would have taken about two and a half
+  hours a corner.
+- **Cause:** the flat extraction writes every finger as a device of its own (828 MOS fingers
+  in the core against its 60 or so schematic devices) and every bank unit as a cap_cmim with an
+  inner node of its own (130 of them). ext2spice's `merge aggressive` gathers the fingers but
+  renames the nets and puts every junction of a net on one of its devices.
+- **Fix:** `make core-netlist` takes `signoff extract`'s flat netlist and gathers the parallel
+  devices itself (`layout/parallel_fingers.py`): fingers with the same nets, model and size
+  become one device with m and the fingers' mean junction areas (a flipped finger's drain and
+  source areas are swapped first, so each junction stays on its net), and parallel MIM units
+  one MIM with m. Nets keep the schematic's names and every wiring capacitor stays. The file is
+  the core's `extracted` netlist in `signoff/avelyn.toml`, which the sign-off matches against the
+  schematic before any bench runs. The start-up bench's simulation takes 9.8 s on it against
+  9.7 s on the schematic and 11.7 s with the fingers gathered but the MIM units not (typical,
+  ngspice alone on its deck).
+
+## 35. The drawn core's wiring took a fifth of the pair's negative conductance
+- **Failed:** the first whole-circuit runs on the extracted core held 150 mV at typical
+  (262 mV on the schematic), grew 1.6 times slower in the boost (τ 136 against 87 ns), and
+  missed transition (1.60 µs), enable (2.10 µs) and boost end (1.68 × hold); at slow_hot the
+  transition took 3.2 µs. Pattern bench at typical and slow_hot on the first drawing.
+- **Cause:** branch A's admittance at its drains at hold (`benches/admittance.spice`, 910 MHz,
+  typical) is −1.84 mS on the schematic and was −1.44 mS on the first drawing, against about
+  1.1 mS of resonator loss, so the excess conductance fell from 0.76 to 0.33 mS. Removing the
+  extraction's capacitors by groups in copies of the netlist showed where it went: the
+  capacitance on OUTP/OUTN (215 fF a side), which the tank reaches through the select switch's
+  on-resistance of about 300 Ω, so it dissipates (ω²C²R), and the gate nets' 90–100 fF, which
+  divide the 1.6 pF coupling. Every Metal4 trunk ran the branch's full height, 370 µm, beside
+  swinging neighbours (OUTP beside OUTN and SELB, GP beside GN, CN beside SP).
+- **Fix:** each trunk stops at its net's highest track (OUTP/OUTN at the select switches, 90 µm
+  up; the gates at the pair and the coupling network) and the trunk order puts a quiet net (VSS,
+  a code line, a bias rail or a gate line) between any two swinging ones, also in the shared
+  links under the rings. OUTP fell to 101 fF, the gate nets to 29–55 fF, the core's wiring from
+  6.1 to 4.6 pF, and the admittance to −1.675 mS (`signoff sim signoff/avelyn.toml admittance
+  --corner typical`, with `--schematic` for the schematic and on the first drawing). The rest,
+  −0.16 mS, was about two thirds gate wiring and one third OUTP/OUTN, and the amplitude bench
+  held 191.6 mV at slow_hot without mismatch (limit 200 mV).
+- **Fix, second step:** the coupling is sized for the drawn gate nets: 2.4 pF (40 µm MIMs)
+  against the pair's 0.3 pF and about 90 fF of wiring brings the divider back to 0.86, and the
+  gate rppd go from 15 to 10 µm so the high-pass stays at 12.7 MHz. Admittance −1.756 mS on the
+  drawing (same run as above). The larger divider raises the low-frequency loop gain with it,
+  which the stability row judges at every corner (−7.07 dB at slow_cold, stability bench).
+  Transition and enable were then met at every corner on the drawing (worst 1.20 and 1.71 µs,
+  slow_hot), but the amplitude bench held only 195.0 mV at slow_hot (235.5 mV on the schematic).
+- **Where the amplitude went:** the same bench at slow_hot on copies of the netlist with groups
+  of the extraction's capacitors removed: none 237.5 mV, all but those on OUTP/OUTN 231.1 mV,
+  all but the gate nets' 195.0 mV, the source nodes' 195.2 mV, the drains' 199.7 mV. The large
+  swing at ss, 85 °C and 1.08 V raises the switch's on-resistance, so OUTP/OUTN's capacitance
+  costs far more than the small-signal admittance at typical showed.
+- **Fix, third step:** an empty column on each side of the OUTP and OUTN trunks and two empty
+  tracks on each side of their shared links: OUTP from 101 to 78 fF, its capacitance to quiet
+  nets from about 55 to 32 fF, 205.9 mV at slow_hot (amplitude bench without mismatch). Still
+  short of 200 mV over the mismatch samples, so the amplitude rows stay open (signoff/pending).
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's

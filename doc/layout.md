@@ -15,7 +15,10 @@ row on the extracted core at the four corners. `doc/layout.png` is generated fro
 
 Each branch is a column of its own, branch A on the left and B 20 µm to its right, each inside
 its own substrate ring. Every net of a branch has a Metal4 trunk in a field on the branch's left
-side. Devices sit in rows to the right of the field. Each row's sources and drains are joined by
+side, from the bottom edge up to the net's highest track only, and the trunk order puts a quiet
+net (VSS, a code line, a bias rail or a gate line) between any two nets that carry the tone.
+OUTP and OUTN have an empty column on each side, and two empty tracks on each side in the
+shared links. Devices sit in rows to the right of the field. Each row's sources and drains are joined by
 Metal3 tracks across the strips, its gates by Metal3 buses on the gate pads, and every track and
 bus runs left to its trunk. Rows whose sources are on VSS take them down in Metal1 to a substrate
 strip under the row, which is joined to the VSS trunk. The shared nets (VSS, VBH, VBB, VBD,
@@ -46,15 +49,16 @@ Metal3 track under the row below through a Metal5 tab and a via stack.
 ## Results
 
 Run: `signoff run signoff/avelyn_core.toml` on the layout script as committed with this note
-(2026-12-20), SIGNOFF PASS in 55 s of wall time (DRC 16 s, LVS 5 s, extraction 5 s, the bank
-bench at four corners 46 s, the planted fault 8 s).
+(2026-12-20, the layout script as committed with this note), SIGNOFF PASS in about a minute of wall
+time (DRC 14 s, LVS 6 s, extraction 5 s, the bank bench at four corners 41 s, the planted
+fault 7 s).
 
 | figure | value |
 |---|---|
-| bounding box | 346.8 × 381.6 µm (avelyn_core.area_um2 = 1.3237e+05 µm²) |
+| bounding box | 359.0 × 396.0 µm (avelyn_core.area_um2 = 1.422e+05 µm²) |
 | DRC (kit's KLayout deck, main and extra rules; no density, no antenna) | no violation |
 | LVS | 82 devices (after merging) and 29 ports match |
-| wiring capacitance, whole core | 6129 fF |
+| wiring capacitance, whole core | 4656 fF (6129 fF with full-height trunks) |
 | planted fault (coupling rppd ten times too short) | caught by LVS |
 
 Bank capacitance on the extracted core (`benches/core_bank.spice`, differential at 906 MHz, tails,
@@ -62,21 +66,28 @@ pair and switches off; schematic for comparison at typical, `--schematic`):
 
 | code | limit | typical | slow_hot | slow_cold | fast_cold | schematic, typical |
 |---|---|---|---|---|---|---|
-| 0 | ≤ 1.6 pF | 1.396 | 1.500 | 1.497 | 1.293 | 1.097 |
-| 31 | ≥ 4.0 pF | 4.516 | 4.648 | 4.800 | 4.192 | 4.327 |
+| 0 | ≤ 1.6 pF | 1.349 | 1.453 | 1.449 | 1.246 | 1.097 |
+| 31 | ≥ 4.0 pF | 4.480 | 4.612 | 4.764 | 4.155 | 4.327 |
 
 Wiring capacitance a net (sum of Magic's capacitors on it, to every other net), branch A; branch
 B is within 1 fF of it:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| RA_P / RA_N | 180.6 / 175.7 | A_SP / A_SN | 333.0 / 346.7 |
-| OUTP / OUTN | 215.4 / 223.9 | GPA / GNA | 86.6 / 87.6 |
-| CPA / CNA | 100.3 / 94.1 | VBD | 171.3 |
+| RA_P / RA_N | 145.1 / 134.9 | A_SP / A_SN | 282.1 / 301.2 |
+| OUTP / OUTN | 77.8 / 82.2 | GPA / GNA | 31.9 / 29.9 |
+| CPA / CNA | 62.7 / 56.7 | VBD | 83.1 |
 
-The source nodes add about 0.3 pF to the bank's differential capacitance at code 0 (1.40 against
-1.10 pF), mostly the full-height trunks and the TopMetal1 sheet over the bottom-plate tracks.
-OUTP and OUTN carry both branches' full-height trunks and the link between them.
+The source nodes add about 0.25 pF to the bank's differential capacitance at code 0 (1.35 against
+1.10 pF), mostly their full-height trunks, which reach the bank's top plates, and the TopMetal1
+sheet over the bottom-plate tracks. OUTP and OUTN carry both branches' trunks up to the select
+switches and the link between them: the tank reaches them through the switch's on-resistance,
+so their capacitance costs amplitude as well as tuning (doc/design-notes.md, note 35).
+
+The whole circuit's benches simulate this extraction (`make core-netlist`): `signoff extract`'s
+flat netlist with each transistor's parallel fingers and each set of parallel MIM units gathered
+into one device with m by `layout/parallel_fingers.py` (828 fingers and 130 units in 79
+devices), which the sign-off matches against the schematic before it simulates.
 
 ## What is and is not matched yet
 
