@@ -58,68 +58,77 @@ generated). Where the design departs from the first plan, `doc/design-notes.md` 
 
 ## Results
 
-Figures come from **run5**, `.ci/run` on a clean clone of commit c6ae977 with an empty HOME
-(2026-12-20, 10:49–12:04), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
-55 ps step, the schematic with estimated wire loads (the drawn core's extraction is not yet
-simulated in these benches), four corners and 8 mismatch samples where a row has them. The
-drawn core's own figures come from the same run's `signoff run signoff/avelyn_core.toml`.
+Figures come from **run8**, `.ci/run` on a clean clone of commit 49a96ba with an empty HOME
+(2026-12-20, 16:45–18:04), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
+55 ps step, four corners and 8 mismatch samples where a row has them. Every bench of the whole
+circuit simulates the drawn core's extraction (`make core-netlist`; each run folder's
+`cells.spice` holds it) with the schematics of the blocks outside the core and estimated wire
+loads between them. signoff labels these rows "schematic" because the blocks outside the core
+are schematics; the column below says "extracted" where the core is. The drawn core's own
+figures come from the same run's `signoff run signoff/avelyn_core.toml`.
 
 Locked rows (the specification's):
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.271 µs | 0.805 µs, slow_hot | met, schematic |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.121 (0.209 / 1.727 µs) | — | met |
-| enable to settled amplitude | ≤ 2 µs | 0.946 µs | 1.437 µs, slow_hot | met, schematic |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 246.1 mV | 216.8 mV, slow_hot (219.7 slow_cold) | met |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.99 dB (code 31, boost) | −7.10 dB, slow_cold | met |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.932 mW | — | met |
+| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.298 µs | 1.102 µs, slow_hot | met, extracted |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.098 | — | met, extracted |
+| enable to settled amplitude | ≤ 2 µs | 0.868 µs | 1.660 µs, slow_hot | met, extracted (without mismatch) |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 216.0 mV | 69.9 mV, slow_cold (182.6 slow_hot) | unmet, pending |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.92 dB | −7.06 dB, slow_cold | met, extracted |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.941 mW | — | met, extracted |
 | phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | pending |
 | model against extraction | within 20% | not built | — | pending |
-| transition (stretch) | ≤ 1 µs | 0.271 µs | 0.805 µs, slow_hot | met |
-| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 12.4 dB | 12.4 dB, typical (53 at slow_hot) | unmet |
+| transition (stretch) | ≤ 1 µs | 0.298 µs | 1.102 µs, slow_hot | unmet (stretch) |
+| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 15.6 dB | 8.4 dB, slow_cold (51.3 at slow_hot) | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | drawn |
 
-Project rows (pattern bench unless named):
+Project rows (pattern bench unless named), all on the extracted core but the threshold,
+driver and ring-down benches, which hold no core:
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
 | READY to boost off, worst edge | ≤ 30 ns | 0.49 ns | 0.74 ns, slow_hot | met |
-| A at boost end / A_hold | 0.7 to 1.3 | 0.986–0.990 | 1.28, slow_hot | met |
+| A at boost end / A_hold | 0.7 to 1.3 | 1.08 | 1.45, slow_hot | high end unmet, pending |
 | boosts ended by the cycle limit | 0 | 0 | 0 | met |
-| common-mode deviation over the boost | ≤ 30 mV | 82 mV | 111 mV, slow_cold | unmet, pending |
-| boost charge an edge | ≤ 0.6 nC | 0.426 nC | 0.641 nC, slow_hot | unmet, pending |
-| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.7% | 97.2%, slow_hot | met |
+| common-mode deviation over the boost | ≤ 30 mV | 78 mV | 106 mV, slow_cold | unmet, pending |
+| boost charge an edge | ≤ 0.6 nC | 0.466 nC | 0.709 nC, slow_hot | unmet, pending |
+| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.7% | 96.4%, slow_hot | met |
 | segments on the wrong tone | 0 | 0 | 0 | met |
-| least tail V_DS, hold and boost | ≥ 150 mV | 206 mV | 175 mV, fast_cold | met |
-| least load V_SD, hold and boost | ≥ 150 mV | 249 mV | 207 mV, slow_hot | met |
-| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.17 dB | 0.77 dB, slow_cold | met |
+| least tail V_DS, hold and boost | ≥ 150 mV | 203 mV | 177 mV, fast_cold | met |
+| least load V_SD, hold and boost | ≥ 150 mV | 256 mV | 205 mV, slow_hot | met |
+| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.22 dB | 0.90 dB, slow_cold | met |
 | the pair's V_DS − V_DSsat (stability bench) | ≥ 100 mV | 308 mV | 184 mV, slow_hot | met |
-| common-mode loop phase margin (stability bench) | ≥ 45° | 54.5° (idle branch) | 50.9°, slow_cold | met |
-| power-up common-mode error (startup bench) | ≤ 20 mV | 0.35 mV | 0.72 mV, slow_cold | met |
-| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 228.3 mV | 204.7 mV, slow_cold | met |
+| common-mode loop phase margin (stability bench) | ≥ 45° | 55.7° | 52.7°, fast_cold | met |
+| power-up common-mode error (startup bench) | ≤ 20 mV | 0.35 mV | 0.73 mV, slow_cold | met |
+| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 189.9 mV | 10.3 mV, slow_cold | unmet, pending |
 | driver alone on 200 mV, loaded (driver bench) | ≥ 90% | 99.3% | 95.7%, slow_hot | met |
 | driver drift after power-up (driver bench) | ≤ 1 mV | 0.013 mV | 0.068 mV, slow_cold | met |
-| threshold against 0.85 × hold, mean ± 3σ (threshold bench, typical) | ±15% | −9.3 to +6.8% | — | met |
+| threshold against 0.85 × hold, mean ± 3σ (threshold bench, typical) | ±15% | 6.8% (3σ) | — | met |
 | threshold offset σ (threshold bench, typical) | ≤ 1% | 2.7% | — | unmet, pending |
 | comparator delay (threshold bench) | ≤ 15 ns | 8.2 ns | 14.1 ns, slow_hot | met |
 | READY false or dropped (threshold bench) | 0 | 0 | 0 | met |
 | ring-down Q error / zero-step frequency error | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (ideal part, typical only) | met |
-| controller's bench (tests/rtl) | 0 failed | 0 of 170670 | — | met |
-| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.396 / 4.516 pF | 1.500 pF slow_hot / 4.192 pF fast_cold | met, extracted |
+| controller's bench (tests/rtl) | 0 failed | 0 | — | met |
+| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.349 / 4.480 pF | 1.453 pF slow_hot / 4.155 pF fast_cold | met, extracted |
 
-Printed beside them: the seed at the boost's start, least edge, 35.3 mV at typical and 16.6 mV
-at slow_cold; the boost's growth M at the cold start, 4.94 at typical and 4.31 at slow_cold;
-the simulated tones at the 55 ps step, 905.72 and 907.28 MHz at typical, about 8 per mille low
-by the step's own error (`doc/resonator.md`). Supply current by block at typical
-(`benches/blockpower.spice`, not a sign-off bench; a run of the circuit of commit
-ee058db): branch A at hold 522 µA with its load loop, the idle branch 21 µA, bias_ref 5 µA,
-detector 14 µA, comparator 5 µA idle, driver 63 µA, bench references 34 µA.
+Printed beside them (run8, pattern bench): the seed at the boost's start, least edge, 29.8 mV
+at typical and 12.8 mV at slow_cold; the boost's growth M at the cold start, 4.04 at typical and
+3.67 at slow_hot; the simulated tones at the 55 ps step, 905.36 and 906.92 MHz at typical, low by
+the step's own error (`doc/resonator.md`) and by the drawn core's capacitance on the drains.
+
+The drawn core costs amplitude. Branch A's admittance at its drains at hold and 910 MHz
+(`make bench BENCH=admittance`, typical) is −1.84 mS on the schematic and −1.76 mS on the
+drawing, and the amplitude bench at slow_hot without mismatch holds 235.5 mV on the schematic and
+205.9 mV on the drawing. Most of the difference is the capacitance on OUTP/OUTN, which the tank
+reaches through the select switch (`doc/design-notes.md`, note 35). At slow_cold three of eight
+mismatch samples latched READY during the blanking, so their boost ended at once and tone A
+was still growing when it was measured (note 36). Both stand open in `signoff/pending`.
 
 The unwanted tone is fitted in 0.4 µs from the moment the new tone settles. With the fast
-transitions of this revision (0.23–0.38 µs at typical, slow_cold and fast_cold) the old tank
-still rings in that window, 12–20 dB down; at slow_hot, whose transition is 0.8 µs, it is 53 dB
-down. It is a stretch row and gates nothing.
+transitions at typical, slow_cold and fast_cold (0.23–0.39 µs) the old tank still rings in that
+window, 8–16 dB down; at slow_hot, whose transition is 1.1 µs, it is 51 dB down. It is a
+stretch row and gates nothing.
 
 ## Use
 
@@ -137,9 +146,10 @@ Also:
 
 | target | what it prints | time here |
 |---|---|---|
-| `make core` | draws the core, then DRC, LVS, extraction, the bank row and the layout fault (`signoff run signoff/avelyn_core.toml`) | about 1 minute |
+| `make core` | draws the core, then DRC, LVS, extraction, the bank row and the layout fault (`signoff run signoff/avelyn_core.toml`), then `make core-netlist`: the extraction with its parallel fingers gathered, which the benches simulate | about 2 minutes |
+| `make bench BENCH=admittance` | branch A's admittance at its drains at hold and 910 MHz (negative conductance and capacitance), extracted core | about 1 minute |
 | `make stability CODE=17` | loop gain of each branch at one code, hold and boost, with the curves | about 1 minute |
-| `make bench BENCH=pattern` | one sign-off bench at the typical corner | 35–40 minutes for the pattern |
+| `make bench BENCH=pattern` | one sign-off bench at the typical corner | about 42 minutes for the pattern |
 | `make netlist`, `make rtl` | the leaf netlists, the controller's d_cosim image | seconds |
 
 A `CODE` outside 0–31 or an unknown `CORNER` stops a target before any simulation.
@@ -156,15 +166,14 @@ is on the pending list `signoff/pending`, which CI prints. This revision ends SI
 CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
 own time.
 
-**run5**, `.ci/run` on a clean clone of commit c6ae977 with an empty HOME (10:49–12:04 on this
-8-core machine, beside another stability run): every check passed or stood on the pending
-list but one, a pending row for `threshold_error`, which the run met; `signoff run` then ends
-SIGNOFF FAIL on a pending row under which nothing fails. The row was removed in the next commit,
-which changes only the pending list and documents. The sign-off's spec benches took 68 minutes of
-wall time (4054 s), the planted faults 6 minutes, `make core` 1 minute. By the run folders' file
-times the spec benches took 530 core-minutes (the amplitude samples 338, the pattern 141 for four
-corners, the boost bench 23, the stability bench 21, the threshold samples 6), and the planted
-stability fault about 20 more: about 550, under the 600 budgeted.
+**run8**, `.ci/run` on a clean clone of commit 49a96ba with an empty HOME (16:45–18:04 on this
+8-core machine): `make core` ended SIGNOFF PASS and `signoff run signoff/avelyn.toml` SIGNOFF
+OPEN, every failed row standing on the pending list; `make test` took 77 minutes. The sign-off's
+spec benches took 69 minutes of wall time (4149 s), the planted stability fault, with its layout
+rebuilt, 7 minutes. By the run folders' file times the spec benches took 536 core-minutes (the
+amplitude samples 343, the pattern 138 for four corners, the boost bench 25, the stability bench
+23, the threshold samples 6), and the planted fault about 7 more: about 545, under the 600
+budgeted. The commit after it changes only the pending list and documents.
 
 ## Files
 

@@ -456,6 +456,21 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   nets from about 55 to 32 fF, 205.9 mV at slow_hot (amplitude bench without mismatch). Still
   short of 200 mV over the mismatch samples, so the amplitude rows stay open (signoff/pending).
 
+## 36. READY latched during blanking in three of eight samples at slow_cold
+- **Failed:** in run8's amplitude bench on the extracted core, slow_cold samples 2, 4 and 5 held
+  tone A at only 69.9, 135.6 and 151.8 mV, still growing in their window (drift 25–56%). In
+  sample 2 READY rose 5.5 ns after ARM, with no tone yet (the envelope was under 1 mV).
+- **Cause:** comp5t latches READY whenever ARM is high, so a kick on OUTP/OUTN as the branch is
+  selected and its boost turns on (at the same instant as ARM in this bench) can fire it during
+  the blanking; gate_drv then ends the boost as soon as RDY_EN rises, and the tone grows at hold
+  current alone. The schematic's stronger hold growth hid it (its samples settled in time); the
+  threshold bench, which raises ARM on a quiet detector, never showed a false READY (0 in 8
+  samples at slow_cold, `signoff sim signoff/avelyn.toml threshold --corner slow_cold --samples
+  8`). The pattern bench, without mismatch, met enable at every corner, so the enable row does
+  not see this.
+- **Not yet mended.** Next: let the comparator's latch close only after the blanking (arm it
+  with RDY_EN rather than ARM), and add a mismatch case of the enable to a row.
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
@@ -464,7 +479,9 @@ the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with 
 project's stability, startup, threshold and driver benches, without mismatch, on commit
 f400820 (2026-12-20). Nothing stopped working, so no row was added. The locked corners' column
 is the same circuit: the stability bench and the threshold bench without mismatch from
-recorded runs of 2026-12-20, the rest from run5 (README).
+recorded runs of 2026-12-20, the rest from run5 (`.ci/run` on a clean clone of commit c6ae977,
+2026-12-20). All of it is the core's schematic with estimated wire loads: the crossings were not
+run again on the drawn core's extraction.
 
 | bench and figure | worst crossed case | limit | locked corners' worst |
 |---|---|---|---|
