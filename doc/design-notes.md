@@ -468,8 +468,11 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   samples at slow_cold, `signoff sim signoff/avelyn.toml threshold --corner slow_cold --samples
   8`). The pattern bench, without mismatch, met enable at every corner, so the enable row does
   not see this.
-- **Not yet mended.** Next: let the comparator's latch close only after the blanking (arm it
-  with RDY_EN rather than ARM), and add a mismatch case of the enable to a row.
+- **Not yet mended.** A scratch copy with comp5t's arming input on RDY_EN instead of ARM (one
+  line of avelyn_osc.spice) settled all eight slow_cold samples, drift at most 0.1%, least
+  192.7 mV (`signoff sim signoff/avelyn.toml amplitude --corner slow_cold --samples 8`,
+  2026-12-20), so the latch then closes only after the blanking. It goes into the product with a
+  whole sign-off run, together with a mismatch case of the enable as a row.
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
