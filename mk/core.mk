@@ -5,8 +5,9 @@
 #   core-gds   build/core/avelyn_core.gds alone, from layout/avelyn_core.tcl
 #   core-png   doc/layout.png from that GDS (committed)
 #   core-netlist  build/extracted/avelyn_core_m.spice: signoff's flat extraction of the core with
-#              its parallel fingers gathered (layout/parallel_fingers.py), the netlist that the
-#              whole circuit's benches simulate (signoff/avelyn.toml)
+#              its parallel fingers and MIM units gathered (layout/parallel_fingers.py), the
+#              netlist that the whole circuit's benches simulate (signoff/avelyn.toml); made
+#              again only when the GDS or the script is newer
 
 CORE_BUILD := build/core
 MAGIC      ?= magic
@@ -22,10 +23,11 @@ core: core-gds
 	$(SIGNOFF) run signoff/avelyn_core.toml
 	$(MAKE) --no-print-directory core-netlist
 
-core-netlist: $(CORE_BUILD)/avelyn_core.gds layout/parallel_fingers.py
+core-netlist: build/extracted/avelyn_core_m.spice
+
+build/extracted/avelyn_core_m.spice: $(CORE_BUILD)/avelyn_core.gds layout/parallel_fingers.py
 	$(SIGNOFF) extract signoff/avelyn_core.toml avelyn_core
-	$(PYTHON_EXE) layout/parallel_fingers.py build/extracted/avelyn_core.spice \
-	  build/extracted/avelyn_core_m.spice
+	$(PYTHON_EXE) layout/parallel_fingers.py build/extracted/avelyn_core.spice $@
 
 core-gds: $(CORE_BUILD)/avelyn_core.gds
 

@@ -1,7 +1,7 @@
 * ESTIMATED WIRE CAPACITANCE
 *
 * Parasitic estimates, to VSS, on the nets that run between blocks outside the drawn core.
-* The core (layout/avelyn_core.tcl: both branches side by side, about 370 um tall and 350 um
+* The core (layout/avelyn_core.tcl: both branches side by side, about 400 um tall and 360 um
 * wide, their select switches joined on OUTP/OUTN along its bottom edge) is simulated from its
 * extraction, which holds its own wiring, so only the runs outside it are estimated here.
 * Floorplan assumed: gate_drv, bias_ref, detector, comparator and driver along the core's

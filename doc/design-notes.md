@@ -412,7 +412,9 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   devices itself (`layout/parallel_fingers.py`): fingers with the same nets, model and size
   become one device with m and the fingers' mean junction areas (a flipped finger's drain and
   source areas are swapped first, so each junction stays on its net), and parallel MIM units
-  one MIM with m. Nets keep the schematic's names and every wiring capacitor stays. The file is
+  one MIM with m. Nets keep the schematic's names and every wiring capacitor stays. The first
+  version averaged the areas without the swap, which put the pair's larger drain junctions on
+  its sources; tests/test_fingers.py now checks the totals on each net. The file is
   the core's `extracted` netlist in `signoff/avelyn.toml`, which the sign-off matches against the
   schematic before any bench runs. The start-up bench's simulation takes 9.8 s on it against
   9.7 s on the schematic and 11.7 s with the fingers gathered but the MIM units not (typical,
@@ -473,6 +475,14 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   192.7 mV (`signoff sim signoff/avelyn.toml amplitude --corner slow_cold --samples 8`,
   2026-12-20), so the latch then closes only after the blanking. It goes into the product with a
   whole sign-off run, together with a mismatch case of the enable as a row.
+
+## 37. The kit's snake rppd left one end open
+- **Failed:** the planted coupling-resistor fault was first drawn as the kit's snake rppd
+  (`nx 10 snake 1`, ten 15 µm segments); its extraction had both terminals on one end and a
+  length of about 310 µm, and in the whole core the extraction ran over 12 minutes unfinished.
+- **Cause:** for every nx tried (2, 3, 10, 11) the PCell stops one end 0.13 µm short of the body.
+- **Fix:** the fault draws one straight bar in the free right part of each branch, wired to the
+  same CP/CN and VBD tracks (DRC and LVS pass on it).
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
