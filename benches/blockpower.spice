@@ -37,7 +37,7 @@ XLB RB_P RB_N SNB BNB VCMR IREF_H VDDB VSS pmos_load
 XR IREF_H IREF_B IREF_D VCMR VDDR VSS bias_ref
 XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDDG VSS gate_drv
 XD OUTP OUTN DET DREF IREF_H VDDD VSS amp_det
-XK DET DREF READY ARM VDDK VSS comp5t
+XK DET DREF READY RDY_EN VDDK VSS comp5t
 XI OUTP OUTN DRV IREF_H VDDI VSS drv_inv
 XW OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D VCMR RA_P RA_N RB_P RB_N VSS
 + avelyn_wires

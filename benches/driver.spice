@@ -11,9 +11,13 @@
 
 * SUPPLY AND REFERENCE
 VDDI vddi 0 pwl(0 0 200n {vdd})
-* IREF_H into a copy of bias_ref's hold diode and its decoupling
-IREFH vddi vbh 8u
-XMH vbh vbh 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* IREF_H into a copy of bias_ref's hold diode (four in series, four fingers each) and its
+* decoupling
+IREFH vddi vbh 7.4u
+XMH1 vbh vbh h1 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+XMH2 h1 vbh h2 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+XMH3 h2 vbh h3 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+XMH4 h3 vbh 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4
 XCH vbh 0 cap_cmim w=26e-6 l=26e-6 m=1
 
 * SELECTED TONE

@@ -6,7 +6,7 @@
 .param b4='floor(code/16)-2*floor(code/32)' b3='floor(code/8)-2*floor(code/16)'
 .param b2='floor(code/4)-2*floor(code/8)' b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
 VDD vdd 0 {vdd}
-IREFH vdd iref_h 8u
+IREFH vdd iref_h 7.4u
 IREFB vdd iref_b 10u
 IREFD vdd iref_d 16u
 VD4 d4 0 {vdd*b4}

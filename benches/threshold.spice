@@ -3,24 +3,29 @@
 * OUTP/OUTN are driven through 300 ohm a side (about the select switch's on-resistance) by a
 * differential sine at 906 MHz (the simulated tone) on the common mode the load's loop holds,
 * 0.68 x VDD. ARM comes through two inverters, as from a standard cell. A_D below is the design
-* threshold, 0.85 of the hold amplitude at 64 hold and keep-alive fingers of 8 uA.
+* threshold, 0.78 of the hold amplitude at 64 hold and keep-alive fingers of 8.2 uA (a finger's
+* current at typical).
 *   0.2 us   ARM rises at 0.55 A_D
 *   0.35 us  common-mode steps of -50 and +50 mV (2 ns edges), 150 ns each: READY stays low
 *   0.95 us  the amplitude ramps to 1.4 A_D in 1 us: READY fires
 *   1.95 us  the amplitude falls to zero: READY stays high (latched)
 *   2.2 us   ARM falls: READY falls
 *   2.4 us   ARM rises at 0.55 A_D; at 2.6 us the amplitude steps to 1.4 A_D (comparator delay)
-* The reference that the firing amplitude is judged against is 0.85 x 531 ohm x I_hold x R_T's
-* process factor (rsh_rppd / 260 ohm): the current-limited hold amplitude, 272 mV at 0.512 mA a
-* branch (pattern bench, typical, 2026-12-20), with I_hold read from a bank of 64 hold and keep-alive fingers on this run's VBH. It moves with VBH's
-* corner and mismatch as the hold tails do, and with rppd's process spread, which the threshold
-* keeps by design; temperature, offsets and ripple stay in the error.
+* The reference that the firing amplitude is judged against is 0.78 x 518 ohm x I_hold x R_T's
+* process factor (rsh_rppd / 260 ohm): 518 ohm is the drawn core's current-limited hold
+* amplitude per ampere of this bank's current at typical (271.5 mV, amplitude bench without
+* mismatch, against 524.3 uA here), with I_hold read from a bank of 64 hold and keep-alive
+* fingers on this run's VBH. It moves with VBH's corner and mismatch as the hold tails do, and
+* with rppd's process spread, which the threshold keeps by design; temperature, offsets and
+* ripple stay in the error. The centre is 0.78, not 0.85: at slow_hot rppd is high and the
+* drawn core's hold amplitude low for its current, and 0.85 put the threshold there at 1.12 of
+* the hold amplitude (doc/design-notes.md, note 40).
 * benches/threshold_post.py reads threshold.raw and threshold_params.txt and prints the figures.
 
 .param vcm='0.68*vdd'
 .param f_tone=906e6 rsrc=300
-.param frac=0.85 z_hold=531 n_hold=64 rsh_typ=260
-.param a_design='frac*z_hold*n_hold*8u'
+.param frac=0.78 z_hold=518 n_hold=64 rsh_typ=260
+.param a_design='frac*z_hold*n_hold*8.2u'
 .param a_lo='0.55*a_design' a_hi='1.4*a_design'
 .param t_arm1=0.2u t_cm=0.35u t_ramp=0.95u t_ramp_end=1.95u t_arm_fall=2.2u
 .param t_arm2=2.4u t_step=2.6u t_end=2.8u
@@ -30,7 +35,7 @@
 VDD vdd 0 {vdd}
 VDDD vddd vdd 0
 VDDK vddk vdd 0
-IREFH vdd iref_h 8u
+IREFH vdd iref_h 7.4u
 IREFB vdd iref_b 10u
 IREFD vdd iref_d 16u
 XR iref_h iref_b iref_d vcmr vdd 0 bias_ref

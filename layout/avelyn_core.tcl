@@ -241,8 +241,17 @@ proc branch {bx by tag} {
     set xrow [expr {$bx + 1.5 + $i * 1.2 + 2.0}]
     set right $xrow
 
-    # tails: boost, hold, keep-alive and their switches, P and N interleaved
+    # select switch first, at the foot of the branch beside the shared links, so that the
+    # OUTP and OUTN trunks are short
     set y [expr {$by + 3.0}]
+    row sg13_lv_nmos $y 2 0.13 {{1 DP SEL OUTP}}
+    set y [expr {$y + 2 + 3.0}]
+    row sg13_lv_nmos $y 2 0.13 {{1 DN SEL OUTN}}
+    set y [expr {$y + 2 + 4.0}]
+    row sg13_lv_pmos $y 8 0.13 {{8 DP SELB OUTP} {8 DN SELB OUTN}} 4.0 well
+    set y [expr {$y + 8 + 3.5}]
+
+    # tails: boost, hold, keep-alive and their switches, P and N interleaved
     for {set k 0} {$k < 4} {incr k} {
         set right [expr {max($right, [row sg13_lv_nmos $y 3 1 {
             {10 BP VBB VSS} {10 BN VBB VSS} {10 BN VBB VSS}
@@ -272,14 +281,6 @@ proc branch {bx by tag} {
     lappend pair {2 VSS VSS VSS}
     row sg13_lv_nmos $y 8 0.13 $pair
     set y [expr {$y + 8 + 3.0}]
-
-    # select switch
-    row sg13_lv_nmos $y 2 0.13 {{1 DP SEL OUTP}}
-    set y [expr {$y + 2 + 3.0}]
-    row sg13_lv_nmos $y 2 0.13 {{1 DN SEL OUTN}}
-    set y [expr {$y + 2 + 4.0}]
-    row sg13_lv_pmos $y 8 0.13 {{4 DP SELB OUTP} {4 DN SELB OUTN}} 4.0 well
-    set y [expr {$y + 8 + 3.5}]
 
     # bank switches
     row sg13_lv_nmos $y 3 0.13 {{1 N0P D0 VSS} {1 N0N D0 VSS}}

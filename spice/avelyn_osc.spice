@@ -16,7 +16,9 @@
 *   SEL_A SEL_B ARM RDY_EN  from the controller (boost_ctrl); RDY_EN is the end of blanking
 *   READY                   to the controller: the detector says the new tone is up
 * The boost is ended asynchronously inside gate_drv on READY AND RDY_EN, and stays off until
-* ARM falls. avelyn_core is what is drawn; each branch's PMOS load with its common-mode loop,
+* ARM falls. comp5t is armed by RDY_EN, not by ARM: its latch is held reset through the
+* blanking, so a kick on OUTP/OUTN as a branch is selected and boosted cannot latch READY
+* before the tone is up; RDY_EN falls with ARM, so READY still stays high until then. avelyn_core is what is drawn; each branch's PMOS load with its common-mode loop,
 * the bias reference and the gates, detector and driver sit around it.
 .subckt avelyn_osc_loops VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D
 + D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY CPA CNA GPA GNA CPB CNB GPB GNB
@@ -27,7 +29,7 @@ XLB RB_P RB_N SNB BNB VCMR IREF_H VDD VSS pmos_load
 XR IREF_H IREF_B IREF_D VCMR VDD VSS bias_ref
 XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDD VSS gate_drv
 XD OUTP OUTN DET DREF IREF_H VDD VSS amp_det
-XK DET DREF READY ARM VDD VSS comp5t
+XK DET DREF READY RDY_EN VDD VSS comp5t
 XI OUTP OUTN DRV IREF_H VDD VSS drv_inv
 XW OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D VCMR RA_P RA_N RB_P RB_N VSS
 + avelyn_wires

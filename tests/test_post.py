@@ -312,7 +312,8 @@ def test_pattern_post_wrong_tone_and_missing_node() -> None:
 
 
 def test_amplitude_and_boost_picks() -> None:
-    """v_hold_min is the smaller tone in either order; t_ratio is boost over hold, not inverted."""
+    """v_hold_min is the smaller tone in either order; the enable and transition times from each
+    select edge; t_ratio is boost over hold, not inverted."""
     t = np.cumsum(np.r_[0.0, np.random.default_rng(22).uniform(45e-12, 55e-12, 150000)])
     t = t[t <= 7.0e-6]
     for amp_a, amp_b in ((0.24, 0.31), (0.31, 0.24)):
@@ -325,6 +326,27 @@ def test_amplitude_and_boost_picks() -> None:
             figs = quiet(amplitude_post.post, Path(tmp))
         assert abs(figs["v_hold_min_mv"] - 240.0) < 0.5, figs
         assert abs(figs["v_hold_a_mv"] - 1e3 * amp_a) < 0.5, figs
+    # enable and transition: each tone grows from its select edge (0.1 and 3.5 us) as
+    # 1 - exp(-t/tau), so it enters the 10% band tau * ln 10 after it; the figures count three
+    # clocks more (the controller's latency). Both orders of the two taus; a tone A still growing
+    # as exp(t/0.4 us) in its window (tau_a = 0 below) gets the window's end.
+    lat = 3 * 31.25e-9
+    for tau_a, tau_b in ((0.2e-6, 0.1e-6), (0.1e-6, 0.2e-6), (0.0, 0.1e-6)):
+        if tau_a > 0:
+            amp_a = 0.25 * (1 - np.exp(-np.clip(t - 0.1e-6, 0, None) / tau_a))
+        else:
+            amp_a = np.where(t > 0.1e-6, 0.25 * np.exp((t - 3.49e-6) / 0.4e-6), 0.0)
+        amp = np.where(t < 3.5e-6, amp_a,
+                       0.30 * (1 - np.exp(-np.clip(t - 3.5e-6, 0, None) / tau_b)))
+        f = np.where(t < 3.5e-6, F_A, F_B)
+        vo = amp * np.sin(2 * np.pi * f * t)
+        with tempfile.TemporaryDirectory() as tmp:
+            write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
+                                                     "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
+            figs = quiet(amplitude_post.post, Path(tmp))
+        want_a = (3.5e-6 - 10e-9 - 0.1e-6 + lat) if tau_a == 0 else tau_a * np.log(10) + lat
+        assert abs(figs["t_enable_us"] - 1e6 * want_a) < 0.02, (tau_a, figs)
+        assert abs(figs["t_transition_us"] - 1e6 * (tau_b * np.log(10) + lat)) < 0.02, figs
     with tempfile.TemporaryDirectory() as tmp:
         for name, tau, t_end in (("boost_on", 0.1e-6, 4e-6), ("boost_off", 0.5e-6, 12e-6)):
             tt = np.arange(0, t_end, 50e-12)

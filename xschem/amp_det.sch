@@ -11,11 +11,12 @@ at half of I_T; 16 um2 for matching; ~45 fF
 on OUTP (AC runs of 16u and 40u: 26, 56 fF)} -60 66 0 0 0.25 0.25 {}
 T {twin of MF1 (OUTN)} 320 66 0 0 0.25 0.25 {}
 T {~0.3 pF: ripple at 2f0 ~2 mV} 700 66 0 0 0.25 0.25 {}
-T {R_T 2u x 77u (~10 kOhm): the threshold drop
-I_T R_T, 1.2 x the first 64u, which fired near
-0.7 of the hold amplitude the pattern bench
-measured (272 mV at typical); 2 um wide for its
-width mismatch} 1080 66 0 0 0.25 0.25 {}
+T {R_T 2u x 70.7u (~9 kOhm): the threshold drop
+I_T R_T, at 0.78 of the drawn core's hold
+amplitude at typical (77u fired at 0.85 of it,
+and at 1.12 of the hold amplitude at slow_hot,
+where rppd is high and the tank's amplitude a
+current low); 2 um wide for its width mismatch} 1080 66 0 0 0.25 0.25 {}
 T {I_T: 6 in series of 6 hold-tail fingers
 (2u/0.5u on VBH), one finger's current;
 drawn as 36 fingers (in simulation each m=6
@@ -58,7 +59,7 @@ C {lab_pin.sym} 760 -50 0 1 {name=l9 lab=S}
 C {lab_pin.sym} 760 50 0 1 {name=l10 lab=VSS}
 N 1140 -50 1140 -30 {lab=S}
 N 1140 30 1140 50 {lab=DET}
-C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RT w=2e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RT w=2e-6 l=70.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -50 0 1 {name=l11 lab=S}
 C {lab_pin.sym} 1140 50 0 1 {name=l12 lab=DET}
 N -40 260 -20 260 {lab=VBH}

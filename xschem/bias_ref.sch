@@ -6,8 +6,13 @@ S {}
 E {}
 T {bias_ref: diode references for the tail gates (VBH, VBB), the pair's gate
 bias (VBD) and the common-mode reference VCMR of the load loops.} -420 -300 0 0 0.4 0.4 {}
-T {2u/0.5u diode for IREF_H (8 uA): VBH,
-a finger of the hold and keep-alive tails} -60 66 0 0 0.25 0.25 {}
+T {IREF_H diode (7.4 uA), VBH: MH1-MH4 in series,
+four 2u/0.5u tail fingers each: one finger's W/L,
+a quarter of its offset, which all tails share (one
+finger alone spread the hold amplitude 7% over
+mismatch samples). Being longer, it gives each tail
+finger 12% more current than one finger did: 7.4 uA
+is 4% more hold current than 8 uA into one finger} -60 66 0 0 0.25 0.25 {}
 T {~1.0 pF on VBH} 260 66 0 0 0.25 0.25 {}
 T {3u/1u diode for IREF_B (10 uA): VBB,
 a finger of the boost tails} 580 66 0 0 0.25 0.25 {}
@@ -58,10 +63,10 @@ C {iopin.sym} -400 -60 0 0 {name=p3 lab=IREF_D}
 C {opin.sym} -400 -30 0 0 {name=p4 lab=VCMR}
 C {iopin.sym} -400 0 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH1 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=IREF_H}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=IREF_H}
-C {lab_pin.sym} 20 50 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 50 0 1 {name=l3 lab=H1}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CH w=26e-6 l=26e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 320 -50 0 1 {name=l5 lab=IREF_H}
@@ -94,3 +99,31 @@ C {lab_pin.sym} 0 530 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 480 0 0 {name=CR w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 320 430 0 1 {name=l25 lab=VCMR}
 C {lab_pin.sym} 320 530 0 1 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MH2 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N -40 720 -20 720 {lab=IREF_H}
+N 20 670 20 690 {lab=H1}
+N 20 750 20 770 {lab=H2}
+N 20 720 60 720 {lab=VSS}
+C {lab_pin.sym} -40 720 0 0 {name=l27 lab=IREF_H}
+C {lab_pin.sym} 20 670 0 1 {name=l28 lab=H1}
+C {lab_pin.sym} 20 770 0 1 {name=l29 lab=H2}
+C {lab_pin.sym} 60 720 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MH3 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 280 720 300 720 {lab=IREF_H}
+N 340 670 340 690 {lab=H2}
+N 340 750 340 770 {lab=H3}
+N 340 720 380 720 {lab=VSS}
+C {lab_pin.sym} 280 720 0 0 {name=l31 lab=IREF_H}
+C {lab_pin.sym} 340 670 0 1 {name=l32 lab=H2}
+C {lab_pin.sym} 340 770 0 1 {name=l33 lab=H3}
+C {lab_pin.sym} 380 720 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MH4 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 600 720 620 720 {lab=IREF_H}
+N 660 670 660 690 {lab=H3}
+N 660 750 660 770 {lab=VSS}
+N 660 720 700 720 {lab=VSS}
+C {lab_pin.sym} 600 720 0 0 {name=l35 lab=IREF_H}
+C {lab_pin.sym} 660 670 0 1 {name=l36 lab=H3}
+C {lab_pin.sym} 660 770 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 700 720 0 1 {name=l38 lab=VSS}
+T {MH2-MH4: the rest of the IREF_H diode's stack (gates on IREF_H)} -60 786 0 0 0.25 0.25 {}

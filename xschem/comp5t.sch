@@ -7,10 +7,11 @@ E {}
 T {comp5t: 5-transistor comparator of DET against DREF, always biased, with a latch on its output:
 READY, once high, stays high until ARM falls; ARM low holds Y, and READY, low.} -420 -300 0 0 0.4 0.4 {}
 T {ARM inverter} -60 66 0 0 0.25 0.25 {}
-T {tail 1.5u/3u, gate on VSS: 5.7 uA at
-slow_hot, 8.8 at typical (threshold bench);
-always on (design note 12). 1u/3u took
-16.9 ns to decide at slow_hot} 700 66 0 0 0.25 0.25 {}
+T {tail 2u/3u, gate on VSS, always on
+(design note 12): 1.5u/3u (5.7 uA at
+slow_hot) took 15.1 ns to decide there
+once the threshold rose with the hold
+current, 1u/3u 16.9 ns} 700 66 0 0 0.25 0.25 {}
 T {input 16u/1u, bulk on T: DET and
 DREF sit 0.3-0.6 V} 1080 66 0 0 0.25 0.25 {}
 T {twin of M1 (DREF)} -60 326 0 0 0.25 0.25 {}
@@ -47,7 +48,7 @@ N 720 0 740 0 {lab=VSS}
 N 780 -50 780 -30 {lab=VDD}
 N 780 30 780 50 {lab=T}
 N 780 0 840 0 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MT l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MT l=3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 0 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 780 -50 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 780 50 0 1 {name=l11 lab=T}

@@ -9,11 +9,13 @@ OUTP/OUTN (detector and driver); they carry no DC.} -420 -300 0 0 0.4 0.4 {}
 T {NMOS 2u/0.13u: conducts only when the
 common mode dips (start-up, boost edges);
 at 0.68 VDD its V_GS is under threshold} -60 66 0 0 0.25 0.25 {}
-T {PMOS 32u/0.13u, n-well on the tank
-side (no body effect): -0.35 dB on
-140 mV into 100 fF at slow_cold
-(0.92 dB with the well on VDD);
-off 23 fF a side} 260 66 0 0 0.25 0.25 {}
+T {PMOS 64u/0.13u, n-well on the tank
+side (no body effect). 64u, not 32u:
+the tank reaches OUTP/OUTN's load
+through it, and at slow_hot its R_on
+cost 14 mV of hold amplitude on the
+drawn core. Off: 41 fF at OUTP, 15 fF
+of it to DP (AC, 906 MHz, typical)} 260 66 0 0 0.25 0.25 {}
 T {twin of N1 (DN to OUTN)} 580 66 0 0 0.25 0.25 {}
 T {twin of P1 (DN to OUTN)} 900 66 0 0 0.25 0.25 {}
 N -40 0 -20 0 {lab=SEL}
@@ -44,7 +46,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l1 lab=SEL}
 C {lab_pin.sym} 20 -50 0 1 {name=l2 lab=DP}
 C {lab_pin.sym} 20 50 0 1 {name=l3 lab=OUTP}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=P1 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=P1 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=SELB}
 C {lab_pin.sym} 340 -50 0 1 {name=l6 lab=OUTP}
 C {lab_pin.sym} 340 50 0 1 {name=l7 lab=DP}
@@ -54,7 +56,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l9 lab=SEL}
 C {lab_pin.sym} 660 -50 0 1 {name=l10 lab=DN}
 C {lab_pin.sym} 660 50 0 1 {name=l11 lab=OUTN}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=P2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=P2 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 0 0 0 {name=l13 lab=SELB}
 C {lab_pin.sym} 980 -50 0 1 {name=l14 lab=OUTN}
 C {lab_pin.sym} 980 50 0 1 {name=l15 lab=DN}
