@@ -4,7 +4,7 @@ Design review
 Each finding of the reviews, with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Severity is *high* where a binding row fails or
 passes falsely, *medium* where a project row or a margin is at stake, and *low* for the
-project's records. run8 is the ``signoff run`` of ``.ci/run`` on a clean clone, named in the
+project's records. run9 is the ``signoff run`` of ``.ci/run`` on a clean clone, named in the
 README; in it every bench of the whole circuit simulates the drawn core's extraction.
 
 Review of the architecture
@@ -25,81 +25,84 @@ Review of the architecture
      - high
      - gate_drv ends the boost on READY AND RDY_EN and latches it off until ARM falls; READY is
        latched in comp5t
-     - pattern ``kill_latency``, ``boost_end_low``, ``boost_end_high`` at every corner: 0.33–0.74
-       ns (run8): met; A_end/A_hold 0.978–1.45: ``boost_end_high`` open at slow_hot
+     - pattern ``kill_latency``, ``boost_end_low``, ``boost_end_high`` at every corner: 0.34–0.75
+       ns (run9): met; A_end/A_hold 0.955–1.41: ``boost_end_high`` open at fast_cold (design
+       note 40)
    * - R2
      - no seed at a data edge, so the new tone grows from noise
      - high
      - the controller overlaps the selects by one clock
-     - tests/rtl; pattern ``seed_min_mv``: 29.8 mV typical, 12.8 mV slow_cold (run8): printed
+     - tests/rtl; pattern ``seed_min_mv``: 55.6 mV typical, 27.6 mV slow_hot and slow_cold
+       (run9): printed
    * - R3
      - the stack has no headroom at slow_cold
      - high
      - per-branch loads, MIM cross-coupling, the load's common mode held at 0.68 VDD (see R15)
-     - pattern ``headroom_tail``, ``headroom_load``: tail V_DS ≥ 177 mV, load V_SD ≥ 205 mV (run8):
+     - pattern ``headroom_tail``, ``headroom_load``: tail V_DS ≥ 175 mV, load V_SD ≥ 216 mV (run9):
        met
    * - R4
      - the common mode moves with the boost and gives a false READY
      - medium
      - load legs for every tail state, charge cancellation on their gate, blanking of 4 clocks
-     - pattern ``cm_step`` (see R27): 78–106 mV (run8): open; ``limit_ends`` 0; a READY latched
-       during blanking in three slow_cold mismatch samples of the amplitude bench (design note
-       36): open
+     - pattern ``cm_step`` (see R27): 75–113 mV (run9): open; ``limit_ends`` 0; comp5t is armed
+       by RDY_EN, so no READY latches during blanking (design note 36): ``enable_mismatch`` and
+       ``transition_mismatch`` in every amplitude sample, worst 1.478 and 0.794 µs (run9): met
    * - R5
      - a shared load puts the select switch in the tank
      - high
      - per-branch loads; the switches join only the detector and the driver
-     - amplitude bench with 8 samples: least sample 216.0 mV at typical, 182.6 mV at slow_hot
-       (run8): open on the drawn core (design note 35)
+     - amplitude bench with 8 samples: least sample 263.3 mV at typical, 224.5 mV at slow_hot
+       (run9): met on the drawn core (design notes 35, 38, 39)
    * - R6
      - the driver inverter sits off its trip point and never toggles
      - high
      - three class-AB stages, each biased from IREF_H (see R18)
-     - pattern ``driver_swing``: 96.4–100 % (run8): met
+     - pattern ``driver_swing``: 97.4–101 % (run9): met
    * - R7
      - a resistive loop-gain region below the plateau latches the pair
      - high
      - MIM cross-coupling removes the DC loop
-     - stability bench from 1 kHz: −7.06 dB worst (slow_cold, code 31, boost) (run8): met
+     - stability bench from 1 kHz: −7.08 dB worst (slow_cold, code 31, boost) (run9): met
    * - R8
      - no stability margin at the top code
      - high
      - C_0 = 8 pF in the bench resonator
-     - stability bench, code 31 is the worst code at every corner: −7.06 dB worst (slow_cold, code
-       31, boost) (run8): met
+     - stability bench, code 31 is the worst code at every corner: −7.08 dB worst (slow_cold, code
+       31, boost) (run9): met
    * - R9
      - the hold amplitude is not fully current-limited
      - high
-     - the common-mode loop keeps the pair out of triode (see R15); hold 0.256 mA a side
-     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 189.9 mV at typical,
-       10.3 mV at slow_cold (run8): open on the drawn core (design notes 35, 36)
+     - the common-mode loop keeps the pair out of triode (see R15); hold about 0.27 mA a side
+       from a stacked diode (design note 38)
+     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 258.6 mV at typical,
+       220.9 mV at slow_hot (run9): met on the drawn core (design notes 35, 36, 38, 39)
    * - R10
      - power does not close
      - high
      - seeded boost, loaded driver at 60 µA, hold cut to 0.512 mA a branch
-     - pattern ``power`` 0.941 mW at typical, ``boost_charge`` 0.332–0.709 nC (run8): power met,
-       boost charge open at slow_hot
+     - pattern ``power`` 0.944 mW at typical, ``boost_charge`` 0.340–0.527 nC (run9): met
    * - R11
      - OOK, clock phase and mismatch escape the benches
      - medium
      - edges at four clock phases, ``limit_ends``, amplitude and threshold with mismatch samples;
        OOK not built
-     - pattern ``limit_ends`` 0; threshold bench (run8); OOK: open
+     - pattern ``limit_ends`` 0; threshold bench; enable and transition in every amplitude sample
+       (run9); OOK: open
    * - R12
      - numerical damping and warping of the resonator
      - medium
      - trapezoidal integration; tones identified against the simulated pair
-     - ``ringdown_q`` 1.655 %, ``ringdown_f`` 2.06 ppm (run8): met
+     - ``ringdown_q`` 1.655 %, ``ringdown_f`` 2.06 ppm (run9): met
    * - R13
      - simulation budget
      - low
      - 55 ps step, ``xtrtol=7``, a seed without breakpoints
-     - CI's own time in the README (run8)
+     - CI's own time in the README (run9)
    * - R14
      - low codes cannot start fast
      - medium
      - fixed code 20 (3.26 pF)
-     - pattern ``m_boost``: 3.67 (slow_hot) to 4.44 (fast_cold) (run8): printed
+     - pattern ``m_boost``, printed at every corner (run9)
 
 Second review of the first cut
 ------------------------------
@@ -123,7 +126,7 @@ Second review of the first cut
      - medium
      - the ring-down bench extrapolates the resonator's frequency to zero step; the pattern bench
        takes its tones back to zero step before identifying them
-     - ``ringdown_f`` (run8): met; the datasheet's tones are not built
+     - ``ringdown_f`` (run9): met; the datasheet's tones are not built
 
 Review of the first cut and of the revised architecture
 -------------------------------------------------------
@@ -143,31 +146,31 @@ Review of the first cut and of the revised architecture
      - high
      - the load's common mode held at 0.68 VDD by a loop; the pair's gate bias V_S + V_GS of one
        pair finger (design note 18)
-     - ``pair_margin`` ≥ 184 mV (slow_hot) (run8): met; the amplitude on the drawn core is open
-       (R5)
+     - ``pair_margin`` ≥ 186 mV (slow_hot) (run9): met; the amplitude on the drawn core met (R5)
    * - R16
      - the headroom rows never look at the pair
      - medium
      - the stability bench prints the pair's V_DS − V_DSsat at hold and boost
-     - ``pair_margin`` (run8): met
+     - ``pair_margin`` (run9): met
    * - R17
      - the detector's threshold is a fixed ΔV_GS blind to the hold current, its sinks in triode at
        slow_cold
      - high
      - threshold I_T·R_T, I_T from hold fingers on VBH, R_T rppd; DET ≥ 320 mV and DREF ≥ 370 mV
        with no signal at slow_cold
-     - ``boost_end_low``, ``boost_end_high`` 0.978–1.45 (run8): the high end open at slow_hot, where
-       the drawn core's hold amplitude is low against the threshold; the offset open (R32)
+     - ``boost_end_low``, ``boost_end_high`` 0.955–1.41 (run9): the threshold centred at 0.78 of
+       the hold amplitude brought slow_hot from 1.45 to 1.24; the high end open at fast_cold, where
+       the larger seed overshoots in the blanking (design note 40); the offset open (R32)
    * - R18
      - the driver inverter is never loaded
      - high
      - every bench loads DRV with the next stage; drv_inv redesigned (design notes 21, 22)
-     - ``driver_swing`` 96.4–100 %; driver bench ``driver_alone`` (run8): met
+     - ``driver_swing`` 97.4–101 %; driver bench ``driver_alone`` ≥ 96.0 % (run9): met
    * - R19
      - no estimated wire loads
      - medium
      - spice/avelyn_wires.spice on the nets between blocks, each with its length and layer
-     - every bench (run8); once the core was drawn its extraction replaced its estimates
+     - every bench (run9); once the core was drawn its extraction replaced its estimates
        (``make core-netlist``), and the estimates stay only outside it
    * - R20
      - size reasons beside devices that do not hold
@@ -181,7 +184,7 @@ Review of the first cut and of the revised architecture
      - ``read_raw`` checks the point count, values and scale; worst-of picks through one helper
        checked against the rows; a missing figure fails the bench
      - ``make test-wave``: tests/test_wave.py (20), tests/test_post.py (11) and
-       tests/test_fingers.py (8) pass (run8)
+       tests/test_fingers.py (8) pass (run9)
    * - R22
      - the project does not stand alone: outside names, stale 36 ps figures, pip in CI
      - low
@@ -193,62 +196,64 @@ Review of the first cut and of the revised architecture
      - a coupling resistor ten times too long in schematic and layout (stability bench) and a
        coupling rppd ten times too short in the layout alone (LVS); the model and logic faults
        come with their parts
-     - ``signoff run``'s faults check, both configurations (run8): caught
+     - ``signoff run``'s faults check, both configurations (run9): caught
    * - R24
      - the controller's outputs drive gate_drv from ideal sources
      - medium
      - the kit's sg13g2_buf_2 on a supply of its own, with 30 fF of wire, in every bench
-     - benches/drive.spice (run8)
+     - benches/drive.spice (run9)
    * - R25
      - the select switches nearly open at slow_cold (−4.1 dB from tank to output)
      - high
-     - a 32u PMOS with its n-well on the tank node (design note 19)
-     - ``tank_loss`` ≤ 0.90 dB; ``seed_min_mv`` 29.8 mV typical, 12.8 mV slow_cold (run8): met
+     - a PMOS with its n-well on the tank node (design note 19), 64u since design note 39
+     - ``tank_loss`` ≤ 0.59 dB; ``seed_min_mv`` 55.6 mV typical, 27.6 mV slow_cold (run9): met
    * - R26
      - READY is a pulse, not a level, and may be missed by the controller
      - high
-     - READY latched in comp5t until ARM falls; the controller catches a pulse shorter than a clock
-     - tests/rtl with 48 short pulses at 16 phases, none missed; ``limit_ends`` 0 (run8): met
+     - READY latched in comp5t, armed by RDY_EN, which falls with ARM; the controller catches a
+       pulse shorter than a clock
+     - tests/rtl with 48 short pulses at 16 phases, none missed; ``limit_ends`` 0 (run9): met
    * - R27
      - the common mode collapses at the boost's start, and ``cm_step`` averages it away
      - high
      - legs for each tail state, charge cancellation from BSTB and SELB onto the legs' gate, strong
        boost drive (design notes 20, 24); ``cm_step`` is the largest deviation over the boost
-     - ``cm_step`` 78–106 mV (run8): open after three attempts; ``headroom_tail`` met
+     - ``cm_step`` 75–113 mV (run9): open after three attempts; ``headroom_tail`` met
    * - R28
      - the slow_cold operating point falls back to a transient op without notice
      - high
      - tranbench reads ngspice's fall-backs and checks the start state; the latches start reset by
        ``.nodeset`` and ``rshunt`` 1 TΩ lets the operating point converge
      - tests/test_post.py with tests/cases/latch_op.spice; pattern ``op_stepping_failures`` 0 at
-       every corner (run8)
+       every corner (run9)
    * - R29
      - the unwanted tone is read over the rest of the bit, and right_tone checks the tones only
        against each other
      - medium
      - the old tone fitted in 0.4 µs from the moment of settling; each segment's tone, taken back to
        zero step, against its own resonator
-     - ``right_tone`` 0 (run8): met; ``unwanted_tone`` 8–51 dB (stretch)
+     - ``right_tone`` 0 (run9): met; ``unwanted_tone`` 19–47 dB (stretch)
    * - R30
      - no gate bias alone closes the pair's headroom at slow_cold
      - high
      - the load's common mode held by a loop (see R15)
-     - ``pair_margin``, ``cm_loop`` ≥ 52.7° (run8): met; the amplitude on the drawn core open (R5)
+     - ``pair_margin``, ``cm_loop`` ≥ 52.5° (run9): met; the amplitude on the drawn core met (R5)
    * - R31
      - the boost puts the tail in triode at slow_cold
      - high
      - the stack budgeted at boost; boost tail 360u/1u in 3 µm fingers (design note 18)
-     - stability at boost bias −7.06 dB worst (slow_cold, code 31, boost); ``headroom_tail`` tail
-       V_DS ≥ 177 mV, load V_SD ≥ 205 mV (run8): met
+     - stability at boost bias −7.08 dB worst (slow_cold, code 31, boost); ``headroom_tail`` tail
+       V_DS ≥ 175 mV, load V_SD ≥ 216 mV (run9): met
    * - R32
      - an I·R threshold tracks the hold current but not the resonator
      - medium
-     - threshold near 0.85 of the hold amplitude; followers, replica and comparator sized for
-       matching
-     - threshold bench: ``threshold_error`` −9.3 to +6.8 % (mean ± 3σ, typical): met;
-       ``threshold_offset`` σ 2.7 % (3σ 8 % against 3 %) (run8): open
+     - threshold at 0.78 of the drawn core's hold amplitude (design note 40); followers, replica and
+       comparator sized for matching
+     - threshold bench: ``threshold_error`` −9.4 to +10.3 % (mean ± 3σ, typical): met;
+       ``threshold_offset`` σ 3.3 % (3σ 10 % against 3 %) (run9): open
    * - R33
      - a loaded driver breaks the power budget
      - medium
-     - driver at 60 µA; hold 0.512 mA a branch; block currents printed by benches/blockpower.spice
-     - ``power`` 0.941 mW at typical (run8): met
+     - driver at 60 µA; hold about 0.53 mA a branch; block currents printed by
+       benches/blockpower.spice
+     - ``power`` 0.944 mW at typical (run9): met

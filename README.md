@@ -10,9 +10,11 @@ can be duty-cycled.
 
 Each branch's PMOS load holds the drains' common mode at 0.68 VDD with a small loop of its own,
 so the pair keeps its headroom at ss and 1.08 V, and its hold amplitude is set by its current at
-every corner. The detector's threshold is a current from the hold reference through an rppd, so
-it follows the hold amplitude; the comparator decides within 15 ns and its latched READY ends
-the boost in gate_drv within a nanosecond. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
+every corner. The hold reference's diode is a stack of the tails' own fingers, so the branches'
+shared mismatch stays small. The detector's threshold is a current from the hold reference
+through an rppd, so it follows the hold amplitude, centred at 0.78 of it; the comparator, armed
+once the blanking ends, decides within 15 ns and its latched READY ends the boost in gate_drv
+within a nanosecond. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
 
 Every bench of the whole circuit simulates the drawn core's extraction, with estimated wire
 loads only on the nets outside it. The model, OOK, the controller's OpenROAD flow, the corners
@@ -31,8 +33,8 @@ target and the datasheet are not built yet: `signoff/pending` lists all that is 
    │      avelyn_core (drawn): xcp_pair (128 µm) ◀─ xc_couple (2.4 pF MIM, VBD)
    │               degen_bank (D4..D0, 1.0–4.5 pF)   split_tail (hold ◀ SA, boost ◀ BA)
    └──── sel_switch A ═▶ OUTP/OUTN ─┬─▶ drv_inv (three class-AB stages) ─▶ DRV ─▶ next stage
-                                    └─▶ amp_det (I_T·R_T threshold) ─▶ comp5t (latched) ─▶ READY
-   bias_ref: IREF_H → VBH (hold tails, detector, driver), IREF_B → VBB (boost tails),
+                                    └─▶ amp_det (I_T·R_T threshold) ─▶ comp5t (latched, armed by RDY_EN) ─▶ READY
+   bias_ref: IREF_H 7.4 µA → VBH (hold tails, detector, driver), IREF_B → VBB (boost tails),
              IREF_D → VBD (pair gates: V_S + V_GS of one pair finger), VCMR (rppd divider)
 ```
 
@@ -42,7 +44,7 @@ target and the datasheet are not built yet: `signoff/pending` lists all that is 
 | `xc_couple` | `xschem/xc_couple.sch` | MIM cross-coupling and the gates' rppd bias from VBD |
 | `degen_bank` | `xschem/degen_bank.sch` | 5-bit MIM source degeneration, 1.0–4.5 pF |
 | `split_tail` | `xschem/split_tail.sch` | keep-alive, hold and boost sources a side |
-| `sel_switch` | `xschem/sel_switch.sch` | joins the selected drains to OUTP/OUTN |
+| `sel_switch` | `xschem/sel_switch.sch` | joins the selected drains to OUTP/OUTN (PMOS 64u, n-well on the tank) |
 | `pmos_load` | `xschem/pmos_load.sch` | the legs and the common-mode loop of one branch |
 | `bias_ref` | `xschem/bias_ref.sch` | the bias rails and VCMR |
 | `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
@@ -58,8 +60,8 @@ generated). Where the design departs from the first plan, `doc/design-notes.md` 
 
 ## Results
 
-Figures come from **run8**, `.ci/run` on a clean clone of commit 49a96ba with an empty HOME
-(2026-12-20, 16:45–18:04), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
+Figures come from **run9**, `.ci/run` on a clean clone of commit 1ec1540 with an empty HOME
+(2026-12-20, 21:11–22:58), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
 55 ps step, four corners and 8 mismatch samples where a row has them. Every bench of the whole
 circuit simulates the drawn core's extraction (`make core-netlist`; each run folder's
 `cells.spice` holds it) with the schematics of the blocks outside the core and estimated wire
@@ -71,16 +73,16 @@ Locked rows (the specification's):
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.298 µs | 1.102 µs, slow_hot | met, extracted |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.098 | — | met, extracted |
-| enable to settled amplitude | ≤ 2 µs | 0.868 µs | 1.660 µs, slow_hot | met, extracted (without mismatch) |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 216.0 mV | 69.9 mV, slow_cold (182.6 slow_hot) | unmet, pending |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.92 dB | −7.06 dB, slow_cold | met, extracted |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.941 mW | — | met, extracted |
+| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.329 µs | 0.829 µs, fast_cold | met, extracted |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.097 | — | met, extracted |
+| enable to settled amplitude | ≤ 2 µs | 0.944 µs | 1.346 µs, fast_cold | met, extracted |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 263.3 mV | 224.5 mV, slow_hot | met, extracted |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | met, extracted |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.944 mW | — | met, extracted |
 | phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | pending |
 | model against extraction | within 20% | not built | — | pending |
-| transition (stretch) | ≤ 1 µs | 0.298 µs | 1.102 µs, slow_hot | unmet (stretch) |
-| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 15.6 dB | 8.4 dB, slow_cold (51.3 at slow_hot) | unmet (stretch) |
+| transition (stretch) | ≤ 1 µs | 0.329 µs | 0.829 µs, fast_cold | met (stretch) |
+| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 19.0 dB | 19.0 dB, typical (28.3 at slow_cold) | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | drawn |
 
 Project rows (pattern bench unless named), all on the extracted core but the threshold,
@@ -88,71 +90,54 @@ driver and ring-down benches, which hold no core:
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| READY to boost off, worst edge | ≤ 30 ns | 0.49 ns | 0.74 ns, slow_hot | met |
-| A at boost end / A_hold | 0.7 to 1.3 | 1.08 | 1.45, slow_hot | high end unmet, pending |
+| READY to boost off, worst edge | ≤ 30 ns | 0.49 ns | 0.75 ns, slow_hot | met |
+| A at boost end / A_hold | 0.7 to 1.3 | 1.08–1.14 | 1.41, fast_cold (0.955 slow_cold) | high end unmet, pending |
 | boosts ended by the cycle limit | 0 | 0 | 0 | met |
-| common-mode deviation over the boost | ≤ 30 mV | 78 mV | 106 mV, slow_cold | unmet, pending |
-| boost charge an edge | ≤ 0.6 nC | 0.466 nC | 0.709 nC, slow_hot | unmet, pending |
-| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.7% | 96.4%, slow_hot | met |
+| common-mode deviation over the boost | ≤ 30 mV | 83 mV | 113 mV, slow_cold | unmet, pending |
+| boost charge an edge | ≤ 0.6 nC | 0.355 nC | 0.527 nC, slow_hot | met |
+| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.8% | 97.4%, slow_hot | met |
 | segments on the wrong tone | 0 | 0 | 0 | met |
-| least tail V_DS, hold and boost | ≥ 150 mV | 203 mV | 177 mV, fast_cold | met |
-| least load V_SD, hold and boost | ≥ 150 mV | 256 mV | 205 mV, slow_hot | met |
-| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.22 dB | 0.90 dB, slow_cold | met |
-| the pair's V_DS − V_DSsat (stability bench) | ≥ 100 mV | 308 mV | 184 mV, slow_hot | met |
-| common-mode loop phase margin (stability bench) | ≥ 45° | 55.7° | 52.7°, fast_cold | met |
-| power-up common-mode error (startup bench) | ≤ 20 mV | 0.35 mV | 0.73 mV, slow_cold | met |
-| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 189.9 mV | 10.3 mV, slow_cold | unmet, pending |
-| driver alone on 200 mV, loaded (driver bench) | ≥ 90% | 99.3% | 95.7%, slow_hot | met |
-| driver drift after power-up (driver bench) | ≤ 1 mV | 0.013 mV | 0.068 mV, slow_cold | met |
-| threshold against 0.85 × hold, mean ± 3σ (threshold bench, typical) | ±15% | 6.8% (3σ) | — | met |
-| threshold offset σ (threshold bench, typical) | ≤ 1% | 2.7% | — | unmet, pending |
-| comparator delay (threshold bench) | ≤ 15 ns | 8.2 ns | 14.1 ns, slow_hot | met |
+| least tail V_DS, hold and boost | ≥ 150 mV | 203 mV | 175 mV, fast_cold | met |
+| least load V_SD, hold and boost | ≥ 150 mV | 249 mV | 216 mV, slow_hot | met |
+| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.11 dB | 0.59 dB, slow_cold | met |
+| the pair's V_DS − V_DSsat (stability bench) | ≥ 100 mV | 310 mV | 186 mV, slow_hot | met |
+| common-mode loop phase margin (stability bench) | ≥ 45° | 55.7° | 52.5°, slow_cold | met |
+| power-up common-mode error (startup bench) | ≤ 20 mV | 0.34 mV | 0.70 mV, slow_cold | met |
+| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 258.6 mV | 220.9 mV, slow_hot | met |
+| enable in each of 8 samples (amplitude bench) | ≤ 2 µs | 1.074 µs | 1.478 µs, fast_cold | met |
+| tone A to tone B in each of 8 samples (amplitude bench) | ≤ 1.5 µs | 0.259 µs | 0.794 µs, fast_cold | met |
+| driver alone on 200 mV, loaded (driver bench) | ≥ 90% | 99.3% | 96.0%, slow_hot | met |
+| driver drift after power-up (driver bench) | ≤ 1 mV | 0.018 mV | 0.076 mV, slow_cold | met |
+| threshold against 0.78 × hold, mean ± 3σ (threshold bench, typical) | ±15% | −9.4% to +10.3% | — | met |
+| threshold offset σ (threshold bench, typical) | ≤ 1% | 3.3% | — | unmet, pending |
+| comparator delay (threshold bench) | ≤ 15 ns | 8.0 ns | 13.8 ns, slow_hot | met |
 | READY false or dropped (threshold bench) | 0 | 0 | 0 | met |
 | ring-down Q error / zero-step frequency error | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (ideal part, typical only) | met |
 | controller's bench (tests/rtl) | 0 failed | 0 | — | met |
-| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.349 / 4.480 pF | 1.453 pF slow_hot / 4.155 pF fast_cold | met, extracted |
+| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.350 / 4.480 pF | 1.453 pF slow_hot / 4.156 pF fast_cold | met, extracted |
 
-Printed beside them (run8, pattern bench): the seed at the boost's start, least edge, 29.8 mV
-at typical and 12.8 mV at slow_cold; the boost's growth M at the cold start, 4.04 at typical and
-3.67 at slow_hot; the simulated tones at the 55 ps step, 905.36 and 906.92 MHz at typical, low by
-the step's own error (`doc/resonator.md`) and by the drawn core's capacitance on the drains.
+The enable and transition of the amplitude bench count from the select edge less the
+controller's latency of three clocks, in each mismatch sample, so that a sample in which READY
+ends a boost too early shows as a missed row. Printed beside them (run9, pattern bench): the
+seed at the boost's start, least edge, 55.6 mV at typical, 27.6 mV at slow_hot and slow_cold and
+86.6 mV at fast_cold; the simulated tones at the 55 ps step, 905.2 and 906.8 MHz at typical, low
+by the step's own error (`doc/resonator.md`) and by the drawn core's capacitance on the drains.
 
-The drawn core costs amplitude. Branch A's admittance at its drains at hold and 910 MHz
-(`make bench BENCH=admittance`, typical) is −1.84 mS on the schematic and −1.76 mS on the
-drawing, and the amplitude bench at slow_hot without mismatch holds 235.5 mV on the schematic and
-205.9 mV on the drawing. Most of the difference is the capacitance on OUTP/OUTN, which the tank
-reaches through the select switch (`doc/design-notes.md`, note 35). At slow_cold three of eight
-mismatch samples latched READY during the blanking, so their boost ended at once and tone A
-was still growing when it was measured (note 36). Both stand open in `signoff/pending`.
+The hold amplitude rests on three changes to the drawn core's first run (`doc/design-notes.md`,
+notes 38 to 40): the hold reference's diode is a stack of sixteen tail fingers, which cut the
+samples' spread from 8% to about 1.2% (σ 3.1 mV at typical); the select switch's PMOS is twice as wide and sits at the
+branch's foot, which holds 14 mV more at slow_hot; and 4% more hold current. The threshold is
+centred at 0.78 of the hold amplitude, so the boost ends at 1.24 of it at slow_hot.
+
+Open: at fast_cold the wider switches' larger overlap seed (87–105 mV) lets the tone overshoot
+to 1.41 of the hold amplitude in the blanking of 4 clocks, before READY may end the boost, so
+the transitions there take 0.73–0.83 µs (met) and the boost-end row's high end is missed
+(`signoff/pending`, design note 41); the common-mode deviation over the boost (cm_step) and
+the threshold's offset stay open as before.
 
 The unwanted tone is fitted in 0.4 µs from the moment the new tone settles. With the fast
-transitions at typical, slow_cold and fast_cold (0.23–0.39 µs) the old tank still rings in that
-window, 8–16 dB down; at slow_hot, whose transition is 1.1 µs, it is 51 dB down. It is a
-stretch row and gates nothing.
-
-## Use
-
-Two commands do all the set-up and work on a fresh machine:
-
-- `make typical`: the whole circuit in ngspice at 27 °C and 1.2 V with a 12-bit pseudo-random
-  250 kb/s pattern (`benches/prbs.spice`, 52 µs simulated, about an hour and a half); prints
-  each edge's transition time, the amplitudes and the supply current. It was not run on this
-  revision.
-- `make test`: the tests, then the sign-off: the leaf netlists regenerated and compared with
-  the committed ones, the controller's self-checking bench and synthesis check, the
-  measurement code's tests, `make core`, then `signoff run signoff/avelyn.toml`.
-
-Also:
-
-| target | what it prints | time here |
-|---|---|---|
-| `make core` | draws the core, then DRC, LVS, extraction, the bank row and the layout fault (`signoff run signoff/avelyn_core.toml`), then `make core-netlist`: the extraction with its parallel fingers gathered, which the benches simulate | about 2 minutes |
-| `make bench BENCH=admittance` | branch A's admittance at its drains at hold and 910 MHz (negative conductance and capacitance), extracted core | about 1 minute |
-| `make stability CODE=17` | loop gain of each branch at one code, hold and boost, with the curves | about 1 minute |
-| `make bench BENCH=pattern` | one sign-off bench at the typical corner | about 42 minutes for the pattern |
-| `make netlist`, `make rtl` | the leaf netlists, the controller's d_cosim image | seconds |
-
-A `CODE` outside 0–31 or an unknown `CORNER` stops a target before any simulation.
+transition at typical (0.33 µs) the old tank still rings in that window, 19 dB down at two of
+its four edges; at the other corners it is 28–47 dB down. It is a stretch row and gates nothing.
 
 ## Sign-off
 
@@ -161,19 +146,19 @@ repository; the project needs it). `signoff run signoff/avelyn.toml` judges ever
 locked limits file `signoff/avelyn.limits.toml` (an unchanged copy of the specification's) and
 the project's own rows; `signoff run signoff/avelyn_core.toml` judges the drawn core. The last
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
-is on the pending list `signoff/pending`, which CI prints. This revision ends SIGNOFF OPEN.
+is on the pending list `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
 own time.
 
-**run8**, `.ci/run` on a clean clone of commit 49a96ba with an empty HOME (16:45–18:04 on this
-8-core machine): `make core` ended SIGNOFF PASS and `signoff run signoff/avelyn.toml` SIGNOFF
-OPEN, every failed row standing on the pending list; `make test` took 77 minutes. The sign-off's
-spec benches took 69 minutes of wall time (4149 s), the planted stability fault, with its layout
-rebuilt, 7 minutes. By the run folders' file times the spec benches took 536 core-minutes (the
-amplitude samples 343, the pattern 138 for four corners, the boost bench 25, the stability bench
-23, the threshold samples 6), and the planted fault about 7 more: about 545, under the 600
-budgeted. The commit after it changes only the pending list and documents.
+**run9**, `.ci/run` on a clean clone of commit 1ec1540 with an empty HOME (21:11–22:58 on this
+8-core machine, which also ran scratch simulations for part of that time): `make core` ended
+SIGNOFF PASS and `signoff run signoff/avelyn.toml` SIGNOFF FAIL, because three rows on the
+pending list were met (amplitude, amplitude_3sigma, boost_charge) and signoff asks for a met
+row to be taken off the list; every row that failed was on it. The commit after it takes those
+three rows off, so the list names exactly run9's failed rows, and otherwise changes only
+documents. The sign-off's spec benches took 96 minutes of wall time (5780 s) in run9, against
+69 in run8 with the machine to itself.
 
 ## Files
 

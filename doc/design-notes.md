@@ -24,6 +24,10 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   avelyn_osc.
 - The select switches' PMOS halves have their n-wells on the tank nodes (note 19), and the
   driver's bias resistors are rhigh (note 22).
+- The select switch's off capacitance is 41 fF a side at OUTP, not 25 fF: a PMOS half twice as
+  wide holds more amplitude at slow_hot, extra load and all (note 39).
+- The detector's threshold is centred at 0.78 of the hold amplitude, not near 0.85, so that
+  rppd's high corner does not put it above the hold amplitude at slow_hot (note 40).
 
 ## 1. The branch's first operating point shorted the select complement to a source node
 - **Failed:** the first branch netlist oscillated at no frequency and sat with 0.94 V across the
@@ -470,11 +474,15 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   samples at slow_cold, `signoff sim signoff/avelyn.toml threshold --corner slow_cold --samples
   8`). The pattern bench, without mismatch, met enable at every corner, so the enable row does
   not see this.
-- **Not yet mended.** A scratch copy with comp5t's arming input on RDY_EN instead of ARM (one
-  line of avelyn_osc.spice) settled all eight slow_cold samples, drift at most 0.1%, least
+- **Fix:** comp5t is armed by RDY_EN instead of ARM (avelyn_osc.spice), so its latch is held
+  reset through the blanking; RDY_EN falls with ARM, so READY still stays high until then. A
+  scratch copy with this one line settled all eight slow_cold samples, drift at most 0.1%, least
   192.7 mV (`signoff sim signoff/avelyn.toml amplitude --corner slow_cold --samples 8`,
-  2026-12-20), so the latch then closes only after the blanking. It goes into the product with a
-  whole sign-off run, together with a mismatch case of the enable as a row.
+  2026-12-20). The amplitude bench now also prints each sample's enable time (tone A's cold
+  start) and transition time (the switch to B), counted from the select edge less the
+  controller's latency of three clocks, and two project rows judge them in every sample at every
+  corner (`enable_mismatch`, `transition_mismatch`), so an early READY in one sample shows as a
+  missed enable or transition, not only as a low amplitude.
 
 ## 37. The kit's snake rppd left one end open
 - **Failed:** the planted coupling-resistor fault was first drawn as the kit's snake rppd
@@ -484,28 +492,87 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** the fault draws one straight bar in the free right part of each branch, wired to the
   same CP/CN and VBD tracks (DRC and LVS pass on it).
 
+## 38. The hold amplitude spread 8% over mismatch samples
+- **Failed:** run8's amplitude bench on the extracted core: the eight typical samples held
+  232–300 mV, sigma 20.8 mV (8%), so mean − 3 sigma was 190 mV against 200 mV; in every sample
+  the two tones were within 4% of each other.
+- **Cause:** what both branches share: VBH comes from one 2u/0.5u diode (σ(V_T) 3.9 mV at
+  1 µm², about 3% of the tails' current at their g_m/I_D, and the amplitude moves 1.4 times as
+  fast as the hold current, note 15), and every hold tail, keep-alive, load loop and I_T copies it.
+- **Fix:** the diode is four in series of four tail fingers each (the W/L of one finger, a
+  quarter of its offset). Scratch copy, typical, 8 samples (`signoff sim ... amplitude
+  --samples 8`, 2026-12-20): sigma 7.3 mV (2.6%). Being longer, the stack gives each tail finger
+  12% more current than one finger did at 8 µA (blockpower bench, typical: branch A at hold
+  583.97 against 520.59 µA), so IREF_H is 7.4 µA: 4% more hold current than before, taken for the
+  amplitude at slow_hot (note 39); total hold current 691.7 µA against 665.6 (blockpower bench,
+  typical).
+
+## 39. The select switch's on-resistance cost the hold amplitude at slow_hot
+- **Failed:** the amplitude bench at slow_hot without mismatch held 205.9 mV on the drawn core
+  (note 35), with the diode's spread on top of it (note 38).
+- **Cause:** as note 35 found, the tank reaches OUTP/OUTN's load through the switch, and the
+  PMOS half's on-resistance is highest at ss, 85 °C and 1.08 V.
+- **Tried** (scratch copies, amplitude bench, slow_hot, without mismatch, 2026-12-20): the
+  switch's PMOS 64u instead of 32u (extraction and schematic both changed), 220.3 mV; the
+  driver's coupling MIMs 5 µm instead of 7, 206.9 mV; both, 221.2 mV; 5% more IREF_H, 218.4 mV;
+  the switch rows moved from above the pair to the branch's foot, beside the shared links, so
+  that the OUTP/OUTN trunks are a few µm long (OUTP 78 to 64.5 fF), 211.3 mV; that with the 64u
+  PMOS, 220.5 mV (OUTP 85 fF, the wider switch's own wiring).
+- **Fix:** PMOS 64u/0.13u in 8 fingers at the branch's foot, with the stacked diode at IREF_H
+  7.4 µA: 231.5 mV at slow_hot and 271.5 mV at typical without mismatch (amplitude bench on the
+  committed core, 2026-12-20). The switch's off capacitance at OUTP is 41 fF a side, 15 fF of it
+  to DP (AC, 906 MHz, typical; 23 and 9 fF at 32u), against the architecture's 25 fF; the
+  amplitude runs above include the idle branch's larger load and still gain 14 mV.
+
+## 40. The threshold sat above the hold amplitude at slow_hot
+- **Failed:** the boost ended at 1.45 times the hold amplitude at slow_hot (run8; limit 1.3),
+  1.03–1.10 at the other corners.
+- **Cause:** the threshold I_T·R_T follows the hold current and rppd's sheet resistance, which
+  is high at slow_hot; the drawn core's hold amplitude there is 13% lower for its current than at
+  typical (450 against 518 Ω per ampere of the threshold bench's 64-finger bank). With R_T 77 µm,
+  centred at 0.85 of the typical hold amplitude, READY fired at 258 mV at slow_hot against a hold
+  amplitude of 231.5 mV (threshold bench, amplitude bench, without mismatch).
+- **Fix:** R_T 70.7 µm, centred at 0.78 of the drawn core's hold amplitude at typical (211.7 mV,
+  −0.1% from its reference), so READY fires at 235 mV at slow_hot (1.02 of its hold amplitude)
+  and 188 mV at fast_cold (threshold bench, without mismatch). The comparator took 15.1 ns to
+  decide at slow_hot with the 4% more hold current (limit 15 ns; 14.1 in run8): the threshold
+  rose with it while the bench's step to 1.4 A_D did not, so the overdrive fell. Its tail is now
+  2u/3u instead of 1.5u/3u: 13.8 ns, for 2.2 µA more at typical.
+
+## 41. The boost overshot in the blanking at fast_cold (open)
+- **Failed:** run9, pattern bench, fast_cold: the amplitude at the boost's end was 1.36–1.41
+  times the hold amplitude at the data edges (limit 1.3), and the transitions there took
+  0.73–0.83 µs while the tone fell back to its hold amplitude (0.23 µs in run8).
+- **Cause:** as in note 23: the wider select switches (note 39) raise the overlap seed at
+  fast_cold from 52 to 87–105 mV, so the tone passes the threshold well before RDY_EN, 4 clocks
+  after ARM, and the boost cannot end before it. At the cold start, with no seed, the boost ends
+  at the threshold, 0.66 of the hold amplitude at fast_cold (rppd low), and the enable takes
+  1.35 µs (met).
+- **Not yet mended.** The fix to try is a blanking of 3 clocks (blank = 2): the common-mode
+  transients of the select and the boost settle in about 40 ns (note 24), and since comp5t is
+  armed by RDY_EN (note 36) a kick during the blanking cannot latch READY. It changes every
+  bench's controller timing, so it waits for a whole sign-off run.
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
 the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with wcs at 1.32 V and
 −40 °C). Run: `signoff sim` of a scratch configuration holding those six corners and the
-project's stability, startup, threshold and driver benches, without mismatch, on commit
-f400820 (2026-12-20). Nothing stopped working, so no row was added. The locked corners' column
-is the same circuit: the stability bench and the threshold bench without mismatch from
-recorded runs of 2026-12-20, the rest from run5 (`.ci/run` on a clean clone of commit c6ae977,
-2026-12-20). All of it is the core's schematic with estimated wire loads: the crossings were not
-run again on the drawn core's extraction.
+project's stability, startup, threshold and driver benches, without mismatch, on commit 1ec1540
+with the drawn core's extraction (2026-12-20); the same benches had been run on the core's
+schematic, with estimated wire loads, at commit f400820, and nothing had stopped working there
+either. Nothing stopped working, so no row was added. The locked corners' column is run9 on the
+same commit (README). The amplitude and pattern benches were not run at the crossed corners.
 
-| bench and figure | worst crossed case | limit | locked corners' worst |
+| bench and figure | worst crossed case | limit | locked corners' worst (run9) |
 |---|---|---|---|
-| stability: loop gain under 100 MHz | −6.87 dB, ss 1.32 V −40 °C (code 31, boost) | ≤ −6 dB | −7.10 dB, slow_cold |
-| stability: the pair's V_DS − V_DSsat | 235 mV, ff 1.08 V 85 °C | ≥ 100 mV | 184 mV, slow_hot |
-| stability: common-mode loop phase margin | 49.7°, ss 1.32 V −40 °C (idle branch) | ≥ 45° | 50.9°, slow_cold (idle branch) |
-| startup: common-mode error after power-up | 0.97 mV, ss 1.32 V −40 °C | ≤ 20 mV | 0.72 mV, slow_cold |
-| threshold: firing amplitude against its reference | −9.6%, ss 1.32 V −40 °C; +2.9%, ff 1.08 V 85 °C | ±15% | −10.0%, slow_cold |
-| threshold: comparator delay | 11.3 ns, ss 1.32 V 85 °C | ≤ 15 ns | 14.1 ns, slow_hot |
-| driver alone: swing on 200 mV | 96.7%, ss with bcs | ≥ 90% | 95.7%, slow_hot |
+| stability: loop gain under 100 MHz | −6.83 dB, ss 1.32 V −40 °C (code 31, boost) | ≤ −6 dB | −7.08 dB, slow_cold |
+| stability: the pair's V_DS − V_DSsat | 235 mV, ff 1.08 V 85 °C | ≥ 100 mV | 186 mV, slow_hot |
+| stability: common-mode loop phase margin | 51.4°, ss 1.32 V −40 °C (idle branch) | ≥ 45° | 52.5°, slow_cold |
+| startup: common-mode error after power-up | 0.95 mV, ss 1.32 V −40 °C | ≤ 20 mV | 0.70 mV, slow_cold |
+| threshold: firing amplitude against its reference | −7.3%, ss 1.32 V −40 °C; +5.7%, ff 1.08 V 85 °C | ±15% | −8.0%, slow_cold (without mismatch) |
+| threshold: comparator delay | 11.1 ns, ss 1.32 V 85 °C | ≤ 15 ns | 13.8 ns, slow_hot |
+| driver alone: swing on 200 mV | 97.1%, ss with bcs | ≥ 90% | 96.0%, slow_hot |
 
 The loop gain at ss with 1.32 V is the closest to its limit: the pair's g_m rises with the
-supply while the slow corner's capacitances stay. The amplitude and pattern benches were not run
-at the crossed corners.
+supply while the slow corner's capacitances stay.

@@ -30,12 +30,12 @@ From the bottom of a branch up:
 
 | rows | devices |
 |---|---|
+| 3 rows | select switches (NMOS P side, NMOS N side, PMOS in two wells on DP and DN, 8 fingers each), at the foot so that the OUTP/OUTN trunks are a few µm long |
 | 4 rows, L = 1 µm | boost tails, P and N halves interleaved (P N N P P N, 10 fingers an instance) |
 | 1 row, L = 0.5 µm | hold tails, 31 fingers a side in eight interleaved instances |
 | 1 row, L = 0.5 µm | keep-alive devices |
 | 2 rows | hold and boost switches, P N N P P N N P |
 | 1 row | the pair: 16 instances of two fingers in A B B A order, a dummy at each end |
-| 3 rows | select switches (NMOS P side, NMOS N side, PMOS in two wells on DP and DN) |
 | 5 rows | bank switches, one bit a row, P and N interleaved |
 | — | the two coupling rppd, side by side |
 | — | the two coupling MIMs and the bank's fixed MIM |
@@ -48,17 +48,17 @@ Metal3 track under the row below through a Metal5 tab and a via stack.
 
 ## Results
 
-Run: `signoff run signoff/avelyn_core.toml` on the layout script as committed with this note
-(2026-12-20, the layout script as committed with this note), SIGNOFF PASS in about a minute of wall
-time (DRC 14 s, LVS 6 s, extraction 5 s, the bank bench at four corners 41 s, the planted
-fault 7 s).
+Run: `signoff run signoff/avelyn_core.toml` in run9 (`.ci/run` on a clean clone of commit
+1ec1540, 2026-12-20; README), SIGNOFF PASS: DRC 15 s, LVS 6 s, extraction 6 s, the bank bench
+at four corners 14 s, the planted fault 9 s. The wiring capacitances below are from the same
+layout script's extraction (`make core-netlist`).
 
 | figure | value |
 |---|---|
 | bounding box | 359.0 × 396.0 µm (avelyn_core.area_um2 = 1.422e+05 µm²) |
 | DRC (kit's KLayout deck, main and extra rules; no density, no antenna) | no violation |
 | LVS | 82 devices (after merging) and 29 ports match |
-| wiring capacitance, whole core | 4656 fF (6129 fF with full-height trunks) |
+| wiring capacitance, whole core | 4713 fF (6129 fF with full-height trunks, before note 35) |
 | planted fault (coupling rppd ten times too short) | caught by LVS |
 
 Bank capacitance on the extracted core (`benches/core_bank.spice`, differential at 906 MHz, tails,
@@ -74,19 +74,21 @@ B is within 1 fF of it:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| RA_P / RA_N | 145.1 / 134.9 | A_SP / A_SN | 282.1 / 301.2 |
-| OUTP / OUTN | 77.8 / 82.2 | GPA / GNA | 31.9 / 29.9 |
-| CPA / CNA | 62.7 / 56.7 | VBD | 83.1 |
+| RA_P / RA_N | 156.9 / 146.9 | A_SP / A_SN | 283.3 / 302.6 |
+| OUTP / OUTN | 85.0 / 90.1 | GPA / GNA | 36.0 / 34.0 |
+| CPA / CNA | 62.7 / 56.7 | VBD | 75.8 |
 
 The source nodes add about 0.25 pF to the bank's differential capacitance at code 0 (1.35 against
 1.10 pF), mostly their full-height trunks, which reach the bank's top plates, and the TopMetal1
-sheet over the bottom-plate tracks. OUTP and OUTN carry both branches' trunks up to the select
-switches and the link between them: the tank reaches them through the switch's on-resistance,
-so their capacitance costs amplitude as well as tuning (doc/design-notes.md, note 35).
+sheet over the bottom-plate tracks. OUTP and OUTN carry both branches' select switches, their short
+trunks and the link between them: the tank reaches them through the switch's on-resistance, so
+their capacitance costs amplitude as well as tuning (doc/design-notes.md, notes 35 and 39). Most
+of what is left is the 64u PMOS switches' own strips and tracks, and the n-well (on DP) under
+them.
 
 The whole circuit's benches simulate this extraction (`make core-netlist`): `signoff extract`'s
 flat netlist with each transistor's parallel fingers and each set of parallel MIM units gathered
-into one device with m by `layout/parallel_fingers.py` (828 fingers and 130 units in 79
+into one device with m by `layout/parallel_fingers.py` (844 fingers and 130 units in 79
 devices), which the sign-off matches against the schematic before it simulates.
 
 ## What is and is not matched yet
@@ -100,11 +102,10 @@ Not done in this cut:
   in each row, and the trunks of P and N nets sit side by side (RA_P 180.6 against RA_N 175.7 fF);
 - the bank's N half repeats the P half's slot pattern above it rather than mirroring it about the
   axis between them, and slot 0 of each half is empty;
-- the trunks run the full height of the branch, which makes the source nodes' and OUTP/OUTN's
-  wiring large; shorter trunks (rows nearer their MIMs) would cut it;
+- the source nodes' trunks still run from the tails at the foot to the bank at the top, which
+  makes their wiring large; rows nearer their MIMs would cut it;
 - the area is not compacted: the rows use a third of the branch's width;
-- gates are contacted at one end only;
-- the extracted core has not yet been simulated in the whole circuit's benches.
+- gates are contacted at one end only.
 
 ## Traps met while drawing
 
