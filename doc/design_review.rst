@@ -97,7 +97,9 @@ Review of the architecture
      - simulation budget
      - low
      - 55 ps step, ``xtrtol=7``, a seed without breakpoints
-     - CI's own time in the README (run9)
+     - CI's own time in the README: run10 took about 644 core-minutes by its run folders' file
+       times, over the 600 budgeted, with scratch runs sharing the machine for its first quarter
+       hour: to be measured again on an idle machine
    * - R14
      - low codes cannot start fast
      - medium

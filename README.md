@@ -123,11 +123,12 @@ seed at the boost's start, least edge, 55.6 mV at typical, 27.6 mV at slow_hot a
 86.6 mV at fast_cold; the simulated tones at the 55 ps step, 905.2 and 906.8 MHz at typical, low
 by the step's own error (`doc/resonator.md`) and by the drawn core's capacitance on the drains.
 
-The hold amplitude rests on three changes to the drawn core's first run (`doc/design-notes.md`,
-notes 38 to 40): the hold reference's diode is a stack of sixteen tail fingers, which cut the
-samples' spread from 8% to about 1.2% (σ 3.1 mV at typical); the select switch's PMOS is twice as wide and sits at the
-branch's foot, which holds 14 mV more at slow_hot; and 4% more hold current. The threshold is
-centred at 0.78 of the hold amplitude, so the boost ends at 1.24 of it at slow_hot.
+The hold amplitude rests on three changes since the drawn core's first sign-off run
+(`doc/design-notes.md`, notes 38 and 39): the hold reference's diode is a stack of sixteen tail
+fingers, which cut the samples' spread from 7% to about 1.2% (σ 3.1 mV at typical); the select
+switch's PMOS is twice as wide and sits at the branch's foot, which holds 14 mV more at
+slow_hot; and 4% more hold current. The threshold is centred at 0.78 of the hold amplitude
+(note 40), so the boost ends at 1.24 of it at slow_hot.
 
 Open: at fast_cold the wider switches' larger overlap seed (87–105 mV) lets the tone overshoot
 to 1.41 of the hold amplitude in the blanking of 4 clocks, before READY may end the boost, so
@@ -159,6 +160,15 @@ row to be taken off the list; every row that failed was on it. The commit after 
 three rows off, so the list names exactly run9's failed rows, and otherwise changes only
 documents. The sign-off's spec benches took 96 minutes of wall time (5780 s) in run9, against
 69 in run8 with the machine to itself.
+
+**run10**, `.ci/run` on a clean clone of that commit (f1a26f9) with an empty HOME (22:59–00:31):
+`make core` SIGNOFF PASS, `signoff run signoff/avelyn.toml` SIGNOFF OPEN with the same figures as
+run9; `make test` took 90 minutes. Its spec benches took 83 minutes of wall time (4970 s) and, by
+the run folders' file times, about 644 core-minutes (the amplitude samples 404, the pattern 171
+for four corners, the boost bench 31, the stability bench 28, the threshold samples 7), over the
+600 budgeted; two scratch pattern runs shared the machine for its first quarter hour, which
+lengthens every run's file times, and the amplitude samples took 18% longer than in run8. The
+commit after it changes only documents and one pending reason's text.
 
 ## Files
 

@@ -492,16 +492,18 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** the fault draws one straight bar in the free right part of each branch, wired to the
   same CP/CN and VBD tracks (DRC and LVS pass on it).
 
-## 38. The hold amplitude spread 8% over mismatch samples
+## 38. The hold amplitude spread 7% over mismatch samples
 - **Failed:** run8's amplitude bench on the extracted core: the eight typical samples held
-  232–300 mV, sigma 20.8 mV (8%), so mean − 3 sigma was 190 mV against 200 mV; in every sample
+  216–273 mV, sigma 17.0 mV (7%), so mean − 3 sigma was 190 mV against 200 mV; in every sample
   the two tones were within 4% of each other.
 - **Cause:** what both branches share: VBH comes from one 2u/0.5u diode (σ(V_T) 3.9 mV at
-  1 µm², about 3% of the tails' current at their g_m/I_D, and the amplitude moves 1.4 times as
-  fast as the hold current, note 15), and every hold tail, keep-alive, load loop and I_T copies it.
+  1 µm², by estimate about 3% of the tails' current at a g_m/I_D near 8 /V, and the amplitude
+  moves 1.4 times as fast as the hold current, note 15), and every hold tail, keep-alive, load
+  loop and I_T copies it.
 - **Fix:** the diode is four in series of four tail fingers each (the W/L of one finger, a
   quarter of its offset). Scratch copy, typical, 8 samples (`signoff sim ... amplitude
-  --samples 8`, 2026-12-20): sigma 7.3 mV (2.6%). Being longer, the stack gives each tail finger
+  --samples 8`, 2026-12-20): sigma 7.3 mV (2.6%); run9, with the rest of notes 39 and 40:
+  sigma 3.1 mV (1.2%) at typical, 2.4 mV at slow_hot. Being longer, the stack gives each tail finger
   12% more current than one finger did at 8 µA (blockpower bench, typical: branch A at hold
   583.97 against 520.59 µA), so IREF_H is 7.4 µA: 4% more hold current than before, taken for the
   amplitude at slow_hot (note 39); total hold current 691.7 µA against 665.6 (blockpower bench,
@@ -520,7 +522,8 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   PMOS, 220.5 mV (OUTP 85 fF, the wider switch's own wiring).
 - **Fix:** PMOS 64u/0.13u in 8 fingers at the branch's foot, with the stacked diode at IREF_H
   7.4 µA: 231.5 mV at slow_hot and 271.5 mV at typical without mismatch (amplitude bench on the
-  committed core, 2026-12-20). The switch's off capacitance at OUTP is 41 fF a side, 15 fF of it
+  core as committed, before the threshold change of note 40, which does not enter the hold
+  amplitude; 2026-12-20). run9's samples: 224.5–231.1 mV at slow_hot. The switch's off capacitance at OUTP is 41 fF a side, 15 fF of it
   to DP (AC, 906 MHz, typical; 23 and 9 fF at 32u), against the architecture's 25 fF; the
   amplitude runs above include the idle branch's larger load and still gain 14 mV.
 
@@ -550,8 +553,14 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   1.35 µs (met).
 - **Not yet mended.** The fix to try is a blanking of 3 clocks (blank = 2): the common-mode
   transients of the select and the boost settle in about 40 ns (note 24), and since comp5t is
-  armed by RDY_EN (note 36) a kick during the blanking cannot latch READY. It changes every
-  bench's controller timing, so it waits for a whole sign-off run.
+  armed by RDY_EN (note 36) a kick during the blanking cannot latch READY. A scratch copy of
+  commit 1ec1540 with blank = 2 in the pattern bench alone (`signoff sim signoff/avelyn.toml
+  pattern --corner fast_cold`, and typical, without mismatch, 2026-12-20): fast_cold boost end
+  1.05–1.10 of the hold amplitude, transition 0.207 µs, boost charge 0.263 nC; typical 0.948–0.958,
+  0.251 µs, 0.321 nC and 0.932 mW; no READY in the blanking and no boost ended by the limit at
+  either. The slow corners and the mismatch samples were not run with it. It changes the
+  controller's timing in every bench (pattern, amplitude, boost, blockpower, prbs), so it waits
+  for a whole sign-off run.
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
