@@ -18,7 +18,8 @@
 * The boost is ended asynchronously inside gate_drv on READY AND RDY_EN, and stays off until
 * ARM falls. comp5t is armed by RDY_EN, not by ARM: its latch is held reset through the
 * blanking, so a kick on OUTP/OUTN as a branch is selected and boosted cannot latch READY
-* before the tone is up; RDY_EN falls with ARM, so READY still stays high until then. avelyn_core is what is drawn; each branch's PMOS load with its common-mode loop,
+* before the tone is up; RDY_EN falls with ARM, so READY still stays high until then.
+* avelyn_core is what is drawn; each branch's PMOS load with its common-mode loop,
 * the bias reference and the gates, detector and driver sit around it.
 .subckt avelyn_osc_loops VDD VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV IREF_H IREF_B IREF_D
 + D4 D3 D2 D1 D0 SEL_A SEL_B ARM RDY_EN READY CPA CNA GPA GNA CPB CNB GPB GNB

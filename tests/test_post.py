@@ -311,6 +311,17 @@ def test_pattern_post_wrong_tone_and_missing_node() -> None:
             raise AssertionError("a run without DATA gave figures")
 
 
+def amplitude_figs(t: np.ndarray, amp: np.ndarray) -> dict:
+    """amplitude_post's figures for tone A (F_A) before 3.5 us and tone B (F_B) after it, each
+    with the envelope amp, on OUTP/OUTN about 0.8 V."""
+    f = np.where(t < 3.5e-6, F_A, F_B)
+    vo = amp * np.sin(2 * np.pi * f * t)
+    with tempfile.TemporaryDirectory() as tmp:
+        write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
+                                                 "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
+        return quiet(amplitude_post.post, Path(tmp))
+
+
 def test_amplitude_and_boost_picks() -> None:
     """v_hold_min is the smaller tone in either order; the enable and transition times from each
     select edge; t_ratio is boost over hold, not inverted."""
@@ -318,12 +329,7 @@ def test_amplitude_and_boost_picks() -> None:
     t = t[t <= 7.0e-6]
     for amp_a, amp_b in ((0.24, 0.31), (0.31, 0.24)):
         amp = np.where(t < 3.5e-6, amp_a, amp_b)
-        f = np.where(t < 3.5e-6, F_A, F_B)
-        vo = amp * np.sin(2 * np.pi * f * t)
-        with tempfile.TemporaryDirectory() as tmp:
-            write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
-                                                     "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
-            figs = quiet(amplitude_post.post, Path(tmp))
+        figs = amplitude_figs(t, amp)
         assert abs(figs["v_hold_min_mv"] - 240.0) < 0.5, figs
         assert abs(figs["v_hold_a_mv"] - 1e3 * amp_a) < 0.5, figs
     # enable and transition: each tone grows from its select edge (0.1 and 3.5 us) as
@@ -338,12 +344,7 @@ def test_amplitude_and_boost_picks() -> None:
             amp_a = np.where(t > 0.1e-6, 0.25 * np.exp((t - 3.49e-6) / 0.4e-6), 0.0)
         amp = np.where(t < 3.5e-6, amp_a,
                        0.30 * (1 - np.exp(-np.clip(t - 3.5e-6, 0, None) / tau_b)))
-        f = np.where(t < 3.5e-6, F_A, F_B)
-        vo = amp * np.sin(2 * np.pi * f * t)
-        with tempfile.TemporaryDirectory() as tmp:
-            write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
-                                                     "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
-            figs = quiet(amplitude_post.post, Path(tmp))
+        figs = amplitude_figs(t, amp)
         want_a = (3.5e-6 - 10e-9 - 0.1e-6 + lat) if tau_a == 0 else tau_a * np.log(10) + lat
         assert abs(figs["t_enable_us"] - 1e6 * want_a) < 0.02, (tau_a, figs)
         assert abs(figs["t_transition_us"] - 1e6 * (tau_b * np.log(10) + lat)) < 0.02, figs
