@@ -1,13 +1,4 @@
-* blockpower: supply current of each block at typical, one cold start of branch A then hold
-*
-* A bench-only top netlist: the instances of avelyn_osc_loops repeated here with the loops
-* closed, each block on a supply of its own at VDD. A port changed in either must be
-* changed here too (ngspice stops on a port count that does not match). VDD itself feeds only
-* the bench references. Run by tranbench like the other transient benches, for the seed noise.
-*   0.1 us   SEL_A, ARM: branch A starts from noise with its boost
-*   0.22 us  RDY_EN (4 clocks after ARM): READY ends the boost
-*   1.5 us   ARM and RDY_EN fall, as the controller drops them a few clocks after READY
-*   2.5 us   end. Idle is read over 0.02-0.09 us, hold over 2.0-2.5 us, the boost over ARM.
+* blockpower: supply current of each block, one cold start of branch A then hold
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
@@ -26,6 +17,7 @@ VDDK vdd_k 0 {vdd}
 VDDI vdd_i 0 {vdd}
 
 * AVELYN_OSC_LOOPS, A SUPPLY A BLOCK
+* A copy of avelyn_osc_loops' instances: a port changed there must be changed here too.
 * The core draws no supply of its own: each branch's tails, pair and switches take their current
 * through that branch's load, so VDDA and VDDB carry the branch with its common-mode loop.
 .subckt power_osc_loops VDDA VDDB VDDR VDDG VDDD VDDK VDDI VSS RA_P RA_N RB_P RB_N OUTP OUTN DRV
@@ -37,8 +29,9 @@ XLB RB_P RB_N SNB BNB VCMR IREF_H VDDB VSS pmos_load
 XR IREF_H IREF_B IREF_D VCMR VDDR VSS bias_ref
 XG SEL_A SEL_B ARM READY RDY_EN SA SNA BA BNA SB SNB BB BNB VDDG VSS gate_drv
 XD OUTP OUTN DET DREF IREF_H VDDD VSS amp_det
-XK DET DREF READY RDY_EN VDDK VSS comp5t
+XK DET DREF READY RDY_EN IREF_H VDDK VSS comp5t
 XI OUTP OUTN DRV IREF_H VDDI VSS drv_inv
+XO OUTP OUTN VCMR VSS out_keep
 XW OUTP OUTN SA SNA BA BNA SB SNB BB BNB IREF_H IREF_B IREF_D VCMR RA_P RA_N RB_P RB_N VSS
 + avelyn_wires
 .ends power_osc_loops
@@ -59,10 +52,12 @@ XDUT vdd_a vdd_b vdd_r vdd_g vdd_d vdd_k vdd_i 0 ra_p ra_n rb_p rb_n outp outn d
 * LOADS AND DRIVE
 XLOAD drv vddn 0 drv_load
 XRRDY ready ready_c vddl 0 ctrl_rx
+* idle until 0.1 us, then the cold start of A; RDY_EN three clocks after ARM (blank = 2);
+* ARM and RDY_EN fall at 1.5 us as the controller's clean-up; hold read over 2.0-2.5 us
 VSELA sel_a_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd})
 VSELB sel_b_c 0 0
 VARM arm_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
-VREN rdy_en_c 0 pwl(0 0 '0.1u+4*tck' 0 '0.1u+4*tck+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
+VREN rdy_en_c 0 pwl(0 0 '0.1u+3*tck' 0 '0.1u+3*tck+tr' {vdd} 1.5u {vdd} '1.5u+tr' 0)
 XBSELA sel_a_c sel_a vddl 0 ctrl_out
 XBSELB sel_b_c sel_b vddl 0 ctrl_out
 XBARM arm_c arm vddl 0 ctrl_out

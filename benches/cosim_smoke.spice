@@ -40,14 +40,14 @@ vrdy  ready 0  pwl(0 0 450n 0 450.1n {vdd} 520n {vdd} 520.1n 0
 * would count as a second rising edge), 100 ps instead of the 1 ns default
 .model a2d adc_bridge(in_low = 0.6 in_high = 0.6 rise_delay = 100p fall_delay = 100p)
 
-* limit = 10 = 001010, blank = 2 = 010, MSB first
-aadc [clk rst_n en data ready lo lo hi lo hi lo lo hi lo]
-+    [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
+* limit = 10 = 001010, blank = 2 = 010, MSB first; mode and ook_tone low (FSK)
+aadc [clk rst_n en data ready lo lo hi lo hi lo lo hi lo lo lo]
++    [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone] a2d
 
 * ---- the controller: boost_ctrl_cosim, one input and one output vector
-* d_in  = clk rst_n en data ready limit[5:0] blank[2:0]
+* d_in  = clk rst_n en data ready limit[5:0] blank[2:0] mode ook_tone (FSK)
 * d_out = sel_a sel_b arm ready_en
-acosim [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
+acosim [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone]
 +      [d_sel_a d_sel_b d_arm d_ready_en] ctrl
 .model ctrl d_cosim(simulation = "ivlng"
 +                   sim_args = ["$ROOT/build/rtl/boost_ctrl_cosim.vvp"]

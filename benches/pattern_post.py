@@ -18,12 +18,18 @@ HALF_SPACING = (F_P["b"] - F_P["a"]) / (F_P["a"] + F_P["b"])  # 875 ppm
 EDGE_WORST = [
     ("t_transition_max_us", "t_transition_us", "max"),
     ("seed_min_mv", "seed_mv", "min"),
-    ("a_end_over_hold_min", "a_end_over_hold", "min"),
-    ("a_end_over_hold_max", "a_end_over_hold", "max"),
+    ("old_boost_gate_max_mv", "old_boost_gate_mv", "max"),
+    ("i_peak_edge_max_ma", "i_peak_ma", "max"),
     ("boost_charge_max_nc", "boost_charge_nc", "max"),
     ("cm_step_max_mv", "cm_step_mv", "maxabs"),
     ("cm_end_jump_max_mv", "cm_end_jump_mv", "maxabs"),
     ("unwanted_db_min", "unwanted_db", "min"),
+]
+# over every boost: the cold start's and the data edges'
+BOOST_WORST = [
+    ("a_end_over_hold_min", "a_end_over_hold", "min"),
+    ("a_end_over_hold_max", "a_end_over_hold", "max"),
+    ("settle_tau_max_ns", "settle_tau_ns", "max"),
 ]
 TONE_WORST = [
     ("drv_swing_min_pct", "drv_swing_pct", "min"),
@@ -72,6 +78,52 @@ def wrong_tones(pulls: list[float], branches: list[str]) -> int:
     wrong = int(np.sum(np.abs(pulls - common) >= HALF_SPACING))
     own = {b: np.median([p for p, x in zip(pulls, branches) if x == b]) for b in "ab"}
     return wrong or int(abs(own["a"] - own["b"]) >= HALF_SPACING)
+
+
+class Boosts:
+    """The boosts of one run: what ended each, READY to the gate off, the amplitude at its end."""
+
+    def __init__(self, t, d, half):
+        self.t, self.d, self.half = t, d, half
+        self.arm_up = crossings(t, d["arm"], half, True)
+        self.arm_dn = crossings(t, d["arm"], half, False)
+        self.rdy_up = crossings(t, d["ready"], half, True)
+        self.ren_up = crossings(t, d["rdy_en"], half, True)
+        self.limit_ends = self.blank_ready = 0
+
+    def analyse(self, name, t_start, t_next, branch, te, ae, a_fin, figs) -> dict:
+        """The first ARM pulse after t_start on the branch; READY or the cycle limit ended it."""
+        t, d, half = self.t, self.d, self.half
+        a0 = first_after(self.arm_up, t_start)
+        a1 = first_after(self.arm_dn, a0)
+        bst = d[f"xdut.xl.b{branch}"]
+        b_on = first_after(crossings(t, bst, half, True), a0 - 1e-9)
+        b_off = first_after(crossings(t, bst, half, False), b_on)
+        rec = {"a0": a0, "b_on": b_on, "b_off": b_off}
+
+        en_k = self.ren_up[(self.ren_up > a0) & (self.ren_up < a1)]
+        t_blank_end = en_k[0] if en_k.size else a1
+        r_k = self.rdy_up[(self.rdy_up > t_blank_end) & (self.rdy_up <= b_off + 1e-9)] \
+            if np.isfinite(b_off) else np.array([])
+        r_any = self.rdy_up[(self.rdy_up > a0) & (self.rdy_up < a1)]
+        self.blank_ready += int(np.sum(r_any < t_blank_end))
+        # READY may already be high when RDY_EN rises: the boost then ends on RDY_EN
+        rdy_hi_at_en = en_k.size and np.interp(en_k[0], t, d["ready"]) > half
+        if r_k.size or rdy_hi_at_en:
+            t_cause = r_k[0] if r_k.size else en_k[0]
+            rec["ready_to_boost_off_ns"] = (b_off - t_cause) * 1e9
+            print(f"{name}_ended_by = 1")
+            figs.say(f"{name}_ready_to_boost_off_ns", rec["ready_to_boost_off_ns"], "{:.3g}")
+        else:
+            self.limit_ends += 1
+            print(f"{name}_ended_by = 2")
+
+        rec["a_end_over_hold"] = env_at(te, ae, b_off - 2e-9, b_off + 2e-9) / a_fin
+        figs.say(f"{name}_a_end_over_hold", rec["a_end_over_hold"], "{:.3g}")
+        # the hold amplitude's settling after the boost, which sizes the benches' settled windows
+        rec["settle_tau_ns"] = 1e9 * wv.settle_tau(te, ae, b_off + 20e-9, t_next - SETTLED, a_fin)
+        figs.say(f"{name}_settle_tau_ns", rec["settle_tau_ns"], "{:.3g}")
+        return rec
 
 
 def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
@@ -129,6 +181,14 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
             figs.say("tau_boost_ns", 1e9 / slope, "{:.3g}")
             figs.say("m_boost", 1 + Q_TIME * slope, "{:.3g}")
 
+    i_vdd = -d["i(vdd)"]
+    boosts = Boosts(t, d, half)
+    cold = boosts.analyse("enable", t_en, bounds[0], seg_branch[0], te, ae, a_fin0, figs)
+    m = (t >= cold["a0"]) & (t <= cold["b_off"] + 50e-9)
+    i_peak_cold = 1e3 * np.max(i_vdd[m]) if m.any() else np.nan
+    figs.say("i_peak_cold_ma", i_peak_cold, "{:.3g}")
+    boost_records = [cold]
+
     # SETTLED TONES
     tank = {b: wv.envelope(t, d[f"r{b}_p"] - d[f"r{b}_n"], f_sim[b]) for b in "ab"}
     tones = []
@@ -144,13 +204,7 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         tones.append(tone)
 
     # EDGES
-    arm_up = crossings(t, d["arm"], half, True)
-    arm_dn = crossings(t, d["arm"], half, False)
-    rdy_up = crossings(t, d["ready"], half, True)
-    ren_up = crossings(t, d["rdy_en"], half, True)
-    i_vdd = -d["i(vdd)"]
     records = []
-    limit_ends = blank_ready = 0
     for k, t_edge in enumerate(edges):
         new, old = seg_branch[k + 1], seg_branch[k]
         t_next = bounds[k + 1]
@@ -164,11 +218,9 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         figs.say(f"{name}_a_final_mv", a_fin * 1e3, "{:.1f}")
 
         # the boost of this edge: the first ARM pulse after the edge
-        a0 = first_after(arm_up, t_edge)
-        a1 = first_after(arm_dn, a0)
-        bst = d[f"xdut.xl.b{new}"]
-        b_on = first_after(crossings(t, bst, half, True), a0 - 1e-9)
-        b_off = first_after(crossings(t, bst, half, False), b_on)
+        bst_rec = boosts.analyse(name, t_edge, t_next, new, te, ae, a_fin, figs)
+        boost_records.append(bst_rec)
+        a0, b_on, b_off = bst_rec["a0"], bst_rec["b_on"], bst_rec["b_off"]
 
         # seed: the new resonator's amplitude when its own boost starts (after the overlap)
         vr = d[f"r{new}_p"] - d[f"r{new}_n"]
@@ -176,26 +228,13 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         rec["seed_mv"] = 1e3 * 0.5 * (np.max(vr[m]) - np.min(vr[m])) if m.any() else np.nan
         figs.say(f"{name}_seed_mv", rec["seed_mv"], "{:.3g}")
 
-        # what ended the boost, and the latency from READY to the boost gate falling
-        en_k = ren_up[(ren_up > a0) & (ren_up < a1)]
-        t_blank_end = en_k[0] if en_k.size else a1
-        r_k = rdy_up[(rdy_up > t_blank_end) & (rdy_up <= b_off + 1e-9)] \
-            if np.isfinite(b_off) else np.array([])
-        r_any = rdy_up[(rdy_up > a0) & (rdy_up < a1)]
-        blank_ready += int(np.sum(r_any < t_blank_end))
-        # READY may already be high when RDY_EN rises: the boost then ends on RDY_EN
-        rdy_hi_at_en = en_k.size and np.interp(en_k[0], t, d["ready"]) > half
-        if r_k.size or rdy_hi_at_en:
-            t_cause = r_k[0] if r_k.size else en_k[0]
-            rec["ready_to_boost_off_ns"] = (b_off - t_cause) * 1e9
-            print(f"{name}_ended_by = 1")
-            figs.say(f"{name}_ready_to_boost_off_ns", rec["ready_to_boost_off_ns"], "{:.3g}")
-        else:
-            limit_ends += 1
-            print(f"{name}_ended_by = 2")
-
-        rec["a_end_over_hold"] = env_at(te, ae, b_off - 2e-9, b_off + 2e-9) / a_fin
-        figs.say(f"{name}_a_end_over_hold", rec["a_end_over_hold"], "{:.3g}")
+        # the old branch's boost gate must stay low through the select change and the new boost,
+        # and the supply's peak with it
+        m = (t >= t_edge) & (t <= b_off + 50e-9)
+        rec["old_boost_gate_mv"] = 1e3 * np.max(d[f"xdut.xl.b{old}"][m]) if m.any() else np.nan
+        rec["i_peak_ma"] = 1e3 * np.max(i_vdd[m]) if m.any() else np.nan
+        figs.say(f"{name}_old_boost_gate_mv", rec["old_boost_gate_mv"], "{:.3g}")
+        figs.say(f"{name}_i_peak_ma", rec["i_peak_ma"], "{:.3g}")
 
         # boost charge: supply current above the settled hold current, boost on to 50 ns after off
         base = np.mean(i_vdd[settled])
@@ -221,12 +260,15 @@ def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
         records.append(rec)
 
     summarize(figs, records, EDGE_WORST)
-    # kill latency over the edges READY ended; the others count in limit_ends
-    figs.say("ready_to_boost_off_max_ns",
-             wv.worst([r["ready_to_boost_off_ns"] for r in records if "ready_to_boost_off_ns" in r], "max"),
+    figs.say("i_peak_edge_over_cold", wv.worst([r.get("i_peak_ma") for r in records], "max") / i_peak_cold,
              "{:.3g}")
-    figs.say("limit_ends", limit_ends, "{:d}")
-    figs.say("ready_in_blanking", blank_ready, "{:d}")
+    summarize(figs, boost_records, BOOST_WORST)
+    # kill latency over the boosts READY ended; the others count in limit_ends
+    figs.say("ready_to_boost_off_max_ns",
+             wv.worst([r["ready_to_boost_off_ns"] for r in boost_records if "ready_to_boost_off_ns" in r],
+                      "max"), "{:.3g}")
+    figs.say("limit_ends", boosts.limit_ends, "{:d}")
+    figs.say("ready_in_blanking", boosts.blank_ready, "{:d}")
     summarize(figs, tones, TONE_WORST)
 
     # POWER

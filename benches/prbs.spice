@@ -1,23 +1,10 @@
-* prbs: enable, then 12 bits of pseudo-random data at 250 kb/s (make typical; not a sign-off bench)
-*
-* Run by `python3 benches/tranbench.py prbs` (a command bench of signoff/avelyn.toml), which
-* prepends the models, the cells, the levels above them and the seeded noise sources, then
-* runs benches/prbs_post.py on the raw file. Trapezoidal integration, 55 ps maximum step
-* (20 points a cycle); only the nodes the post script reads are saved.
-*
-* Sequence: EN rises at 0.2 us with DATA = 0 (branch A); the first bit starts at 4 us and each
-* bit lasts 4 us (250 kb/s): 12 bits of PRBS7 (x^7 + x^6 + 1 from all ones, bits 26 to 37): 111001000101.
-* Edge k is moved by k x 7.8125 ns so that edges meet the 32 MHz clock at different phases.
-* The run ends at 52 us. Controller as in benches/pattern.spice.
-* Clock, reset, enable and data reach the controller through 500 ohm sources with 1 ns edges,
-* and its outputs reach the IP through the kit's buffers on a supply of their own
-* (benches/drive.spice); DRV drives the driver's next stage.
+* prbs: enable, then 12 bits of PRBS7 at 250 kb/s, the whole circuit with its controller
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
 * reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
 * envelope (doc/design-notes.md, note 10)
-.param t_en=0.2u tb=4u tph=7.8125n tr=1n
+.param t_en=0.2u tr=1n
 
 * seeded noise across each resonator (tranbench writes these, sized from .noise)
 .include noise_a.inc
@@ -36,10 +23,18 @@ VLO lo 0 0
 VCLK clk_s 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
 VRST rst_n_s 0 pwl(0 0 50n 0 '50n+tr' {vdd})
 VEN en_s 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
-VDATA data_s 0 pwl(0 0 '1*tb+1*tph' 0 '1*tb+1*tph+tr' {vdd} '4*tb+2*tph' {vdd} '4*tb+2*tph+tr' 0 
-+ '6*tb+3*tph' 0 '6*tb+3*tph+tr' {vdd} '7*tb+4*tph' {vdd} '7*tb+4*tph+tr' 0 '10*tb+5*tph' 0 
-+ '10*tb+5*tph+tr' {vdd} '11*tb+6*tph' {vdd} '11*tb+6*tph+tr' 0 '12*tb+7*tph' 0 
-+ '12*tb+7*tph+tr' {vdd})
+* bits 26 to 37 of PRBS7 (x^7 + x^6 + 1, from all ones): 111001000101, each 4 us from 4 us;
+* edge k is moved by k x 7.8125 ns so that edges meet the clock at different phases, the
+* fourth (28.03125 us) on a rising edge
+* DATA as a B-source: its edges set no breakpoints. As a PWL source, an edge at a clock edge
+* put two breakpoints one rounding step apart (7 tb + 4 tph against 897 clock periods), and
+* ngspice's step of a tenth of their gap did not advance time: "timestep too small" at the
+* edge (doc/design-notes.md, note 45). The 1 ns ramp is still taken in 55 ps steps. A flat last
+* point, as pwl() extrapolates its last slope.
+BDATA data_s 0 V = {vdd}*pwl(time, 0,0, 4.0078125u,0, 4.0088125u,1, 16.015625u,1,
++ 16.016625u,0, 24.0234375u,0, 24.0244375u,1, 28.03125u,1,
++ 28.03225u,0, 40.0390625u,0, 40.0400625u,1, 44.046875u,1,
++ 44.047875u,0, 48.0546875u,0, 48.0556875u,1, 60u,1)
 
 XSCLK clk_s clk clk_c vddl 0 ctrl_src
 XSRST rst_n_s rst_n rst_n_c vddl 0 ctrl_src
@@ -48,10 +43,11 @@ XSDATA data_s data data_c vddl 0 ctrl_src
 XRRDY ready ready_c vddl 0 ctrl_rx
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
-* d_in = clk rst_n en data ready limit[5:0] blank[2:0]; limit = 48 = 110000, blank = 3 = 011
-AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo lo hi hi]
-+ [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0] a2d
-ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0]
+* d_in = clk rst_n en data ready limit[5:0] blank[2:0] mode ook_tone; limit = 48 = 110000,
+* blank = 2 = 010, FSK (mode 0)
+AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo lo hi lo lo lo]
++ [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone] a2d
+ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl
 .model ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/boost_ctrl_cosim.vvp"] delay=100p)
 .model d2a dac_bridge(out_low=0 out_high={vdd} out_undef=0.6 t_rise=100p t_fall=100p)

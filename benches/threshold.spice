@@ -66,7 +66,7 @@ XBN2 arm armb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * DEVICE UNDER TEST
 XD outp outn det dref iref_h vddd 0 amp_det
-XK det dref ready arm vddk 0 comp5t
+XK det dref ready arm iref_h vddk 0 comp5t
 * READY's load: gate_drv's input and the controller's bridge
 CRDY ready 0 10f
 

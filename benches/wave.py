@@ -16,6 +16,7 @@ __all__ = [
     "tone_pair",
     "step_corrected_freq",
     "settle_time",
+    "settle_tau",
     "extrapolate_zero_step",
     "worst",
 ]
@@ -428,6 +429,35 @@ def settle_time(
     frac = (level - ae[k]) / (ae[k + 1] - ae[k])
     t_cross = te[k] + frac * (te[k + 1] - te[k])
     return float(t_cross - t_edge), a_final
+
+
+def settle_tau(
+    t_env: np.ndarray,
+    a_env: np.ndarray,
+    t0: float,
+    t1: float,
+    a_final: float,
+    floor: float = 0.02,
+) -> float:
+    """Time constant of the envelope's approach to a_final between t0 and t1.
+
+    A straight line is fitted to ln|a - a_final| over the points whose
+    distance from a_final is above ``floor`` of it, up to the first point
+    inside that floor, so that an overshoot decaying and an amplitude still
+    growing read alike. NaN when fewer than 20 points qualify or the distance
+    does not shrink.
+    """
+    t_env = np.asarray(t_env, dtype=float)
+    a_env = np.asarray(a_env, dtype=float)
+    m = (t_env >= t0) & (t_env <= t1)
+    te, dev = t_env[m], np.abs(a_env[m] - a_final) / a_final
+    inside = np.nonzero(dev <= floor)[0]
+    if inside.size:
+        te, dev = te[:inside[0]], dev[:inside[0]]
+    if te.size < 20:
+        return float("nan")
+    slope = np.polyfit(te, np.log(dev), 1)[0]
+    return float(-1.0 / slope) if slope < 0 else float("nan")
 
 
 def extrapolate_zero_step(h1: float, f1: float, h2: float, f2: float) -> float:

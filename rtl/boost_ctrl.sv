@@ -1,69 +1,34 @@
-// boost_ctrl: tone select and tail-current boost sequencer of Avelyn.
-//
-// One clock (clk, 32 MHz in use), asynchronous active-low reset rst_n.
-// en and data come from other clock domains: each passes a two-flop
-// synchroniser first. ready comes from the analog amplitude detector and may
-// be a pulse shorter than a clock: a rising edge of ready while arm is high
-// sets ready_seen at once (a flop clocked by ready, cleared while arm is
-// low), and ready_seen passes the two-flop synchroniser in ready's place.
-//
-// Branch A is the space tone (data 0), branch B the mark tone (data 1).
-//
-//   en low             sel_a = sel_b = arm = ready_en = 0.
-//   en rising          select the branch named by data and raise arm in the
-//                      same clock (cold start: nothing to seed from).
-//   data edge          the new select rises at once, the old one stays high
-//                      for exactly one clock (make-before-break: the old tank
-//                      seeds the new resonator), arm and ready_en are low in
-//                      that clock; on the next clock the old select falls and
-//                      arm rises.
-//   after arm rises    ready_en rises blank+1 clocks later.
-//   ready_seen &       the analog gate driver has already ended the boost on
-//   ready_en           its own; arm and ready_en fall together (clean-up).
-//                      A ready edge during blanking is kept, as the
-//                      detector's latched READY is: the boost ends once
-//                      ready_en is high.
-//   limit              arm falls after limit clocks high if ready did not end
-//                      it first (limit = 0 means 64, the largest).
-//
-// Arm is low for at least one clock between two boosts, so the analog latch
-// that ends a boost is reset: a boost starts only from the cold start (arm
-// was low while en was low) or from the overlap clock, and arm is low in
-// every overlap clock. A data edge during a boost therefore drops arm for
-// the overlap clock before the new boost arms.
-//
-// limit and blank are quasi-static trims read live: change them only while en
-// is low. (The limit compare is ">=" so that a trim lowered during a boost
-// still ends it on the next clock.)
+// Tone select and tail-current boost sequencer of Avelyn (doc/boost_ctrl.md).
 
 module boost_ctrl (
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
     input  logic       en,        // asynchronous
-    input  logic       data,      // asynchronous, 0 = space (A), 1 = mark (B)
-    input  logic       ready,     // asynchronous, from the amplitude detector; may be a short pulse
-    input  logic [5:0] limit,     // arm clocks before a limit ending, 0 = 64
-    input  logic [2:0] blank,     // ready_en rises blank + 1 clocks after arm
+    input  logic       data,      // asynchronous
+    input  logic       mode,      // 0 FSK, 1 OOK, held from the enable
+    input  logic       ook_tone,  // OOK branch, 0 A, 1 B, held from the enable
+    input  logic       ready,     // asynchronous, may be a short pulse
+    input  logic [5:0] limit,     // arm clocks before a limit ending (0 = 64), held
+    input  logic [2:0] blank,     // ready_en rises blank + 1 clocks after arm, held
     output logic       sel_a,
     output logic       sel_b,
     output logic       arm,
     output logic       ready_en
 );
 
-    // ---- ready pulse catcher ----
-    // Clocked by ready itself and cleared while arm is low: a pulse shorter
-    // than a clock, at any phase, is kept until the state machine has seen it.
-    // arm comes straight from a flop, so the clear has no glitch.
-    logic ready_seen, ready_clr_n;
-    assign ready_clr_n = rst_n & arm;
+    // READY PULSE CATCHER
+    // A flop clocked by READY itself keeps a pulse shorter than a clock until the state machine
+    // has seen it. Its clear comes straight from the arm flop, so it has no glitch.
+    logic ready_seen, ready_clear_n;
+    assign ready_clear_n = rst_n & arm;
 
-    always_ff @(posedge ready or negedge ready_clr_n)
-        if (!ready_clr_n)
+    always_ff @(posedge ready or negedge ready_clear_n)
+        if (!ready_clear_n)
             ready_seen <= 1'b0;
         else
             ready_seen <= 1'b1;
 
-    // ---- synchronisers: two flops each ----
+    // SYNCHRONISERS
     logic [2:0] sync1, sync2;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -77,19 +42,40 @@ module boost_ctrl (
     logic en_s, data_s, ready_s;
     assign {en_s, data_s, ready_s} = sync2;
 
-    // ---- state ----
-    // branch: the branch now targeted (0 = A, 1 = B); it is the only select
-    // high outside the overlap clock. count: clocks arm has been high,
-    // 1 in the first clock of arm; 7 bits so that it reaches 64.
-    logic       branch;
-    logic [6:0] count;
+    // HELD TRIMS
+    // Loaded at every clock while the synchronised enable is low and frozen while it is high, so
+    // a write while enabled acts at the next enable. MODE and DATA written together with skew
+    // would otherwise land a clock apart and drop or swap the tone for a clock.
+    logic       ook, tone;
+    logic [5:0] limit_held;
+    logic [2:0] blank_held;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            ook        <= 1'b0;
+            tone       <= 1'b0;
+            limit_held <= '0;
+            blank_held <= '0;
+        end else if (!en_s) begin
+            ook        <= mode;
+            tone       <= ook_tone;
+            limit_held <= limit;
+            blank_held <= blank;
+        end
+
+    // TARGET
+    // FSK keeps a branch selected and follows DATA. OOK selects its held branch while DATA is high.
+    logic keyed, target;
+    assign keyed  = !ook || data_s;
+    assign target = ook ? tone : data_s;
 
     logic [6:0] limit_n, blank_n;
-    assign limit_n = (limit == 6'd0) ? 7'd64 : {1'b0, limit};
-    assign blank_n = {4'd0, blank} + 7'd1;
+    assign limit_n = (limit_held == 6'd0) ? 7'd64 : {1'b0, limit_held};
+    assign blank_n = {4'd0, blank_held} + 7'd1;
 
-    logic edge_seen;      // synchronised data differs from the target
-    assign edge_seen = (sel_a | sel_b) && (data_s != branch);
+    // STATE
+    logic       branch;     // the branch now targeted, the only select outside an overlap
+    logic [6:0] count;      // clocks arm has been high, 1 in its first clock
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -99,8 +85,8 @@ module boost_ctrl (
             sel_b    <= 1'b0;
             arm      <= 1'b0;
             ready_en <= 1'b0;
-        end else if (!en_s) begin
-            // disabled: everything off
+        end else if (!en_s || !keyed) begin
+            // disabled, or an OOK '0': the tail turns off with its select
             sel_a    <= 1'b0;
             sel_b    <= 1'b0;
             arm      <= 1'b0;
@@ -108,15 +94,15 @@ module boost_ctrl (
             count    <= '0;
         end else if (!(sel_a | sel_b)) begin
             // cold start: select and arm in the same clock
-            branch   <= data_s;
-            sel_a    <= !data_s;
-            sel_b    <= data_s;
+            branch   <= target;
+            sel_a    <= !target;
+            sel_b    <= target;
             arm      <= 1'b1;
             ready_en <= 1'b0;
             count    <= 7'd1;
-        end else if (edge_seen) begin
-            // overlap clock: new select up, old select kept, boost off
-            branch   <= data_s;
+        end else if (target != branch) begin
+            // overlap clock (FSK only): new select up, old select kept, boost off
+            branch   <= target;
             sel_a    <= 1'b1;
             sel_b    <= 1'b1;
             arm      <= 1'b0;
@@ -129,8 +115,8 @@ module boost_ctrl (
             arm      <= 1'b1;
             count    <= 7'd1;
         end else if (arm) begin
+            // ready ending (clean-up after the gate driver) or limit ending
             if ((ready_s && ready_en) || count >= limit_n) begin
-                // ready ending (clean-up) or limit ending
                 arm      <= 1'b0;
                 ready_en <= 1'b0;
             end else begin

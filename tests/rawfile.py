@@ -15,6 +15,15 @@ def write_raw(path: Path, columns: dict[str, np.ndarray], title: str = "test") -
     Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
 
 
+def raises(exc, fn, *args) -> str:
+    """Calls fn; the message of the expected exception, or an AssertionError when none comes."""
+    try:
+        fn(*args)
+    except exc as err:
+        return str(err)
+    raise AssertionError(f"{fn.__name__}{args} did not raise {exc.__name__}")
+
+
 def run_tests(names: dict) -> int:
     """Runs every test_* function of a module's globals, reports each, returns the exit code."""
     tests = [(name, fn) for name, fn in sorted(names.items()) if name.startswith("test_") and callable(fn)]

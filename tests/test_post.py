@@ -18,7 +18,7 @@ import boost_post  # noqa: E402
 import pattern_post  # noqa: E402
 import tranbench  # noqa: E402
 import wave as wv  # noqa: E402
-from rawfile import run_tests, write_raw  # noqa: E402
+from rawfile import raises, run_tests, write_raw  # noqa: E402
 
 tranbench.ROOT = ROOT
 VDD = 1.2
@@ -207,10 +207,15 @@ def pattern_raw(path: Path, edge: dict) -> None:
         rdy_en += VDD * step(t0 + 200e-9, t0 + 320e-9)
         bst[b] += VDD * step(a0 + 1e-9, b_off)
         if k == 0:
+            # the cold start's boost, ended by READY like the edges'
+            ready += VDD * step(b_off - COLD["latency_ns"] * 1e-9, b_off + 20e-9)
+            i_vdd -= step(a0 + 1e-9, b_off) * COLD["charge_nc"] * 1e-9 / (b_off - a0 - 1e-9)
             continue
         j = k - 1
         ready += VDD * step(b_off - edge["latency_ns"][j] * 1e-9, b_off + 20e-9)
         i_vdd -= step(a0 + 1e-9, b_off) * edge["charge_nc"][j] * 1e-9 / (b_off - a0 - 1e-9)
+        # a pulse on the old branch's boost gate as the selects change
+        bst[branch[k - 1]] += edge["glitch_mv"][j] * 1e-3 * step(a0, a0 + 0.7e-9)
         dip = edge["cm_mv"][j] * 1e-3 * np.exp(-(((t - (a0 + 30e-9)) / 8e-9) ** 2))
         cm[b] = cm[b] + dip
         # the seed: the new resonator rings at the given amplitude before its boost
@@ -245,8 +250,11 @@ EDGES = {
     "cm_mv": [-12.0, 8.0, -40.0, 20.0],
     "seed_mv": [15.0, 9.0, 20.0, 12.0],
     "unwanted_db": [46.0, 31.0, 42.0, 38.0],
+    "glitch_mv": [0.0, 35.0, 0.0, 80.0],
     "tail_v": {"a": 0.19, "b": 0.21},
 }
+# the cold start's boost: the longest READY latency of the run, so that it sets the worst
+COLD = {"latency_ns": 9.0, "charge_nc": 0.3}
 
 
 def reversed_edges() -> dict:
@@ -283,7 +291,17 @@ def test_pattern_post_known_answers_both_orders() -> None:
         assert abs(figs["p_avg_mw"] / p_mw - 1) < 1e-3, (figs["p_avg_mw"], p_mw)
         assert abs(figs["cm_step_max_mv"] - 40.0) < 0.5
         assert abs(figs["boost_charge_max_nc"] - 0.62) < 0.01
-        assert abs(figs["ready_to_boost_off_max_ns"] - 7.0) < 0.2
+        assert abs(figs["enable_ready_to_boost_off_ns"] - COLD["latency_ns"]) < 0.2
+        assert abs(figs["ready_to_boost_off_max_ns"] - COLD["latency_ns"]) < 0.2
+        for k in range(4):
+            assert abs(figs[f"edge{k + 1}_old_boost_gate_mv"] - edge["glitch_mv"][k]) < 0.5, (k, figs)
+        assert abs(figs["old_boost_gate_max_mv"] - 80.0) < 0.5
+        # supply peaks: 0.5 mA of hold plus each boost's charge over its 199 ns
+        i_cold = 0.5 + COLD["charge_nc"] / 199e-9 * 1e-9 * 1e3
+        i_edge = 0.5 + 0.62 / 199e-9 * 1e-9 * 1e3
+        assert abs(figs["i_peak_cold_ma"] - i_cold) < 0.01, figs["i_peak_cold_ma"]
+        assert abs(figs["i_peak_edge_max_ma"] - i_edge) < 0.01, figs["i_peak_edge_max_ma"]
+        assert abs(figs["i_peak_edge_over_cold"] - i_edge / i_cold) < 0.01
         assert abs(figs["seed_min_mv"] - 9.0) < 0.3
         assert abs(figs["unwanted_db_min"] - 31.0) < 3
         assert abs(figs["tank_loss_max_db"] - 1.4) < 0.05
@@ -319,7 +337,21 @@ def amplitude_figs(t: np.ndarray, amp: np.ndarray) -> dict:
     with tempfile.TemporaryDirectory() as tmp:
         write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
                                                  "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
+        (Path(tmp) / "amplitude_params.txt").write_text("t_a = 1e-07\nt_b = 3.5e-06\ntck = 3.125e-08\n")
         return quiet(amplitude_post.post, Path(tmp))
+
+
+def test_amplitude_params_missing_fails() -> None:
+    """Without the deck's printed times the bench has no windows: an error, not figures."""
+    t = np.arange(0, 7e-6, 50e-12)
+    vo = 0.25 * np.sin(2 * np.pi * F_A * t)
+    with tempfile.TemporaryDirectory() as tmp:
+        write_raw(Path(tmp) / "amplitude.raw", {"time": t, "v(outp)": 0.8 + vo / 2,
+                                                 "v(outn)": 0.8 - vo / 2, "v(ready)": 0 * t})
+        (Path(tmp) / "amplitude_params.txt").write_text("t_a = 1e-07\ntck = 3.125e-08\n")
+        raises(ValueError, quiet, amplitude_post.post, Path(tmp))
+        (Path(tmp) / "amplitude_params.txt").unlink()
+        raises(FileNotFoundError, quiet, amplitude_post.post, Path(tmp))
 
 
 def test_amplitude_and_boost_picks() -> None:

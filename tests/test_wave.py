@@ -18,7 +18,7 @@ _spec = importlib.util.spec_from_file_location("avelyn_wave", _WAVE_PATH)
 wave = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(wave)
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rawfile import run_tests, write_raw  # noqa: E402
+from rawfile import raises, run_tests, write_raw  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -194,15 +194,6 @@ def test_envelope_noise_start() -> None:
     assert np.max(np.abs(ae[late] / np.minimum(1e-3 * np.exp(te[late] / 0.2e-6), 0.3) - 1)) < 0.01
 
 
-def raises(exc, fn, *args) -> str:
-    """Calls fn; the message of the expected exception, or an AssertionError when none comes."""
-    try:
-        fn(*args)
-    except exc as err:
-        return str(err)
-    raise AssertionError(f"{fn.__name__}{args} did not raise {exc.__name__}")
-
-
 def small_raw(tmp: Path) -> tuple[Path, dict[str, np.ndarray]]:
     t = np.linspace(0, 1e-6, 229)
     cols = {"time": t, "v(outp)": 0.8 + 0.1 * np.sin(2e7 * t), "i(vdd)": -5e-4 - 1e-4 * t / 1e-6}
@@ -347,6 +338,21 @@ def test_step_corrected_freq() -> None:
     assert -9000e-6 < f_sim / f - 1 < -6000e-6, (f_sim / f - 1) * 1e6
     f_corr = wave.step_corrected_freq(f_sim, t, 0.02e-6, t[-1])
     assert abs(f_corr / f - 1) < 100e-6, (f_corr / f - 1) * 1e6
+
+
+def test_settle_tau_overshoot_and_growth() -> None:
+    """A 40% overshoot and a 30% shortfall, each closing with 320 ns, read 320 ns within 3%;
+    a factor of 2 in the time constant or a distance that grows is caught."""
+    t = np.linspace(0, 2e-6, 4001)
+    for start in (1.4, 0.7):
+        a = 0.25 * (1 + (start - 1) * np.exp(-t / 320e-9))
+        tau = wave.settle_tau(t, a, 0.0, 2e-6, 0.25)
+        assert abs(tau / 320e-9 - 1) < 0.03, tau
+        slow = 0.25 * (1 + (start - 1) * np.exp(-t / 640e-9))
+        assert abs(wave.settle_tau(t, slow, 0.0, 2e-6, 0.25) / 640e-9 - 1) < 0.03
+    growing = 0.25 * (1 + 0.1 * np.exp(t / 1e-6))
+    assert math.isnan(wave.settle_tau(t, growing, 0.0, 2e-6, 0.25))
+    assert math.isnan(wave.settle_tau(t[:10], a[:10], 0.0, 2e-6, 0.25))
 
 
 def test_worst_both_orders() -> None:

@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {comp5t: 5-transistor comparator of DET against DREF, always biased, with a latch on its output:
+T {comp5t: 5-transistor comparator of DET against DREF, biased from the hold reference, with a latch on its output:
 READY, once high, stays high until ARM falls; ARM low holds Y, and READY, low.} -420 -300 0 0 0.4 0.4 {}
 T {ARM inverter} -60 66 0 0 0.25 0.25 {}
-T {tail 2u/3u, gate on VSS, always on
-(design note 12): 1.5u/3u (5.7 uA at
-slow_hot) took 15.1 ns to decide there
-once the threshold rose with the hold
-current, 1u/3u 16.9 ns} 700 66 0 0 0.25 0.25 {}
+T {tail 6 x 4u/2u, mirrored from MPB:
+11 uA at every corner, so the delay
+stays under 15 ns at slow_hot, where
+a gate on VSS gave 6 uA} 700 66 0 0 0.25 0.25 {}
 T {input 16u/1u, bulk on T: DET and
 DREF sit 0.3-0.6 V} 1080 66 0 0 0.25 0.25 {}
 T {twin of M1 (DREF)} -60 326 0 0 0.25 0.25 {}
@@ -44,12 +43,12 @@ C {lab_pin.sym} 340 0 0 0 {name=l5 lab=ARM}
 C {lab_pin.sym} 400 -50 0 1 {name=l6 lab=ARMB}
 C {lab_pin.sym} 400 50 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l8 lab=VSS}
-N 720 0 740 0 {lab=VSS}
+N 720 0 740 0 {lab=PB}
 N 780 -50 780 -30 {lab=VDD}
 N 780 30 780 50 {lab=T}
 N 780 0 840 0 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MT l=3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 0 0 0 {name=l9 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MT l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 0 0 0 {name=l9 lab=PB}
 C {lab_pin.sym} 780 -50 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 780 50 0 1 {name=l11 lab=T}
 C {lab_pin.sym} 840 0 0 1 {name=l12 lab=VDD}
@@ -147,5 +146,60 @@ C {ipin.sym} -400 -120 0 0 {name=p1 lab=DET}
 C {ipin.sym} -400 -90 0 0 {name=p2 lab=DREF}
 C {opin.sym} -400 -60 0 0 {name=p3 lab=READY}
 C {ipin.sym} -400 -30 0 0 {name=p4 lab=ARM}
-C {iopin.sym} -400 0 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 30 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -400 0 0 0 {name=p7 lab=VBH}
+C {iopin.sym} -400 30 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 60 0 0 {name=p6 lab=VSS}
+N -40 1040 -20 1040 {lab=PB}
+N 20 990 20 1010 {lab=VDD}
+N 20 1070 20 1090 {lab=PB}
+N 20 1040 80 1040 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 1040 0 0 {name=l53 lab=PB}
+C {lab_pin.sym} 20 990 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 20 1090 0 1 {name=l55 lab=PB}
+C {lab_pin.sym} 80 1040 0 1 {name=l56 lab=VDD}
+T {tail diode 4u/2u at 1.85 uA:
+0.18 V overdrive, so the tail
+stays saturated on 1.08 V} -60 1106 0 0 0.25 0.25 {}
+N 340 1040 360 1040 {lab=VBH}
+N 400 990 400 1010 {lab=PB}
+N 400 1070 400 1090 {lab=B1}
+N 400 1040 460 1040 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1040 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1040 0 0 {name=l57 lab=VBH}
+C {lab_pin.sym} 400 990 0 1 {name=l58 lab=PB}
+C {lab_pin.sym} 400 1090 0 1 {name=l59 lab=B1}
+C {lab_pin.sym} 460 1040 0 1 {name=l60 lab=VSS}
+T {a quarter of the hold diode:
+its stack of 2u/0.5u fingers,
+m = 1 against 4: 1.85 uA} 320 1106 0 0 0.25 0.25 {}
+N 720 1040 740 1040 {lab=VBH}
+N 780 990 780 1010 {lab=B1}
+N 780 1070 780 1090 {lab=B2}
+N 780 1040 840 1040 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1040 0 0 {name=MB2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1040 0 0 {name=l61 lab=VBH}
+C {lab_pin.sym} 780 990 0 1 {name=l62 lab=B1}
+C {lab_pin.sym} 780 1090 0 1 {name=l63 lab=B2}
+C {lab_pin.sym} 840 1040 0 1 {name=l64 lab=VSS}
+T {stack, as MB1} 700 1106 0 0 0.25 0.25 {}
+N 1100 1040 1120 1040 {lab=VBH}
+N 1160 990 1160 1010 {lab=B2}
+N 1160 1070 1160 1090 {lab=B3}
+N 1160 1040 1220 1040 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1040 0 0 {name=MB3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1040 0 0 {name=l65 lab=VBH}
+C {lab_pin.sym} 1160 990 0 1 {name=l66 lab=B2}
+C {lab_pin.sym} 1160 1090 0 1 {name=l67 lab=B3}
+C {lab_pin.sym} 1220 1040 0 1 {name=l68 lab=VSS}
+T {stack, as MB1} 1080 1106 0 0 0.25 0.25 {}
+N 1480 1040 1500 1040 {lab=VBH}
+N 1540 990 1540 1010 {lab=B3}
+N 1540 1070 1540 1090 {lab=VSS}
+N 1540 1040 1600 1040 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1040 0 0 {name=MB4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1040 0 0 {name=l69 lab=VBH}
+C {lab_pin.sym} 1540 990 0 1 {name=l70 lab=B3}
+C {lab_pin.sym} 1540 1090 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1600 1040 0 1 {name=l72 lab=VSS}
+T {stack, as MB1} 1460 1106 0 0 0.25 0.25 {}

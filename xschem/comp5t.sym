@@ -17,10 +17,12 @@ L 4 -140 20 -120 20 {}
 L 4 120 -20 140 -20 {}
 L 4 0 -60 0 -40 {}
 L 4 0 40 0 60 {}
+L 4 -60 40 -60 60 {}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=DET dir=in}
 B 5 -142.5 -2.5 -137.5 2.5 {name=DREF dir=in}
 B 5 137.5 -22.5 142.5 -17.5 {name=READY dir=out}
 B 5 -142.5 17.5 -137.5 22.5 {name=ARM dir=in}
+B 5 -62.5 57.5 -57.5 62.5 {name=VBH dir=in}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {DET} -115 -26 0 0 0.2 0.2 {}
@@ -29,5 +31,6 @@ T {ARM} -115 14 0 0 0.2 0.2 {}
 T {READY} 115 -26 0 1 0.2 0.2 {}
 T {VDD} 0 -37 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
+T {VBH} -60 25 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -120 -66 0 0 0.3 0.3 {}
 T {@name} 120 -64 0 1 0.25 0.25 {}

@@ -11,8 +11,8 @@ READY-to-boost-off budget.} -420 -300 0 0 0.4 0.4 {}
 T {select buffers: SEL_A -> SNA -> SA, SEL_B -> SNB -> SB} -60 -140 0 0 0.4 0.4 {layer=4}
 T {set: RS = READY & RDY_EN;  ARMN = !ARM} 1300 -140 0 0 0.4 0.4 {layer=4}
 T {NOR SR latch: Q = NOR(ARMN, QB), QB = NOR(RS, Q)} -60 820 0 0 0.4 0.4 {layer=4}
-T {boost A: BA = SA & ARM & QB, BNA = NOT BA} 1300 820 0 0 0.4 0.4 {layer=4}
-T {boost B: BB = SB & ARM & QB, BNB = NOT BB} 2660 820 0 0 0.4 0.4 {layer=4}
+T {boost A: BA = SA & ARM & QB & SNB, BNA = NOT BA} 1300 820 0 0 0.4 0.4 {layer=4}
+T {boost B: BB = SB & ARM & QB & SNA, BNB = NOT BB} 2660 820 0 0 0.4 0.4 {layer=4}
 T {SEL_A buffer, 1st inverter:
 6u PMOS: SNA drives the select
 switches' and hold leg's PMOS} -60 66 0 0 0.25 0.25 {}
@@ -44,21 +44,21 @@ T {QB = NOR(RS, Q): PMOS 2u
 T {NOR PMOS 2u (stack of 2)} 580 1266 0 0 0.25 0.25 {}
 T {NOR NMOS 0.5u} 580 1506 0 0 0.25 0.25 {}
 T {NOR NMOS 0.5u} 900 1506 0 0 0.25 0.25 {}
-T {NAND3(SA, ARM, QB): PMOS 1u} 1300 1026 0 0 0.25 0.25 {}
-T {NAND3 PMOS 1u} 1620 1026 0 0 0.25 0.25 {}
-T {NAND3 PMOS 1u} 1940 1026 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 1300 1266 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 1300 1506 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 1300 1746 0 0 0.25 0.25 {}
+T {NAND4(SA, ARM, QB, SNB): PMOS 1u} 1300 1026 0 0 0.25 0.25 {}
+T {NAND4 PMOS 1u} 1620 1026 0 0 0.25 0.25 {}
+T {NAND4 PMOS 1u} 1940 1026 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 1300 1266 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 1300 1506 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 1300 1746 0 0 0.25 0.25 {}
 T {inverter: BA drives the tails'
 boost switches and GxO, PMOS 6u} 2260 1026 0 0 0.25 0.25 {}
 T {3u NMOS} 2260 1266 0 0 0.25 0.25 {}
-T {NAND3(SB, ARM, QB): PMOS 1u} 2660 1026 0 0 0.25 0.25 {}
-T {NAND3 PMOS 1u} 2980 1026 0 0 0.25 0.25 {}
-T {NAND3 PMOS 1u} 3300 1026 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 2660 1266 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 2660 1506 0 0 0.25 0.25 {}
-T {NAND3 NMOS 1.5u (stack of 3)} 2660 1746 0 0 0.25 0.25 {}
+T {NAND4(SB, ARM, QB, SNA): PMOS 1u} 2660 1026 0 0 0.25 0.25 {}
+T {NAND4 PMOS 1u} 2980 1026 0 0 0.25 0.25 {}
+T {NAND4 PMOS 1u} 3300 1026 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 2660 1266 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 2660 1506 0 0 0.25 0.25 {}
+T {NAND4 NMOS 1.5u (stack of 4)} 2660 1746 0 0 0.25 0.25 {}
 T {inverter: BB drives the tails'
 boost switches and GxO, PMOS 6u} 3620 1026 0 0 0.25 0.25 {}
 T {3u NMOS} 3620 1266 0 0 0.25 0.25 {}
@@ -156,7 +156,8 @@ N 1380 1470 1380 1490 {lab=Y2}
 N 1380 1440 1500 1440 {lab=VSS}
 N 1320 1680 1340 1680 {lab=QB}
 N 1380 1630 1380 1650 {lab=Y2}
-N 1380 1680 1380 1730 {lab=VSS}
+N 1380 1710 1380 1730 {lab=Y3}
+N 1380 1680 1500 1680 {lab=VSS}
 N 2280 960 2300 960 {lab=XA}
 N 2340 910 2340 960 {lab=VDD}
 N 2340 990 2340 1010 {lab=BA}
@@ -182,7 +183,8 @@ N 2740 1470 2740 1490 {lab=Z2}
 N 2740 1440 2860 1440 {lab=VSS}
 N 2680 1680 2700 1680 {lab=QB}
 N 2740 1630 2740 1650 {lab=Z2}
-N 2740 1680 2740 1730 {lab=VSS}
+N 2740 1710 2740 1730 {lab=Z3}
+N 2740 1680 2860 1680 {lab=VSS}
 N 3640 960 3660 960 {lab=XB}
 N 3700 910 3700 960 {lab=VDD}
 N 3700 990 3700 1010 {lab=BB}
@@ -328,7 +330,7 @@ C {lab_pin.sym} 1500 1440 0 1 {name=l107 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1680 0 0 {name=GA3N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1680 0 0 {name=l108 lab=QB}
 C {lab_pin.sym} 1380 1630 0 1 {name=l109 lab=Y2}
-C {lab_pin.sym} 1380 1730 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1380 1730 0 1 {name=l110 lab=Y3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 960 0 0 {name=GAIP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 960 0 0 {name=l111 lab=XA}
 C {lab_pin.sym} 2340 910 0 1 {name=l112 lab=VDD}
@@ -362,7 +364,7 @@ C {lab_pin.sym} 2860 1440 0 1 {name=l133 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1680 0 0 {name=GB3N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 1680 0 0 {name=l134 lab=QB}
 C {lab_pin.sym} 2740 1630 0 1 {name=l135 lab=Z2}
-C {lab_pin.sym} 2740 1730 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 2740 1730 0 1 {name=l136 lab=Z3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 960 0 0 {name=GBIP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 960 0 0 {name=l137 lab=XB}
 C {lab_pin.sym} 3700 910 0 1 {name=l138 lab=VDD}
@@ -412,3 +414,47 @@ load's 320u boost-leg switch and its 0.4 pF, so the
 switch's edge and the charge that cancels it on G
 meet within a fraction of a ns} 4240 1306 0 0 0.25 0.25 {}
 T {as GAOP/GAON, branch B} 4640 1306 0 0 0.25 0.25 {}
+N 1320 1920 1340 1920 {lab=SNB}
+N 1380 1870 1380 1890 {lab=Y3}
+N 1380 1950 1380 1970 {lab=VSS}
+N 1380 1920 1440 1920 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1920 0 0 {name=GA4N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1920 0 0 {name=l917 lab=SNB}
+C {lab_pin.sym} 1380 1870 0 1 {name=l918 lab=Y3}
+C {lab_pin.sym} 1380 1970 0 1 {name=l919 lab=VSS}
+C {lab_pin.sym} 1440 1920 0 1 {name=l920 lab=VSS}
+T {SNB: BA cannot rise while B's
+select is high, as ARM rises
+before SA falls at an edge} 1300 1986 0 0 0.25 0.25 {}
+N 1640 1200 1660 1200 {lab=SNB}
+N 1700 1150 1700 1170 {lab=VDD}
+N 1700 1230 1700 1250 {lab=XA}
+N 1700 1200 1760 1200 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=GA4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 1200 0 0 {name=l921 lab=SNB}
+C {lab_pin.sym} 1700 1150 0 1 {name=l922 lab=VDD}
+C {lab_pin.sym} 1700 1250 0 1 {name=l923 lab=XA}
+C {lab_pin.sym} 1760 1200 0 1 {name=l924 lab=VDD}
+T {NAND4 PMOS 1u} 1620 1266 0 0 0.25 0.25 {}
+N 2680 1920 2700 1920 {lab=SNA}
+N 2740 1870 2740 1890 {lab=Z3}
+N 2740 1950 2740 1970 {lab=VSS}
+N 2740 1920 2800 1920 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1920 0 0 {name=GB4N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 1920 0 0 {name=l925 lab=SNA}
+C {lab_pin.sym} 2740 1870 0 1 {name=l926 lab=Z3}
+C {lab_pin.sym} 2740 1970 0 1 {name=l927 lab=VSS}
+C {lab_pin.sym} 2800 1920 0 1 {name=l928 lab=VSS}
+T {SNA: as GA4N} 2660 1986 0 0 0.25 0.25 {}
+N 3000 1200 3020 1200 {lab=SNA}
+N 3060 1150 3060 1170 {lab=VDD}
+N 3060 1230 3060 1250 {lab=XB}
+N 3060 1200 3120 1200 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 1200 0 0 {name=GB4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3000 1200 0 0 {name=l929 lab=SNA}
+C {lab_pin.sym} 3060 1150 0 1 {name=l930 lab=VDD}
+C {lab_pin.sym} 3060 1250 0 1 {name=l931 lab=XB}
+C {lab_pin.sym} 3120 1200 0 1 {name=l932 lab=VDD}
+T {NAND4 PMOS 1u} 2980 1266 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1500 1680 0 1 {name=l933 lab=VSS}
+C {lab_pin.sym} 2860 1680 0 1 {name=l934 lab=VSS}

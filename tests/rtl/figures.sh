@@ -1,7 +1,8 @@
 #!/bin/sh
 # Figures of the controller's own bench for the sign-off tool (a command bench, no corners):
 # builds and runs tests/rtl/tb_boost_ctrl.sv through mk/rtl.mk (yosys synthesis with no latch,
-# then the self-checking Icarus bench) and prints its counts as "name = number".
+# then the self-checking bench and the reset test in Icarus) and prints their summed counts as
+# "name = number".
 # Exits non-zero when the bench printed no summary line (it did not run).
 set -u
 log=$(make -s -f mk/rtl.mk test-rtl 2>&1); rc=$?
