@@ -4,15 +4,16 @@
 #                         prints each edge's transition time, the amplitude and the supply current
 #   make stability CODE=17  loop gain of each branch at one degeneration code, hold and boost
 #   make core             the drawn core (layout/avelyn_core.tcl): DRC, LVS, extraction and its
-#                         own row (signoff run signoff/avelyn_core.toml), then its gathered
-#                         extraction, which every bench of the whole circuit simulates
+#                         own rows, then the gathered extraction that the whole-circuit benches use
+#   make model CORNER=slow_hot  the envelope model with its block simulations at one corner
+#   make flow             the controller through the stock OpenROAD flow into build/flow
+#   make datasheet RUN=x  doc/datasheet.md and its plots from the last signoff run's values
 #   make test             every test, the core, then `signoff run signoff/avelyn.toml`
 #   make netlist          the leaf cells' netlists from xschem/ into spice/ (committed)
-#   make rtl | test-rtl   the boost controller's d_cosim image | its own bench and synthesis check
-#   make bench BENCH=x    one sign-off bench at the typical corner (while working)
+#   make rtl | test-rtl   the boost controller's d_cosim image | its own benches and synthesis check
+#   make bench BENCH=x    one sign-off bench at one corner (CORNER=typical by default)
 #
-# The corners target, the model and the datasheet are not built yet (signoff/pending):
-#   make corners, make model, make datasheet stop with that message.
+# The corners target is not built yet (signoff/pending): make corners stops with that message.
 
 .DEFAULT_GOAL := help
 SIGNOFF ?= signoff
@@ -23,12 +24,14 @@ CORNER  ?= typical
 include mk/netlist.mk
 include mk/rtl.mk
 include mk/core.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
-.PHONY: help typical stability test check-netlist test-wave signoff bench corners core model \
-        datasheet check-corner
+.PHONY: help typical stability test check-netlist test-wave signoff bench corners check-corner
 
 help:
-	@sed -n '3,15p' Makefile
+	@sed -n '3,17p' Makefile
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -51,16 +54,19 @@ bench: check-corner rtl core-netlist
 check-netlist:
 	sh mk/check_netlist.sh
 
-# the three files run, each printing its own count; the target fails if any fails
+# the five files run, each printing its own count; the target fails if any fails
 test-wave:
 	@python3 tests/test_wave.py; wave=$$?; python3 tests/test_post.py; post=$$?; \
-	  python3 tests/test_fingers.py; fingers=$$?; \
-	  test $$wave -eq 0 && test $$post -eq 0 && test $$fingers -eq 0
+	  python3 tests/test_fingers.py; fingers=$$?; python3 tests/test_ook.py; ook=$$?; \
+	  python3 tests/test_model.py; model=$$?; \
+	  test $$wave -eq 0 && test $$post -eq 0 && test $$fingers -eq 0 && test $$ook -eq 0 && \
+	  test $$model -eq 0
 
-test: check-netlist test-rtl test-wave core signoff
+# the flow's bench tests read the flow that the sign-off run's flow bench has built
+test: check-netlist test-rtl test-wave test-datasheet core signoff test-flow
 
 signoff: rtl core-netlist
 	$(SIGNOFF) run $(CONFIG)
 
-corners model datasheet:
+corners:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2

@@ -7,7 +7,8 @@
 .param tr=0.1n tck=31.25n t_a=0.1u t_b=2.8u
 * After a boost the hold amplitude settles with a time constant of 0.3-0.55 us (the pattern
 * bench's settle_tau figures), so A's window ends 2.7 us after its select, where a cold start
-* that ended at 0.66 of it is within 2%, and B's 2.1 us after its own (the run's end).
+* that ended at 0.66 of it is within 2%, and B's 1.7 us after its own (the run's end): B's boost
+* ends within 10% of it.
 .csparam t_a={t_a} t_b={t_b} tck={tck}
 
 .include noise_a.inc
@@ -37,7 +38,7 @@ XBARM arm_c arm vddl 0 ctrl_out
 XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 
 .save v(outp) v(outn) v(ready)
-.tran 55p 4.9u 0 55p
+.tran 55p 4.5u 0 55p
 .control
 run
 set filetype=binary

@@ -32,14 +32,14 @@ XBARM arm_c arm vddl 0 ctrl_out
 XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 
 .save v(outp) v(outn)
-* the hold-only build-up is settled about 3.5 us after the edge: its run ends 6.5 us after it
+* the hold-only build-up settles in about 1.5 us at typical: its run ends 4 us after the edge
 .control
 tran 55p 4u 0 55p
 set filetype=binary
 write boost_on.raw
 alterparam boost_on=0
 reset
-tran 55p 8.5u 0 55p
+tran 55p 6u 0 55p
 write boost_off.raw
 .endc
 .end

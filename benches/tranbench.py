@@ -249,6 +249,20 @@ def load_post(bench: str):
     return mod
 
 
+def seed_noise(rundir: Path) -> tuple[float, float]:
+    """The .noise run of the resonators and the core at idle: the current density at f_p and the
+    sigma of the seed's samples that gives it."""
+    log = run(compose(ROOT / "benches/seednoise.spice"), "seednoise", rundir)
+    check_operating_point(log, "seednoise", transient=False)
+    m = re.search(r"^inoise_spectrum\s*=\s*([0-9.eE+-]+)", log, re.M)
+    if not m:
+        sys.exit("tranbench: the noise run printed no inoise_spectrum")
+    i_n = float(m.group(1))
+    # the linear interpolation's density is 2 sigma^2 TS sinc^4(f TS), matched at f_p
+    sinc = math.sin(math.pi * F_SEED * TS) / (math.pi * F_SEED * TS)
+    return i_n, i_n / math.sqrt(2 * TS * sinc ** 4)
+
+
 def main() -> None:
     if len(sys.argv) != 2:
         sys.exit(USAGE)
@@ -258,15 +272,7 @@ def main() -> None:
     write_spiceinit(rundir)
 
     # seed density from .noise of the resonators and the core at idle
-    log = run(compose(ROOT / "benches/seednoise.spice"), "seednoise", rundir)
-    check_operating_point(log, "seednoise", transient=False)
-    m = re.search(r"^inoise_spectrum\s*=\s*([0-9.eE+-]+)", log, re.M)
-    if not m:
-        sys.exit("tranbench: the noise run printed no inoise_spectrum")
-    i_n = float(m.group(1))
-    # the linear interpolation's density is 2 sigma^2 TS sinc^4(f TS), matched at f_p
-    sinc = math.sin(math.pi * F_SEED * TS) / (math.pi * F_SEED * TS)
-    sigma = i_n / math.sqrt(2 * TS * sinc ** 4)
+    i_n, sigma = seed_noise(rundir)
     print(f"seed_in_pa_rthz = {i_n * 1e12:.4g}")
 
     # the transient

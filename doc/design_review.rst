@@ -259,3 +259,88 @@ Review of the first cut and of the revised architecture
      - driver at 60 µA; hold about 0.53 mA a branch; block currents printed by
        benches/blockpower.spice
      - ``power`` 0.944 mW at typical (run9): met
+
+Review of the drawn core and of the remaining plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R34
+     - CI had no room for the rest of the specification: 90 of its 120 minutes, 404 of 644
+       core-minutes in the amplitude bench
+     - high
+     - windows sized from the measured settling after a boost (``settle_tau``, 0.31–0.59 µs):
+       amplitude 7 to 4.5 µs a run, pattern 20 to 17.04 µs, boost's hold-only run 12 to 6 µs;
+       the model's fault row at slow_hot only (design note 46)
+     - CI's time and each bench's core-minutes in the README (run11)
+   * - R35
+     - the README did not say how to use the IP
+     - low
+     - a Use section: set-up, ``make typical``, ``make test``, every make target with what it
+       prints and its time
+     - the README
+   * - R36
+     - comp5t's tail had its gate on VSS, so its current followed process, supply and temperature
+     - medium
+     - tail mirrored from a quarter of the hold diode, 11 µA at every corner (design note 43)
+     - threshold bench ``comp_delay``: 5.4–9.9 ns at the four corners, 10.2 ns worst crossed
+       corner (design notes, crossed corners): met
+   * - R37
+     - the old branch's boost gate pulsed to about 1 V for 0.7 ns at every data edge
+     - medium
+     - boost gates are NAND4 with the other branch's inverted select (design note 42)
+     - pattern ``old_boost_gate`` (≤ 100 mV) and ``edge_supply_peak`` (≤ 1.25 of the cold start's
+       peak) at every corner (run11)
+   * - R38
+     - OUTP/OUTN floated while no branch was selected, so a select stepped the detector and driver
+     - medium
+     - out_keep: two rhigh of about 220 kΩ to VCMR (design note 44)
+     - ``ook`` bench, the '1' after a long '0': common mode and its step printed, READY's time,
+       the driver's swing, at every corner (run11)
+   * - R39
+     - the cold start's boost was not judged
+     - medium
+     - the cold start's boost counted in ``boost_end_low``, ``boost_end_high``, ``kill_latency``
+       and ``limit_ends``
+     - pattern rows at every corner; tests/test_post.py with a cold start whose READY latency is
+       the run's worst (run11)
+   * - R40
+     - the old tank still rings when a fast transition settles: the unwanted tone 19 dB down at
+       typical (stretch 30 dB)
+     - low
+     - none yet: a quench across the old tank's drains for the first few hundred ns after an
+       edge is for after the specification stands
+     - ``unwanted_tone`` (stretch), printed at every corner (run11): unmet
+   * - R41
+     - an OOK '1' is a cold start held to a data edge's 1.5 µs, with 22 ns to spare at fast_cold
+     - high
+     - no clock added to the OOK path (the '1' takes the enable's path); the blanking of 3 clocks
+     - ``ook`` rows ``ook_one`` and ``ook_zero`` at every corner (run11); the '1' with 8 mismatch
+       samples at fast_cold once, outside CI (README)
+   * - R42
+     - an exponential τ alone cannot model the transition within 20%
+     - high
+     - model/envelope.py integrates dA/dt = A·(\|R_neg(A, I)\| − R_m)/(2L_m) from block runs, with
+       the clock latency, the blanking and the decay at hold
+     - ``model_error`` at every corner (run11): met at typical, open at slow_hot and fast_cold
+       (signoff/pending, design note 47); the model's fault, the boost mirror at half width,
+       caught by ``model_enable``
+   * - R43
+     - MODE and OOK_TONE could land a clock apart from DATA
+     - medium
+     - MODE, OOK_TONE, LIMIT and BLANK are loaded while EN is low and held while it is high
+     - tests/rtl: writes while enabled, with skew at every phase; the planted fault that reads the
+       pins live is caught by ``rtl_bench``
+   * - R44
+     - ``make typical`` stopped with "timestep too small" at a data edge on a clock edge
+     - high
+     - DATA as a B-source, whose points set no breakpoints; the edge stays on the clock edge
+       (design note 45)
+     - the README's named run of ``make typical``

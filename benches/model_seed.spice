@@ -1,0 +1,43 @@
+* model_seed: the seed that the overlap clock leaves in resonator B
+*
+* Run by benches/model.py. Resonator A's motional branch is replaced by a sine current at its
+* tone beside its own C_0: over the overlap's few tens of ns the motional current of a Q = 983
+* tank does not change, while the voltage on its pads falls as branch B's pads load them. Branch
+* A is selected at hold; at t_sel SEL_B rises, one clock later SEL_A falls, as the controller's
+* overlap clock does. ARM stays low, so the seed is read from resonator B's drains just after
+* SEL_A falls, before the hold current adds to it.
+.include $ROOT/benches/supply.spice
+.include $ROOT/benches/drive.spice
+.options method=trap
+@PARAMS@
+
+XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
++ sel_a sel_b arm rdy_en ready avelyn_osc
+.nodeset v(xdut.xl.xg.q)=0 v(xdut.xl.xg.qb)={vdd} v(xdut.xl.xk.y)=0 v(xdut.xl.xk.yb)={vdd}
++ v(ready)=0
+XLOAD drv vddn 0 drv_load
+XRRDY ready ready_c vddl 0 ctrl_rx
+XRB rb_p rb_n resonator_b
+
+* TANK A
+* the current rises over 40 ns, so the pads take no offset and the load's loop follows it
+C0A ra_p ra_n {c_0}
+BMA ra_p ra_n I = sin(2*pi*f_drive*time) * @AMPLITUDE@
+
+* CONTROLLER OUTPUTS
+VSELA sel_a_c 0 pwl(0 {vdd} 't_sel+tck' {vdd} 't_sel+tck+0.1n' 0)
+VSELB sel_b_c 0 pwl(0 0 t_sel 0 't_sel+0.1n' {vdd})
+VARM arm_c 0 0
+VREN rdy_en_c 0 0
+XBSELA sel_a_c sel_a vddl 0 ctrl_out
+XBSELB sel_b_c sel_b vddl 0 ctrl_out
+XBARM arm_c arm vddl 0 ctrl_out
+XBREN rdy_en_c rdy_en vddl 0 ctrl_out
+
+.save v(rb_p) v(rb_n) v(ra_p) v(ra_n)
+.control
+tran 55p @TSTOP@ 0 55p
+set filetype=binary
+write model_seed.raw
+.endc
+.end

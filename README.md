@@ -4,28 +4,30 @@ Avelyn is a dual-resonator FSK/OOK carrier oscillator for a 915 MHz ISM sensor-n
 IHP SG13G2 (kit `ihp-sg13g2`, 1.2 V `sg13_lv` devices). Two MEMS resonators (space tone at
 914.2 MHz, mark tone at 915.8 MHz, the customer's parts) each have their own cross-coupled NMOS
 pair, and a select switch brings the chosen branch to the detector and the driver. At each data
-edge the tail current of the new branch is boosted until an amplitude detector says the new tone
-is up, then it falls back to a low hold current, so the tone switches within 1.5 µs and the radio
-can be duty-cycled.
+edge, and at enable or an OOK '1', the tail current of the new branch is boosted until an
+amplitude detector says the new tone is up; then it falls back to a low hold current, so the
+tone switches within 1.5 µs and the radio can be duty-cycled.
 
 Each branch's PMOS load holds the drains' common mode at 0.68 VDD with a small loop of its own,
 so the pair keeps its headroom at ss and 1.08 V, and its hold amplitude is set by its current at
 every corner. The hold reference's diode is a stack of the tails' own fingers, so the branches'
 shared mismatch stays small. The detector's threshold is a current from the hold reference
-through an rppd, so it follows the hold amplitude, centred at 0.78 of it; the comparator, armed
-once the blanking ends, decides within 15 ns and its latched READY ends the boost in gate_drv
-within a nanosecond. The core (pairs, couplings, banks, tails and select switches) is drawn in Magic.
-
-Every bench of the whole circuit simulates the drawn core's extraction, with estimated wire
-loads only on the nets outside it. The model, OOK, the controller's OpenROAD flow, the corners
-target and the datasheet are not built yet: `signoff/pending` lists all that is open.
+through an rppd, so it follows the hold amplitude, centred at 0.78 of it; the comparator, biased
+from the same reference and armed once the blanking ends, decides within 10 ns and its latched
+READY ends the boost in gate_drv within a nanosecond. A branch cannot boost while the other
+branch's select is still high. While no branch is selected (before enable, and in every OOK
+'0') OUTP/OUTN are kept at the branches' common mode. The core (pairs, couplings, banks, tails
+and select switches) is drawn in Magic, and every bench of the whole circuit simulates its
+extraction, with estimated wire loads only on the nets outside it. A Python model of the
+envelope, fed by block simulations at each corner, estimates the phase noise and the transition
+time. `signoff/pending` lists what is not met or not built.
 
 ## Block diagram
 
 ```
- DATA EN ─▶ boost_ctrl (SystemVerilog, 32 MHz, d_cosim + Icarus) ─▶ SEL_A SEL_B ARM RDY_EN
+ DATA EN MODE OOK_TONE ─▶ boost_ctrl (SystemVerilog, 32 MHz, d_cosim + Icarus) ─▶ SEL_A SEL_B ARM RDY_EN
                ▲ READY (caught, then synchronised)                                │
-               │                                    gate_drv: boost = SEL·ARM·not(READY·RDY_EN latched)
+               │                      gate_drv: boost A = SA·ARM·not(SB)·not(READY·RDY_EN latched)
                │                                        │ SA/SNA BA/BNA (A)   SB/SNB BB/BNB (B)
    ┌───────────┼──────── branch A (branch B the same, resonator B) ───────────────────┐
    │ resonator A ═ RA_P/RA_N = drains ─ pmos_load: keep-alive, hold ◀ SNA, boost ◀ BNA legs;
@@ -33,10 +35,26 @@ target and the datasheet are not built yet: `signoff/pending` lists all that is 
    │      avelyn_core (drawn): xcp_pair (128 µm) ◀─ xc_couple (2.4 pF MIM, VBD)
    │               degen_bank (D4..D0, 1.0–4.5 pF)   split_tail (hold ◀ SA, boost ◀ BA)
    └──── sel_switch A ═▶ OUTP/OUTN ─┬─▶ drv_inv (three class-AB stages) ─▶ DRV ─▶ next stage
+                 out_keep (to VCMR) ┤
                                     └─▶ amp_det (I_T·R_T threshold) ─▶ comp5t (latched, armed by RDY_EN) ─▶ READY
-   bias_ref: IREF_H 7.4 µA → VBH (hold tails, detector, driver), IREF_B → VBB (boost tails),
-             IREF_D → VBD (pair gates: V_S + V_GS of one pair finger), VCMR (rppd divider)
+   bias_ref: IREF_H 7.4 µA → VBH (hold tails, detector, comparator, driver), IREF_B → VBB (boost
+             tails), IREF_D → VBD (pair gates: V_S + V_GS of one pair finger), VCMR (rppd divider)
 ```
+
+## Pins
+
+| pin | meaning |
+|---|---|
+| `VDD`, `VSS` | supply, 1.08 to 1.32 V |
+| `RA_P`, `RA_N`, `RB_P`, `RB_N` | resonator pads (A: space tone, data 0; B: mark tone, data 1) |
+| `OUTP`, `OUTN` | the selected tone, into the detector and the driver's first inverter |
+| `DRV` | the driver's first inverter's output, to the driver's next stage |
+| `IREF_H`, `IREF_B`, `IREF_D` | reference currents in: hold tails 7.4 µA, boost tails 10 µA, pair-gate bias 16 µA |
+| `D4`..`D0` | degeneration code, fixed at 20 (3.26 pF) |
+| `SEL_A`, `SEL_B`, `ARM`, `RDY_EN` | from the controller; RDY_EN is high once the blanking has ended |
+| `READY` | to the controller: the amplitude detector says the new tone is up |
+
+## Blocks
 
 | block | file | what it does |
 |---|---|---|
@@ -50,9 +68,11 @@ target and the datasheet are not built yet: `signoff/pending` lists all that is 
 | `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
 | `amp_det`, `comp5t` | `xschem/amp_det.sch`, `xschem/comp5t.sch` | detector, threshold and latched comparator |
 | `drv_inv` | `xschem/drv_inv.sch` | the driver's first stage |
+| `out_keep` | `xschem/out_keep.sch` | holds OUTP/OUTN at VCMR while no branch is selected |
 | `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches; the benches simulate its extraction |
 | `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, the estimated wire loads outside the core) |
-| `boost_ctrl` | `rtl/boost_ctrl.sv` | the controller (`doc/boost_ctrl.md`) |
+| `boost_ctrl` | `rtl/boost_ctrl.sv`, `flow/` | the controller (`doc/boost_ctrl.md`) and its OpenROAD flow (`flow/README.md`) |
+| model | `model/`, `benches/model.py` | the envelope model, its block runs and the phase-noise estimate |
 
 The leaf cells are netlisted by `make netlist` into `spice/` (committed, each saying it is
 generated). Where the design departs from the first plan, `doc/design-notes.md` says why, and

@@ -542,46 +542,143 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   rose with it while the bench's step to 1.4 A_D did not, so the overdrive fell. Its tail is now
   2u/3u instead of 1.5u/3u: 13.8 ns, for 2.2 µA more at typical.
 
-## 41. The boost overshot in the blanking at fast_cold (open)
+## 41. The boost overshot in the blanking at fast_cold
 - **Failed:** run9, pattern bench, fast_cold: the amplitude at the boost's end was 1.36–1.41
   times the hold amplitude at the data edges (limit 1.3), and the transitions there took
   0.73–0.83 µs while the tone fell back to its hold amplitude (0.23 µs in run8).
 - **Cause:** as in note 23: the wider select switches (note 39) raise the overlap seed at
   fast_cold from 52 to 87–105 mV, so the tone passes the threshold well before RDY_EN, 4 clocks
-  after ARM, and the boost cannot end before it. At the cold start, with no seed, the boost ends
-  at the threshold, 0.66 of the hold amplitude at fast_cold (rppd low), and the enable takes
-  1.35 µs (met).
-- **Not yet mended.** The fix to try is a blanking of 3 clocks (blank = 2): the common-mode
-  transients of the select and the boost settle in about 40 ns (note 24), and since comp5t is
-  armed by RDY_EN (note 36) a kick during the blanking cannot latch READY. A scratch copy of
-  commit 1ec1540 with blank = 2 in the pattern bench alone (`signoff sim signoff/avelyn.toml
-  pattern --corner fast_cold`, and typical, without mismatch, 2026-12-20): fast_cold boost end
-  1.05–1.10 of the hold amplitude, transition 0.207 µs, boost charge 0.263 nC; typical 0.948–0.958,
-  0.251 µs, 0.321 nC and 0.932 mW; no READY in the blanking and no boost ended by the limit at
-  either. The slow corners and the mismatch samples were not run with it. It changes the
-  controller's timing in every bench (pattern, amplitude, boost, blockpower, prbs), so it waits
-  for a whole sign-off run.
+  after ARM, and the boost cannot end before it.
+- **Fix:** a blanking of 3 clocks (blank = 2) in every bench. The common-mode transients of the
+  select and the boost settle in about 40 ns (note 24), and since comp5t is armed by RDY_EN
+  (note 36) a kick during the blanking cannot latch READY. Pattern bench at fast_cold and typical
+  on the tree of commit f8c747e with DATA still a PWL source (2026-12-21): boost end 1.06–1.11
+  of the hold amplitude at fast_cold and 0.94–0.96 at typical, transitions 0.18–0.21 and
+  0.23–0.26 µs, no READY in the blanking and no boost ended by the limit. The whole sign-off run
+  is named in the README.
+
+## 42. The old branch's boost gate pulsed at every data edge
+- **Failed:** at the end of the overlap clock the controller lowers the old select and raises ARM
+  on the same edge. Inside gate_drv the old branch's SA lags ARM by two inverters, so
+  BA = SA·ARM·QB rose to about 1 V for 0.7 ns and the old branch's boost tail and load leg
+  turned on: the supply peaked at 5.9 mA at each edge at slow_hot and 9.9 mA at fast_cold,
+  against 3.9 and 5.3 mA at the cold start.
+- **Cause:** nothing in the boost gate knew of the other branch's select.
+- **Fix:** each boost gate is a NAND4 with the other branch's inverted select (BA also needs SNB
+  high), so a branch cannot boost while the other select is high, whatever the gates' delays.
+  The new branch's boost now waits one inverter after the old select falls. The pattern bench
+  prints each edge's old-branch boost-gate peak and supply peak, judged at every corner (rows
+  old_boost_gate and edge_supply_peak): 1.9–2.5 mV and 1.10–1.13 of the cold start's peak at
+  typical and fast_cold (same runs as note 41).
+
+## 43. The comparator's tail followed the supply
+- **Failed:** comp5t's tail was a PMOS with its gate on VSS: 10.4 µA at typical, 16.4 µA at
+  fast_cold and less at slow_hot, where the comparator took 13.8 ns to decide (limit 15 ns).
+- **Cause:** a gate on a rail sets the current by process, supply and temperature.
+- **Fix:** the tail (6 × 4u/2u) mirrors a PMOS diode fed by a quarter of the hold diode (its
+  stack of 2u/0.5u fingers, m = 1 against 4), 11 µA at every corner with 0.18 V of overdrive so
+  it stays saturated on 1.08 V. Threshold bench (`signoff sim ... threshold`, 2026-12-21):
+  comparator delay 7.3 ns at typical, 9.9 ns at slow_hot, 6.9 ns at slow_cold, 5.4 ns at
+  fast_cold; 13.0–13.9 µA for the comparator in all; threshold error and offset as before
+  (σ 3.29% at typical). The crossed corners are in the table below.
+
+## 44. The outputs floated while no branch was selected
+- **Failed:** before EN, OUTP/OUTN sat where leakage put them (1.085 V at fast_cold, 0.731 V at
+  slow_hot), so the first select stepped the detector and the driver by up to 0.18 V. OOK
+  deselects at every '0' and would repeat the step at every '1'.
+- **Fix:** out_keep, two rhigh of about 220 kΩ from OUTP and OUTN to VCMR, the branches' own
+  common-mode reference: about 30 ns with OUTP's capacitance while deselected, and 440 kΩ across
+  a selected tank of about 1 kΩ (under 0.3% of the amplitude). No DC flows while a branch is
+  selected, as its drains sit at VCMR.
+
+## 45. make typical stopped with "timestep too small" at a data edge on a clock edge
+- **Failed:** the prbs bench stopped at 28.0312 µs, the fourth data edge, which falls on a rising
+  edge of the bench clock (897 periods): "Timestep too small; time = 2.80312e-05, timestep =
+  6.875e-23: trouble with node vddl#branch". Reproduced on a scratch copy of commit ea335b3 with
+  the run cut at 28.4 µs (`signoff sim ... prbs --corner typical`, 2026-12-21, 60 minutes).
+- **Cause:** the data source's PWL time, 7·tb + 4·tph, and the clock source's edge, 897 periods,
+  are one rounding step apart (3.4e-21 s). When both stand in ngspice's breakpoint table,
+  the first step after a breakpoint is limited to a tenth of the gap to the next, which does not
+  advance time at 28 µs, and the step is cut to below its minimum. Whether the two are merged
+  depends on when each source sets its breakpoint, so the pattern bench's edge on a clock edge
+  passed while this one did not.
+- **Fix:** DATA is a B-source with pwl(time, ...), whose points set no breakpoints; the edge
+  stays where it was, on the clock edge, and its 1 ns ramp is still taken in 55 ps steps. The
+  same scratch run with this source alone passed the edge and ran to its cut at 28.4 µs. The pattern and
+  prbs benches both use it; make typical's named run is in the README.
+
+## 46. CI had no room for the rest of the specification
+- **Failed:** run10's `.ci/run` took 90 of CI's 120 minutes, 404 of its 644 core-minutes in the
+  amplitude bench's 32 runs of 7 µs, before the model, the OOK bench and their faults.
+- **Cause:** the whole circuit costs about 100 s of CPU per simulated µs, and the windows had
+  been chosen without a measured settling time.
+- **Fix:** the settling of the hold amplitude after a boost is printed by the pattern bench as a
+  time constant (settle_tau): 0.31–0.55 µs at typical and 0.41–0.59 µs at fast_cold (runs of note
+  41), near the tank's own 2Q/ω of 0.34 µs. The amplitude bench's tone A now runs 2.7 µs from its
+  select, enough for a cold start that ended at 0.66 of the hold amplitude to come within 2%
+  before its 0.5 µs window, and tone B, whose boost ends within 10% of its hold amplitude,
+  1.7 µs (7 to 4.5 µs a run); the pattern bench's first edge comes at 3 µs and its last
+  segment lasts 2 µs (20 to 17.04 µs, the three bits between edges kept at 250 kb/s for
+  power); the boost bench's hold-only run, which settles in 1.51 µs at typical (boost bench,
+  2026-12-21), ends 4 µs after its edge (12 to 6 µs). CI's time is in the README.
+
+## 47. The model misses the transistors' transition at slow_hot and fast_cold (open)
+- **Failed:** the model bench's first cut (model/envelope.py against one transistor A-to-B
+  transition on the extracted core, `signoff sim signoff/avelyn.toml model` on a copy of the
+  tree before notes 42–44, 2026-12-21): 5.9% at typical, 48.1% at slow_hot (0.622 against
+  0.420 µs) and 100.3% at fast_cold (0.384 against 0.191 µs), limit 20%.
+- **Cause:** at fast_cold the seed block run drives tank A's motional branch as a constant
+  current and leaves about 25% more seed in resonator B than the transistors do (120.5 against
+  about 95 mV), so the model's boost, ended by the blanking, overshoots to 1.16 of the hold
+  amplitude and decays slowly; with a 95 mV seed the model gives 0.198 µs (3.4%). At slow_hot
+  the transistors' OUTP − OUTN stays 2–3% below its settled share of the tank for about 300 ns
+  after the boost, and the tank drops 2.7% within 10 ns of the boost's end; neither is in the
+  model, and the settling there is decided within 0.5 mV of the 10% band. The slow_hot cause
+  is a reading of the waveforms, not confirmed by a run.
+- **Not yet mended:** the seed from a block run with resonator A's motional branch, and the
+  old tank's tone at OUTP/OUTN in the model. On the tree with notes 42–44 in place (the same
+  bench at the four corners, 2026-12-21) the error is 7.2% at typical, 0.8% at slow_hot, 11.8%
+  at slow_cold and 97.8% at fast_cold (0.378 against 0.191 µs), so `model_error` stays on the
+  pending list for fast_cold.
+- The boost's M at slow_hot is 4.81 (τ_b 89.7 ns) against the architecture's budget of 5
+  (85 ns); the locked transition and enable rows are met there, so no change was made.
+
+## 48. The flow's own DRC and LVS could not judge the controller's block
+- **Failed:** the controller's first routed block had 15 items in the flow's `make drc`
+  (sg13g2_minimal), all global density rules (Activ, GatPoly, Metal1–5, TopMetal1–2); with
+  USE_FILL = 1, 13 remained. `make lvs` only wrote "LVS not supported on this platform", and
+  with the platform's lvs/sg13g2.lvs named it stopped at "No layout loaded".
+- **Cause:** density is a chip-level rule that a 109 µm block cannot meet without the chip's
+  fill; KLAYOUT_LVS_FILE is unset on the platform and its deck expects other variables than
+  the flow's Makefile passes.
+- **Fix:** the block is judged on the platform's full deck (sg13g2_maximal) with
+  densityRules=false (0 items), the density items printed apart; LVS runs through the
+  platform's run_lvs.py on the same GDS and CDL (match; a net swapped in the CDL gave
+  "Netlists don't match").
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
 the set opposite the transistors' (ss with bcs at 1.08 V and −40 °C, ff with wcs at 1.32 V and
 −40 °C). Run: `signoff sim` of a scratch configuration holding those six corners and the
-project's stability, startup, threshold and driver benches, without mismatch, on commit 1ec1540
-with the drawn core's extraction (2026-12-20); the same benches had been run on the core's
-schematic, with estimated wire loads, at commit f400820, and nothing had stopped working there
-either. Nothing stopped working, so no row was added. The locked corners' column is run9 on the
-same commit (README). The amplitude and pattern benches were not run at the crossed corners.
+project's stability, startup, threshold and driver benches, without mismatch, on the tree of
+commit f8c747e (the comparator's mirrored tail, the NAND4 boost gates and out_keep in place;
+2026-12-21). The same benches had been run on commit 1ec1540 with the drawn core and on the
+core's schematic at commit f400820; nothing had stopped working there either. Nothing stopped
+working, so no row was added. The locked corners' column is the same tree's runs at the four
+corners (threshold bench without mismatch; the others from run9 on commit 1ec1540, whose
+circuit differs only by the three changes above, none of them in the loops these benches
+open). The amplitude and pattern benches were not run at the crossed corners.
 
-| bench and figure | worst crossed case | limit | locked corners' worst (run9) |
+| bench and figure | worst crossed case | limit | locked corners' worst |
 |---|---|---|---|
-| stability: loop gain under 100 MHz | −6.83 dB, ss 1.32 V −40 °C (code 31, boost) | ≤ −6 dB | −7.08 dB, slow_cold |
-| stability: the pair's V_DS − V_DSsat | 235 mV, ff 1.08 V 85 °C | ≥ 100 mV | 186 mV, slow_hot |
-| stability: common-mode loop phase margin | 51.4°, ss 1.32 V −40 °C (idle branch) | ≥ 45° | 52.5°, slow_cold |
-| startup: common-mode error after power-up | 0.95 mV, ss 1.32 V −40 °C | ≤ 20 mV | 0.70 mV, slow_cold |
-| threshold: firing amplitude against its reference | −7.3%, ss 1.32 V −40 °C; +5.7%, ff 1.08 V 85 °C | ±15% | −8.0%, slow_cold (without mismatch) |
-| threshold: comparator delay | 11.1 ns, ss 1.32 V 85 °C | ≤ 15 ns | 13.8 ns, slow_hot |
-| driver alone: swing on 200 mV | 97.1%, ss with bcs | ≥ 90% | 96.0%, slow_hot |
+| stability: loop gain under 100 MHz | −6.84 dB, ss 1.32 V −40 °C (code 31, boost) | ≤ −6 dB | −7.08 dB, slow_cold (run9) |
+| stability: the pair's V_DS − V_DSsat | 234 mV, ff 1.08 V 85 °C | ≥ 100 mV | 186 mV, slow_hot (run9) |
+| stability: common-mode loop phase margin | 51.7°, ss 1.32 V −40 °C (idle branch) | ≥ 45° | 52.5°, slow_cold (run9) |
+| startup: common-mode error after power-up | 0.95 mV, ss 1.32 V −40 °C | ≤ 20 mV | 0.70 mV, slow_cold (run9) |
+| threshold: firing amplitude against its reference | −7.1%, ss with bcs; +2.9%, ff 1.08 V 85 °C | ±15% | −9.2%, slow_cold |
+| threshold: comparator delay | 10.2 ns, ss 1.32 V 85 °C | ≤ 15 ns | 9.9 ns, slow_hot |
+| driver alone: swing on 200 mV | 97.1%, ss with bcs | ≥ 90% | 96.0%, slow_hot (run9) |
 
 The loop gain at ss with 1.32 V is the closest to its limit: the pair's g_m rises with the
 supply while the slow corner's capacitances stay.
