@@ -37,6 +37,7 @@ DATA_PHASE = 0.5          # the data edge half a clock after a clock edge
 SETTLE_AFTER_S = 2e-6     # the run ends this long after SEL_B
 SEED_WINDOW_S = (3e-9, 20e-9)   # after SEL_A falls
 ENABLE_END_S = 8e-6       # the model's cold start runs this long after EN (a slow one settles too)
+FINAL_WINDOW_S = 0.5e-6   # final-amplitude window of the settling (benches/wave.py's settle_time)
 
 
 def params_line(**values) -> str:
@@ -368,7 +369,14 @@ def main() -> None:
     figs.say("limit_ends_model", int(model.limit_ended), "{:d}")
     cold = env.transition(dataclasses.replace(edge, seed_v=pn.noise_amplitude(i_idle, res_b)), DATA_PHASE,
                           ENABLE_END_S, settle=wv.settle_time, overlap_clocks=0)
-    figs.say("t_enable_model_us", cold.settle_s * 1e6, "{:.4f}")
+    t_enable = cold.settle_s
+    if not math.isfinite(t_enable):
+        # still outside its band in the final window: the window's start is a lower bound, as the
+        # amplitude bench reads a tone that has not settled
+        print("model: the model's cold start has not settled in its window; t_enable_model_us is "
+              "the window's start, a lower bound")
+        t_enable = ENABLE_END_S - FINAL_WINDOW_S
+    figs.say("t_enable_model_us", t_enable * 1e6, "{:.4f}")
     figs.say("limit_ends_enable_model", int(cold.limit_ended), "{:d}")
     worst = max((env.transition(edge, p, t_end, settle=wv.settle_time).settle_s, p)
                 for p in np.arange(0, 1, 0.125))

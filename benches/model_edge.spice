@@ -1,15 +1,4 @@
 * model_edge: one FSK edge (A to B) of the whole circuit, for the model's comparison
-*
-* Run by benches/model.py, which prepends the models, the cells, the levels above them and the
-* seeded noise sources (sized from .noise as in the transient benches). Trapezoidal, 55 ps
-* maximum step. SEL_A, SEL_B, ARM and RDY_EN come through the controller's output buffers
-* (benches/drive.spice), timed as the controller times them with blank = 2:
-*   0.1 us  SEL_A and ARM: tone A starts from noise with its boost; RDY_EN 3 clocks later
-*   te - 50 ns  ARM and RDY_EN fall (the clean-up after the cold start's boost)
-*   t_data  the data edge, a fraction phase of a clock after a clock edge (never simulated:
-*           the synchroniser acts at the third clock edge after it)
-*   te      SEL_B rises; one clock later SEL_A falls and ARM rises; RDY_EN 3 clocks after ARM
-* gate_drv ends the boost on READY as in the product. The run ends 2 us after te.
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
@@ -25,6 +14,10 @@ XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 XLOAD drv vddn 0 drv_load
 XRRDY ready ready_c vddl 0 ctrl_rx
 
+* CONTROLLER OUTPUTS, TIMED AS BOOST_CTRL TIMES THEM
+* tone A from noise at 0.1 us; the clean-up 50 ns before te; at te B is selected, A dropped one
+* clock later as ARM rises, RDY_EN blank + 1 clocks after ARM. The data edge itself lies a
+* fraction of a clock before the synchroniser's third edge and is not simulated.
 VSELA sel_a_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te+tck' {vdd} 'te+tck+tr' 0)
 VSELB sel_b_c 0 pwl(0 0 te 0 'te+tr' {vdd})
 VARM arm_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+tck' 0

@@ -1,13 +1,10 @@
 * model_noise: noise current density across resonator B's pads at hold bias, and rppd's own noise
-*
-* Run by benches/model.py. Branch B selected at hold (SB high, BB low), branch A at keep-alive,
-* with their loads, the bias reference, the detector and the driver on OUTP/OUTN; gate_drv and
-* comp5t are left out, as their latches keep .noise's operating point from converging. The
-* input-referred current of Inz is the density of every device's noise (sg13_lv, rppd,
-* resonators) across the pads. XRT, a lone rppd like the coupling's, shows that the kit's rppd
-* makes thermal noise: its noise voltage is printed with its resistance.
 .include $ROOT/benches/common.spice
 @PARAMS@
+
+* BRANCH B SELECTED AT HOLD, A AT KEEP-ALIVE
+* gate_drv and comp5t are left out, as their latches keep .noise's operating point from
+* converging; Inz's input-referred current is every device's noise across B's pads
 VSA sa 0 0
 VSNA sna 0 {vdd}
 VBA ba 0 0
@@ -23,9 +20,12 @@ XLB rb_p rb_n snb bnb vcmr iref_h vdd 0 pmos_load
 XR iref_h iref_b iref_d vcmr vdd 0 bias_ref
 XD outp outn det dref iref_h vdd 0 amp_det
 XI outp outn drv iref_h vdd 0 drv_inv
+XO outp outn vcmr 0 out_keep
 Inz rb_p rb_n dc 0 ac 1
 
 * RPPD ALONE
+* a lone rppd like the coupling's: its noise voltage against its resistance shows that the kit's
+* rppd makes thermal noise
 XRT rt 0 0 rppd w=0.5u l=10u
 IRT 0 rt dc 1u ac 1
 .control

@@ -1,11 +1,4 @@
 * model_seed: the seed that the overlap clock leaves in resonator B
-*
-* Run by benches/model.py. Resonator A's motional branch is replaced by a sine current at its
-* tone beside its own C_0: over the overlap's few tens of ns the motional current of a Q = 983
-* tank does not change, while the voltage on its pads falls as branch B's pads load them. Branch
-* A is selected at hold; at t_sel SEL_B rises, one clock later SEL_A falls, as the controller's
-* overlap clock does. ARM stays low, so the seed is read from resonator B's drains just after
-* SEL_A falls, before the hold current adds to it.
 .include $ROOT/benches/supply.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
@@ -20,11 +13,15 @@ XRRDY ready ready_c vddl 0 ctrl_rx
 XRB rb_p rb_n resonator_b
 
 * TANK A
-* the current rises over 40 ns, so the pads take no offset and the load's loop follows it
+* The motional branch as a sine current beside C_0: over the overlap's few tens of ns a Q = 983
+* tank's motional current does not change, while its pads' voltage falls as B's pads load them.
+* The current rises over 40 ns, so the pads take no offset and the load's loop follows it.
 C0A ra_p ra_n {c_0}
 BMA ra_p ra_n I = sin(2*pi*f_drive*time) * @AMPLITUDE@
 
 * CONTROLLER OUTPUTS
+* A at hold; B selected at t_sel and A dropped one clock later, as in the overlap clock; ARM
+* stays low, so the seed is read from B's drains before any hold growth adds to it
 VSELA sel_a_c 0 pwl(0 {vdd} 't_sel+tck' {vdd} 't_sel+tck+0.1n' 0)
 VSELB sel_b_c 0 pwl(0 0 t_sel 0 't_sel+0.1n' {vdd})
 VARM arm_c 0 0

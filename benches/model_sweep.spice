@@ -1,17 +1,4 @@
 * model_sweep: branch B's admittance at its drains against drive amplitude, hold and boost bias
-*
-* Run by benches/model.py (the model bench), which composes it with the models, the cells and
-* the levels above them and fills the parameter line. Resonator B is replaced by an ideal
-* differential sine between RB_P and RB_N, so the drains' common mode stays with the load's
-* loop; resonator A stays, idle. The amplitude ramps slowly (about 1.4 mV a cycle), so each window
-* of a few cycles is a describing-function point of the core at that amplitude. Branch B is
-* selected from the start.
-*   hold ramp   ARM low; RDY_EN high arms the comparator, so READY marks the threshold
-*   boost ramp  RDY_EN low, ARM high: the boost stays on whatever READY does
-*   boost end   (design run only) the amplitude held above the threshold; RDY_EN rises at
-*               t_off, READY ends the boost in gate_drv as in the product, and the core's
-*               recovery from the boost is read at that amplitude
-* IREFBX adds to the boost reference for the boost-current sweep (0 for the design).
 .include $ROOT/benches/supply.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
@@ -24,9 +11,13 @@ XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 XLOAD drv vddn 0 drv_load
 XRRDY ready ready_c vddl 0 ctrl_rx
 XRA ra_p ra_n resonator_a
+* added to the boost reference for the boost-current sweep (0 for the design)
 IREFBX vdd iref_b {irefb_extra}
 
 * DRIVE
+* Resonator B replaced by a differential sine, so the drains' common mode stays with the load's
+* loop. The amplitude ramps by about 1.4 mV a cycle, so each window of a few cycles is a
+* describing-function point of the core at that amplitude.
 VDRVI rb_p xdrv 0
 * the amplitude's ramps, filled in as literal points (B-source pwl() takes no parameters, and
 * only after the sine): 0 until t_h0, a_hold_max at t_h1, 0 again 2 ns later and until t_b0,
@@ -34,6 +25,10 @@ VDRVI rb_p xdrv 0
 BDRV xdrv rb_n V = sin(2*pi*f_drive*time) * @AMPLITUDE@
 
 * CONTROLLER OUTPUTS
+* B selected throughout. Hold ramp: ARM low, RDY_EN high arms the comparator, so READY marks the
+* threshold. Boost ramp: RDY_EN low, ARM high, the boost on whatever READY does. Boost end
+* (design run only): the amplitude held above the threshold, RDY_EN rises at t_off and READY
+* ends the boost in gate_drv, and the core's recovery is read at that amplitude.
 VSELA sel_a_c 0 0
 VSELB sel_b_c 0 {vdd}
 VARM arm_c 0 pwl(0 0 t_arm 0 't_arm+0.1n' {vdd})

@@ -1,3 +1,5 @@
+import os
+import sys
 import traceback
 from pathlib import Path
 
@@ -13,6 +15,17 @@ def write_raw(path: Path, columns: dict[str, np.ndarray], title: str = "test") -
             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
     head += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
     Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
+
+
+def quiet(fn, *args):
+    """fn(*args) with its printed figures kept out of the test log."""
+    saved = sys.stdout
+    sys.stdout = open(os.devnull, "w")
+    try:
+        return fn(*args)
+    finally:
+        sys.stdout.close()
+        sys.stdout = saved
 
 
 def raises(exc, fn, *args) -> str:

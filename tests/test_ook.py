@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches"))  # ahead of the standard library's wave
 import ook_post  # noqa: E402
 import tranbench  # noqa: E402
-from rawfile import run_tests, write_raw  # noqa: E402
+from rawfile import quiet, run_tests, write_raw  # noqa: E402
 
 tranbench.ROOT = ROOT
 VDD = 1.2
@@ -21,16 +21,6 @@ LATENCY = 3 * 31.25e-9        # data edge to the select
 BOOST = 0.3e-6                # boost gate high after ARM
 A_HOLD = [0.25, 0.22]         # hold amplitude of each '1'
 R0 = 0.01                     # a '1' starts at this share of its hold amplitude
-
-
-def quiet(fn, *args):
-    saved = sys.stdout
-    sys.stdout = open(os.devnull, "w")
-    try:
-        return fn(*args)
-    finally:
-        sys.stdout.close()
-        sys.stdout = saved
 
 
 # SYNTHETIC OOK RUN

@@ -18,23 +18,12 @@ import boost_post  # noqa: E402
 import pattern_post  # noqa: E402
 import tranbench  # noqa: E402
 import wave as wv  # noqa: E402
-from rawfile import raises, run_tests, write_raw  # noqa: E402
+from rawfile import quiet, raises, run_tests, write_raw  # noqa: E402
 
 tranbench.ROOT = ROOT
 VDD = 1.2
 F_A = 906.0e6
 F_B = F_A * 915.8 / 914.2  # both tones pulled by the same fraction
-
-
-def quiet(fn, *args):
-    """fn(*args) with its printed figures kept out of the test log."""
-    saved = sys.stdout
-    sys.stdout = open(os.devnull, "w")
-    try:
-        return fn(*args)
-    finally:
-        sys.stdout.close()
-        sys.stdout = saved
 
 
 def exits(fn, *args) -> str:

@@ -41,43 +41,6 @@ time. `signoff/pending` lists what is not met or not built.
              tails), IREF_D → VBD (pair gates: V_S + V_GS of one pair finger), VCMR (rppd divider)
 ```
 
-## Pins
-
-| pin | meaning |
-|---|---|
-| `VDD`, `VSS` | supply, 1.08 to 1.32 V |
-| `RA_P`, `RA_N`, `RB_P`, `RB_N` | resonator pads (A: space tone, data 0; B: mark tone, data 1) |
-| `OUTP`, `OUTN` | the selected tone, into the detector and the driver's first inverter |
-| `DRV` | the driver's first inverter's output, to the driver's next stage |
-| `IREF_H`, `IREF_B`, `IREF_D` | reference currents in: hold tails 7.4 µA, boost tails 10 µA, pair-gate bias 16 µA |
-| `D4`..`D0` | degeneration code, fixed at 20 (3.26 pF) |
-| `SEL_A`, `SEL_B`, `ARM`, `RDY_EN` | from the controller; RDY_EN is high once the blanking has ended |
-| `READY` | to the controller: the amplitude detector says the new tone is up |
-
-## Blocks
-
-| block | file | what it does |
-|---|---|---|
-| `xcp_pair` | `xschem/xcp_pair.sch` | the cross-coupled NMOS pair, 128u/0.13u a side |
-| `xc_couple` | `xschem/xc_couple.sch` | MIM cross-coupling and the gates' rppd bias from VBD |
-| `degen_bank` | `xschem/degen_bank.sch` | 5-bit MIM source degeneration, 1.0–4.5 pF |
-| `split_tail` | `xschem/split_tail.sch` | keep-alive, hold and boost sources a side |
-| `sel_switch` | `xschem/sel_switch.sch` | joins the selected drains to OUTP/OUTN (PMOS 64u, n-well on the tank) |
-| `pmos_load` | `xschem/pmos_load.sch` | the legs and the common-mode loop of one branch |
-| `bias_ref` | `xschem/bias_ref.sch` | the bias rails and VCMR |
-| `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
-| `amp_det`, `comp5t` | `xschem/amp_det.sch`, `xschem/comp5t.sch` | detector, threshold and latched comparator |
-| `drv_inv` | `xschem/drv_inv.sch` | the driver's first stage |
-| `out_keep` | `xschem/out_keep.sch` | holds OUTP/OUTN at VCMR while no branch is selected |
-| `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches; the benches simulate its extraction |
-| `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, the estimated wire loads outside the core) |
-| `boost_ctrl` | `rtl/boost_ctrl.sv`, `flow/` | the controller (`doc/boost_ctrl.md`) and its OpenROAD flow (`flow/README.md`) |
-| model | `model/`, `benches/model.py` | the envelope model, its block runs and the phase-noise estimate |
-
-The leaf cells are netlisted by `make netlist` into `spice/` (committed, each saying it is
-generated). Where the design departs from the first plan, `doc/design-notes.md` says why, and
-`doc/layout.md` describes the drawn core.
-
 ## Results
 
 Figures come from **run9**, `.ci/run` on a clean clone of commit 1ec1540 with an empty HOME
@@ -160,6 +123,74 @@ The unwanted tone is fitted in 0.4 µs from the moment the new tone settles. Wit
 transition at typical (0.33 µs) the old tank still rings in that window, 19 dB down at two of
 its four edges; at the other corners it is 28–47 dB down. It is a stretch row and gates nothing.
 
+## Use
+
+The project runs on this machine's image, which carries ngspice 45 (with d_cosim), xschem,
+Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`),
+the IHP kit under `$PDK_ROOT` (`/opt/pdk` by default) and the sign-off command `signoff`. The
+Python parts need numpy, and the datasheet's plots matplotlib, both from Debian's packages:
+
+    apt-get install python3-numpy python3-matplotlib
+    make typical      # the main job: about two hours on one core
+    make test         # every test and the whole sign-off, as CI runs it
+
+`make typical` builds the controller's co-simulation image and the drawn core's extraction,
+then runs the whole circuit at 27 °C and 1.2 V with 12 bits of pseudo-random data at 250 kb/s.
+It prints each edge's transition time, the amplitude at hold, the boost's end and the supply
+current. `make test` ends with the sign-off's verdict and prints the pending list.
+
+| target | what it prints | time here |
+|---|---|---|
+| `make typical` | every edge's transition, amplitude, boost end, seed, power | about 2 h, one core |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | see CI below |
+| `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | 6 min, one core |
+| `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | 4 min |
+| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | 11–15 min, one core |
+| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3 min |
+| `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run | seconds |
+| `make bench BENCH=x [CORNER=x]` | one sign-off bench at one corner | 1–30 min |
+| `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
+| `make rtl`, `make test-rtl` | the d_cosim image; the controller's bench and reset test | seconds |
+| `make test-wave` | the measurement code's, the OOK bench's and the model's tests | seconds |
+| `make corners MISMATCH=1` | not built yet (`signoff/pending`) | — |
+
+## Pins
+
+| pin | meaning |
+|---|---|
+| `VDD`, `VSS` | supply, 1.08 to 1.32 V |
+| `RA_P`, `RA_N`, `RB_P`, `RB_N` | resonator pads (A: space tone, data 0; B: mark tone, data 1) |
+| `OUTP`, `OUTN` | the selected tone, into the detector and the driver's first inverter |
+| `DRV` | the driver's first inverter's output, to the driver's next stage |
+| `IREF_H`, `IREF_B`, `IREF_D` | reference currents in: hold tails 7.4 µA, boost tails 10 µA, pair-gate bias 16 µA |
+| `D4`..`D0` | degeneration code, fixed at 20 (3.26 pF) |
+| `SEL_A`, `SEL_B`, `ARM`, `RDY_EN` | from the controller; RDY_EN is high once the blanking has ended |
+| `READY` | to the controller: the amplitude detector says the new tone is up |
+
+## Blocks
+
+| block | file | what it does |
+|---|---|---|
+| `xcp_pair` | `xschem/xcp_pair.sch` | the cross-coupled NMOS pair, 128u/0.13u a side |
+| `xc_couple` | `xschem/xc_couple.sch` | MIM cross-coupling and the gates' rppd bias from VBD |
+| `degen_bank` | `xschem/degen_bank.sch` | 5-bit MIM source degeneration, 1.0–4.5 pF |
+| `split_tail` | `xschem/split_tail.sch` | keep-alive, hold and boost sources a side |
+| `sel_switch` | `xschem/sel_switch.sch` | joins the selected drains to OUTP/OUTN (PMOS 64u, n-well on the tank) |
+| `pmos_load` | `xschem/pmos_load.sch` | the legs and the common-mode loop of one branch |
+| `bias_ref` | `xschem/bias_ref.sch` | the bias rails and VCMR |
+| `gate_drv` | `xschem/gate_drv.sch` | select and boost gates, the boost latch ended by READY |
+| `amp_det`, `comp5t` | `xschem/amp_det.sch`, `xschem/comp5t.sch` | detector, threshold and latched comparator |
+| `drv_inv` | `xschem/drv_inv.sch` | the driver's first stage |
+| `out_keep` | `xschem/out_keep.sch` | holds OUTP/OUTN at VCMR while no branch is selected |
+| `avelyn_core` | `spice/avelyn_core.spice`, `layout/avelyn_core.tcl` | what is drawn, both branches; the benches simulate its extraction |
+| `avelyn_osc` | `spice/avelyn_osc.spice` | the whole analog circuit (and `avelyn_wires.spice`, the estimated wire loads outside the core) |
+| `boost_ctrl` | `rtl/boost_ctrl.sv`, `flow/` | the controller (`doc/boost_ctrl.md`) and its OpenROAD flow (`flow/README.md`) |
+| model | `model/`, `benches/model.py` | the envelope model, its block runs and the phase-noise estimate |
+
+The leaf cells are netlisted by `make netlist` into `spice/` (committed, each saying it is
+generated). Where the design departs from the first plan, `doc/design-notes.md` says why, and
+`doc/layout.md` describes the drawn core.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command on this machine's image (not part of this
@@ -193,13 +224,15 @@ commit after it changes only documents and one pending reason's text.
 ## Files
 
 - `xschem/`, `spice/`: the circuit; `layout/`: the core's Magic script and its GDS and PNG
-  helper; `rtl/`: the controller.
+  helper; `rtl/`: the controller; `flow/`: its OpenROAD flow and bench.
 - `benches/`: plain ngspice decks and their post scripts. `tranbench.py` runs the transient
   benches with a noise seed sized from `.noise`, `stability.py` the loop-gain sweeps,
-  `startup.py` the power-up; `resonator.spice` is the bench resonator (BVD from `.param`
-  equations) and `wave.py` the waveform library.
+  `startup.py` the power-up, `model.py` the model's block runs; `resonator.spice` is the bench
+  resonator (BVD from `.param` equations) and `wave.py` the waveform library.
+- `model/`: the envelope model, the phase-noise estimate and the boost sweep.
 - `signoff/`: the configurations, the locked limits, the pending list.
-- `doc/`: the design notes, the review table (`design_review.rst`), the layout, the controller
-  and the bench resonator.
-- `tests/`: the controller's bench, the measurement code's tests, the planted faults
-  (`tests/faults/`) and the small decks the tests write into (`tests/cases/`).
+- `doc/`: the design notes, the review table (`design_review.rst`), the layout, the controller,
+  the bench resonator and the datasheet's generator (`datasheet.py`).
+- `tests/`: the controller's benches, the tests of the measurement code, the model, the flow's
+  bench and the datasheet, the planted faults (`tests/faults/`) and the small decks the tests
+  write into (`tests/cases/`).
