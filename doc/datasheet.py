@@ -72,9 +72,12 @@ def read_values(path, corners, rows):
         if len(line) != len(CSV_HEADER):
             raise DatasheetError(f"{path}:{line_number}: {len(line)} fields, not {len(CSV_HEADER)}")
         row, where, text, unit, netlist = line
-        corner = where.split(",")[0].strip()
+        # "typical", "typical sample 3" or "typical, 3sigma of 8 samples"
+        corner = re.split(r"[ ,]", where.strip())[0]
         if row not in rows:
             raise DatasheetError(f"{path}:{line_number}: row '{row}' is not in the configuration")
+        if row in rows and rows[row].get("figure", "").endswith(".area_um2"):
+            corner = "typical"  # a drawn cell's area: one value, no corner
         if corner not in corners:
             raise DatasheetError(f"{path}:{line_number}: '{where}' names no corner of the configuration")
         try:

@@ -15,10 +15,10 @@ spec.loader.exec_module(datasheet)
 
 HEADER = "row,where,value,unit,netlist\n"
 
-# amplitude: 8 samples at each corner, the least at slow_hot (224.5 mV)
+# amplitude: 8 samples at each corner, the least at slow_hot (224.5 mV), written as signoff writes them
 AMPLITUDE = {"typical": 263.3, "slow_hot": 224.5, "slow_cold": 231.0, "fast_cold": 270.2}
 GOOD = HEADER + "".join(
-    f'amplitude,"{corner}, sample {k}",{low + 1.5 * k},mV,schematic\n'
+    f'amplitude,{corner} sample {k},{low + 1.5 * k},mV,schematic\n'
     for corner, low in AMPLITUDE.items() for k in range(8)) + (
     "transition,typical,0.329,us,schematic\n"
     "transition,fast_cold,0.829,us,schematic\n"

@@ -43,85 +43,66 @@ time. `signoff/pending` lists what is not met or not built.
 
 ## Results
 
-Figures come from **run9**, `.ci/run` on a clean clone of commit 1ec1540 with an empty HOME
-(2026-12-20, 21:11–22:58), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal,
-55 ps step, four corners and 8 mismatch samples where a row has them. Every bench of the whole
-circuit simulates the drawn core's extraction (`make core-netlist`; each run folder's
-`cells.spice` holds it) with the schematics of the blocks outside the core and estimated wire
-loads between them. signoff labels these rows "schematic" because the blocks outside the core
-are schematics; the column below says "extracted" where the core is. The drawn core's own
-figures come from the same run's `signoff run signoff/avelyn_core.toml`.
+Figures come from **run11**, `.ci/run` on a clean clone of commit 607e8dd with an empty HOME
+(2026-12-21, 05:35–07:05), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
+step, four corners and 8 mismatch samples where a row has them. Every bench of the whole circuit
+simulates the drawn core's extraction (`make core-netlist`) with the schematics of the blocks
+outside the core and estimated wire loads between them; signoff labels these rows "schematic"
+because of those blocks, and the column below says "extraction". The full table, with every
+project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
+`make datasheet RUN=run11` from run11's values.
 
-Locked rows (the specification's):
+| row | limit | typical | worst corner | from | status |
+|---|---|---|---|---|---|
+| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.355 µs, slow_cold | extraction | met |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction | met |
+| enable to settled amplitude | ≤ 2 µs | 0.940 µs | 1.282 µs, fast_cold | extraction | met |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 260.4 mV | 225.8 mV, slow_hot | extraction | met |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction | met |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.935 mW | — | extraction | met |
+| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model | met |
+| model against one transistor transition | within 20% | 7.2% | 97.8%, fast_cold | model, extraction | unmet at fast_cold, pending |
+| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.355 µs, slow_cold | extraction | met (stretch) |
+| unwanted tone at settling (stretch) | ≥ 30 dB | 22.3 dB | 10.4 dB, fast_cold | extraction | unmet (stretch) |
+| core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | layout | drawn |
 
-| row | limit | typical | worst corner | status |
-|---|---|---|---|---|
-| transition after a data edge, worst of 4 edges | ≤ 1.5 µs | 0.329 µs | 0.829 µs, fast_cold | met, extracted |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.097 | — | met, extracted |
-| enable to settled amplitude | ≤ 2 µs | 0.944 µs | 1.346 µs, fast_cold | met, extracted |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 263.3 mV | 224.5 mV, slow_hot | met, extracted |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | met, extracted |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.944 mW | — | met, extracted |
-| phase noise at 1 MHz (model) | ≤ −125 dBc/Hz | not built | — | pending |
-| model against extraction | within 20% | not built | — | pending |
-| transition (stretch) | ≤ 1 µs | 0.329 µs | 0.829 µs, fast_cold | met (stretch) |
-| unwanted tone at the end of each transition (stretch) | ≥ 30 dB | 19.0 dB | 19.0 dB, typical (28.3 at slow_cold) | unmet (stretch) |
-| core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | drawn |
+Of the project's rows, all are met but two, which stand on the pending list with the model's
+error: the common-mode deviation over the boost (78 mV at typical, 107 mV at slow_cold against
+30 mV) and the detector's threshold offset (σ 3.3% against 1%). Among the met ones (run11):
 
-Project rows (pattern bench unless named), all on the extracted core but the threshold,
-driver and ring-down benches, which hold no core:
+| row | limit | typical | worst corner |
+|---|---|---|---|
+| A at boost end / A_hold, every boost, the cold start's included | 0.7 to 1.3 | 0.932–0.957 | 0.773 fast_cold, 1.19 slow_hot |
+| old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.5 mV / 1.10 | 2.5 mV typical / 1.13 fast_cold |
+| enable and A-to-B switch in each of 8 samples (amplitude bench) | ≤ 2 / ≤ 1.5 µs | 1.15 / 0.36 µs | 1.43 µs fast_cold / 0.54 µs slow_cold |
+| amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 256.9 mV | 221.9 mV, slow_hot |
+| OOK '1' from the edge, worst of two / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.22 µs | 1.18 µs fast_cold / 0.24 µs slow_cold |
+| comparator delay (threshold bench) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
+| controller: setup / hold slack at 32 MHz, slow and fast, 5% derate | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
+| controller: routed DRC, antenna, LVS, constraint warnings | 0 | 0 | 0 |
+| controller's area and own power (32 MHz, typical Liberty) | reported | 3204 µm², 67.4 µW | — |
 
-| row | limit | typical | worst corner | status |
-|---|---|---|---|---|
-| READY to boost off, worst edge | ≤ 30 ns | 0.49 ns | 0.75 ns, slow_hot | met |
-| A at boost end / A_hold | 0.7 to 1.3 | 1.08–1.14 | 1.41, fast_cold (0.955 slow_cold) | high end unmet, pending |
-| boosts ended by the cycle limit | 0 | 0 | 0 | met |
-| common-mode deviation over the boost | ≤ 30 mV | 83 mV | 113 mV, slow_cold | unmet, pending |
-| boost charge an edge | ≤ 0.6 nC | 0.355 nC | 0.527 nC, slow_hot | met |
-| driver's swing in every settled tone, loaded | ≥ 90% of VDD | 99.8% | 97.4%, slow_hot | met |
-| segments on the wrong tone | 0 | 0 | 0 | met |
-| least tail V_DS, hold and boost | ≥ 150 mV | 203 mV | 175 mV, fast_cold | met |
-| least load V_SD, hold and boost | ≥ 150 mV | 249 mV | 216 mV, slow_hot | met |
-| loss from the tank to OUTP/OUTN | ≤ 1 dB | 0.11 dB | 0.59 dB, slow_cold | met |
-| the pair's V_DS − V_DSsat (stability bench) | ≥ 100 mV | 310 mV | 186 mV, slow_hot | met |
-| common-mode loop phase margin (stability bench) | ≥ 45° | 55.7° | 52.5°, slow_cold | met |
-| power-up common-mode error (startup bench) | ≤ 20 mV | 0.34 mV | 0.70 mV, slow_cold | met |
-| amplitude, mean − 3σ of 8 samples (amplitude bench) | ≥ 200 mV | 258.6 mV | 220.9 mV, slow_hot | met |
-| enable in each of 8 samples (amplitude bench) | ≤ 2 µs | 1.074 µs | 1.478 µs, fast_cold | met |
-| tone A to tone B in each of 8 samples (amplitude bench) | ≤ 1.5 µs | 0.259 µs | 0.794 µs, fast_cold | met |
-| driver alone on 200 mV, loaded (driver bench) | ≥ 90% | 99.3% | 96.0%, slow_hot | met |
-| driver drift after power-up (driver bench) | ≤ 1 mV | 0.018 mV | 0.076 mV, slow_cold | met |
-| threshold against 0.78 × hold, mean ± 3σ (threshold bench, typical) | ±15% | −9.4% to +10.3% | — | met |
-| threshold offset σ (threshold bench, typical) | ≤ 1% | 3.3% | — | unmet, pending |
-| comparator delay (threshold bench) | ≤ 15 ns | 8.0 ns | 13.8 ns, slow_hot | met |
-| READY false or dropped (threshold bench) | 0 | 0 | 0 | met |
-| ring-down Q error / zero-step frequency error | ≤ 5% / ≤ 10 ppm | 1.655% / 2.06 ppm | (ideal part, typical only) | met |
-| controller's bench (tests/rtl) | 0 failed | 0 | — | met |
-| drawn core: bank at code 0 / code 31 (avelyn_core.toml) | ≤ 1.6 pF / ≥ 4.0 pF | 1.350 / 4.480 pF | 1.453 pF slow_hot / 4.156 pF fast_cold | met, extracted |
+At a data edge the blanking of 3 clocks lets the boost end within 0.93–1.19 of the hold
+amplitude at every corner, so the transitions take 0.21–0.36 µs. The cold start's boost ends
+lowest, at 0.77 of the hold amplitude at fast_cold, where rppd is low and with it the threshold,
+so the enable (1.28 µs) and an OOK '1' (1.18 µs) take longest there. Printed beside the rows:
+the seed at the boost's start, least edge, 55 mV at typical, 27 mV at the slow corners and 86 mV
+at fast_cold; the settling of the hold amplitude after a boost, a time constant of 0.21–0.58 µs
+(the fit printed no figure at slow_hot); the simulated
+tones at the 55 ps step, 905.3 and 906.9 MHz at typical, low by the step's own error
+(`doc/resonator.md`) and by the circuit's capacitance on the drains.
 
-The enable and transition of the amplitude bench count from the select edge less the
-controller's latency of three clocks, in each mismatch sample, so that a sample in which READY
-ends a boost too early shows as a missed row. Printed beside them (run9, pattern bench): the
-seed at the boost's start, least edge, 55.6 mV at typical, 27.6 mV at slow_hot and slow_cold and
-86.6 mV at fast_cold; the simulated tones at the 55 ps step, 905.2 and 906.8 MHz at typical, low
-by the step's own error (`doc/resonator.md`) and by the drawn core's capacitance on the drains.
+**make typical** ran to its end on commit f8c747e, whose circuit, controller and `prbs` deck are
+those of run11 (`make typical`, 2026-12-21, 04:37–06:55, beside the other runs of the work): the
+seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included (28.03 µs, on a
+rising edge of the clock, where the bench used to stop; design note 45); enable 0.943 µs, hold
+amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW over the
+pattern.
 
-The hold amplitude rests on three changes since the drawn core's first sign-off run
-(`doc/design-notes.md`, notes 38 and 39): the hold reference's diode is a stack of sixteen tail
-fingers, which cut the samples' spread from 7% to about 1.2% (σ 3.1 mV at typical); the select
-switch's PMOS is twice as wide and sits at the branch's foot, which holds 14 mV more at
-slow_hot; and 4% more hold current. The threshold is centred at 0.78 of the hold amplitude
-(note 40), so the boost ends at 1.24 of it at slow_hot.
-
-Open: at fast_cold the wider switches' larger overlap seed (87–105 mV) lets the tone overshoot
-to 1.41 of the hold amplitude in the blanking of 4 clocks, before READY may end the boost, so
-the transitions there take 0.73–0.83 µs (met) and the boost-end row's high end is missed
-(`signoff/pending`, design note 41); the common-mode deviation over the boost (cm_step) and
-the threshold's offset stay open as before.
-
-The unwanted tone is fitted in 0.4 µs from the moment the new tone settles. With the fast
-transition at typical (0.33 µs) the old tank still rings in that window, 19 dB down at two of
-its four edges; at the other corners it is 28–47 dB down. It is a stretch row and gates nothing.
+The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
+signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, on the tree before
+out_keep): 1.137–1.259 µs, boost end 0.73–0.80 of the hold amplitude. The crossed corners are
+in `doc/design-notes.md`: nothing stopped working.
 
 ## Use
 
@@ -131,22 +112,22 @@ the IHP kit under `$PDK_ROOT` (`/opt/pdk` by default) and the sign-off command `
 Python parts need numpy, and the datasheet's plots matplotlib, both from Debian's packages:
 
     apt-get install python3-numpy python3-matplotlib
-    make typical      # the main job: about two hours on one core
+    make typical      # the main job
     make test         # every test and the whole sign-off, as CI runs it
 
 `make typical` builds the controller's co-simulation image and the drawn core's extraction,
-then runs the whole circuit at 27 °C and 1.2 V with 12 bits of pseudo-random data at 250 kb/s.
-It prints each edge's transition time, the amplitude at hold, the boost's end and the supply
-current. `make test` ends with the sign-off's verdict and prints the pending list.
+then runs the whole circuit at 27 °C and 1.2 V with 12 bits of pseudo-random data at 250 kb/s,
+about two hours on one idle core. It prints each edge's transition time, the amplitude at hold,
+the boost's end and the supply current. `make test` ends with the sign-off's verdict and prints the pending list.
 
 | target | what it prints | time here |
 |---|---|---|
-| `make typical` | every edge's transition, amplitude, boost end, seed, power | about 2 h, one core |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | see CI below |
-| `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | 6 min, one core |
-| `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | 4 min |
-| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | 11–15 min, one core |
-| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3 min |
+| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 18 min beside other runs (Results) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 90 min on 8 cores (run11) |
+| `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
+| `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
+| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 12 min, one core (run11) |
+| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3 min (run11) |
 | `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run | seconds |
 | `make bench BENCH=x [CORNER=x]` | one sign-off bench at one corner | 1–30 min |
 | `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
@@ -198,28 +179,44 @@ repository; the project needs it). `signoff run signoff/avelyn.toml` judges ever
 locked limits file `signoff/avelyn.limits.toml` (an unchanged copy of the specification's) and
 the project's own rows; `signoff run signoff/avelyn_core.toml` judges the drawn core. The last
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
-is on the pending list `signoff/pending`, which CI prints.
+is on the pending list `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it uses,
+runs `make test` and prints the pending list and its own time.
 
-CI (`.ci/run`) installs what it uses and runs `make test`, then prints `signoff/pending` and its
-own time.
+**run11** (above): `make core` SIGNOFF PASS. In `signoff run signoff/avelyn.toml` the rows ended
+OPEN, their three failures exactly the pending list's rows, and the faults check failed: the
+boost mirror at half width stopped the model's cold start, whose unsettled enable printed no
+figure, so signoff saw no row go from pass to fail (design note 49), and the verdict was SIGNOFF
+FAIL. Commit 97226ef makes an unsettled model enable read as its window's start, a lower bound,
+as the amplitude bench reads an unsettled tone. A `signoff run signoff/avelyn.toml --only faults`
+on a clean clone of that commit (FAULTS-RESULT) is the check that stands in for a whole run, which
+did not fit in the time left; CI runs the whole of it on the submitted commit.
+`signoff run --release` was not run: it needs a whole run and the pending list is not empty.
 
-**run9**, `.ci/run` on a clean clone of commit 1ec1540 with an empty HOME (21:11–22:58 on this
-8-core machine, which also ran scratch simulations for part of that time): `make core` ended
-SIGNOFF PASS and `signoff run signoff/avelyn.toml` SIGNOFF FAIL, because three rows on the
-pending list were met (amplitude, amplitude_3sigma, boost_charge) and signoff asks for a met
-row to be taken off the list; every row that failed was on it. The commit after it takes those
-three rows off, so the list names exactly run9's failed rows, and otherwise changes only
-documents. The sign-off's spec benches took 96 minutes of wall time (5780 s) in run9, against
-69 in run8 with the machine to itself.
+### CI's time
 
-**run10**, `.ci/run` on a clean clone of that commit (f1a26f9) with an empty HOME (22:59–00:31):
-`make core` SIGNOFF PASS, `signoff run signoff/avelyn.toml` SIGNOFF OPEN with the same figures as
-run9; `make test` took 90 minutes. Its spec benches took 83 minutes of wall time (4970 s) and, by
-the run folders' file times, about 644 core-minutes (the amplitude samples 404, the pattern 171
-for four corners, the boost bench 31, the stability bench 28, the threshold samples 7), over the
-600 budgeted; two scratch pattern runs shared the machine for its first quarter hour, which
-lengthens every run's file times, and the amplitude samples took 18% longer than in run8. The
-commit after it changes only documents and one pending reason's text.
+run11's `.ci/run` took 90 minutes of CI's 120: the tests, the core and its extraction about 5,
+the sign-off's rows 77 (4606 s), its faults 13 (754 s). The machine also ran `make typical` on
+one more process for the whole of it and a model run for 15 minutes, so the figures below are
+somewhat long. Core-minutes of each bench, from its run folders' file times:
+
+| bench | runs | simulated a run | core-minutes |
+|---|---|---|---|
+| amplitude (8 samples, 4 corners) | 32 | 4.5 µs | 265 |
+| pattern | 4 | 17.04 µs | 171 |
+| model (block runs and one 4 µs transition) | 4 | — | 48 |
+| ook | 4 | 6 µs | 46 |
+| stability | 4 | AC | 33 |
+| boost (typical) | 1 | 4 + 6 µs | 21 |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 8 |
+| flow, driver, startup, ringdown, rtl | 11 | — | 6 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 36 |
+
+The 75-minute target of this work was missed by about 15 minutes, and the specification's aim
+of 30 minutes by three times. The whole circuit costs about 100 s of CPU per simulated µs, so
+the locked rows alone (amplitude with 8 samples at four corners and four pattern corners, 436 of
+the 632 core-minutes) fill eight cores for about 55 minutes before any other bench runs; the
+windows are already sized from the measured settling (design note 46). A run within 30 minutes
+needs about 240 core-minutes.
 
 ## Files
 

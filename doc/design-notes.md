@@ -656,6 +656,17 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   platform's run_lvs.py on the same GDS and CDL (match; a net swapped in the CDL gave
   "Netlists don't match").
 
+## 49. The model's planted fault gave no figure instead of a failing one
+- **Failed:** run11's faults check: with the boost mirror at half width the model bench at
+  slow_hot printed no `t_enable_model_us`, so the bench exited with a missing figure and signoff
+  counted no row going from pass to fail. A run on a scratch copy before had printed 6.61 µs.
+- **Cause:** the halved boost no longer reached the threshold before the cycle limit, and the
+  model's cold start, growing at hold from the noise, was still outside its band in the final
+  window of its 8 µs, where the settling reads NaN.
+- **Fix:** an enable that has not settled in the model's window reads as the window's start
+  (7.5 µs), a lower bound, with a printed note, as the amplitude bench reads a tone that has not
+  settled. The clean design's enable settles at every corner and is unchanged.
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
