@@ -87,6 +87,11 @@ def mean_between(t, x, t0, t1) -> float:
 
 # BLOCK RUNS
 
+def phasor(t, x, f_hz, tu):
+    """The complex amplitude of x at f_hz over the sample times tu (whole cycles)."""
+    return 2 * np.mean(np.interp(tu, t, x) * np.exp(-2j * math.pi * f_hz * tu))
+
+
 def admittance_windows(t, v, i_in, f_hz, t0, t1, out=None):
     """Amplitude and admittance I/V over consecutive windows of whole drive cycles in [t0, t1].
 
@@ -99,14 +104,13 @@ def admittance_windows(t, v, i_in, f_hz, t0, t1, out=None):
     start = t0
     while start + span <= t1:
         tu = start + step * np.arange(WINDOW_CYCLES * POINTS_A_CYCLE)
-        phasor = np.exp(-2j * math.pi * f_hz * tu)
-        vp = 2 * np.mean(np.interp(tu, t, v) * phasor)
-        ip = 2 * np.mean(np.interp(tu, t, i_in) * phasor)
+        vp = phasor(t, v, f_hz, tu)
+        ip = phasor(t, i_in, f_hz, tu)
         if abs(vp) > 2e-3:
             amps.append(abs(vp))
             ys.append(ip / vp)
             if out is not None:
-                ratios.append(abs(2 * np.mean(np.interp(tu, t, out) * phasor)) / abs(vp))
+                ratios.append(abs(phasor(t, out, f_hz, tu)) / abs(vp))
         start += span
     if out is not None:
         return np.array(amps), np.array(ys), np.array(ratios)
@@ -210,10 +214,9 @@ def recovery_windows(t, v, i_in, out, f_hz, t_off, t_stop):
     start = t_off
     while start + span <= t_stop:
         tu = start + step * np.arange(RECOVERY_CYCLES * POINTS_A_CYCLE)
-        phasor = np.exp(-2j * math.pi * f_hz * tu)
-        vp = 2 * np.mean(np.interp(tu, t, v) * phasor)
-        ip = 2 * np.mean(np.interp(tu, t, i_in) * phasor)
-        op = 2 * np.mean(np.interp(tu, t, out) * phasor)
+        vp = phasor(t, v, f_hz, tu)
+        ip = phasor(t, i_in, f_hz, tu)
+        op = phasor(t, out, f_hz, tu)
         rows.append((abs(vp), ip / vp, abs(op) / abs(vp), start + 0.5 * span - t_off))
         start += span
     if len(rows) < 2:

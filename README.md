@@ -88,16 +88,16 @@ lowest, at 0.77 of the hold amplitude at fast_cold, where rppd is low and with i
 so the enable (1.28 µs) and an OOK '1' (1.18 µs) take longest there. Printed beside the rows:
 the seed at the boost's start, least edge, 55 mV at typical, 27 mV at the slow corners and 86 mV
 at fast_cold; the settling of the hold amplitude after a boost, a time constant of 0.21–0.58 µs
-(the fit printed no figure at slow_hot); the simulated
-tones at the 55 ps step, 905.3 and 906.9 MHz at typical, low by the step's own error
-(`doc/resonator.md`) and by the circuit's capacitance on the drains.
+(the fit printed no figure at slow_hot); the simulated tones at the 55 ps step, 905.3 and
+906.9 MHz at typical, low by the step's own error (`doc/resonator.md`) and by the circuit's
+capacitance on the drains.
 
 **make typical** ran to its end on commit f8c747e, whose circuit, controller and `prbs` deck are
 those of run11 (`make typical`, 2026-12-21, 04:37–06:55, beside the other runs of the work): the
 seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included (28.03 µs, on a
 rising edge of the clock, where the bench used to stop; design note 45); enable 0.943 µs, hold
-amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW over the
-pattern.
+amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW from its first to its
+fourth edge.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, on the tree before
