@@ -188,8 +188,12 @@ boost mirror at half width stopped the model's cold start, whose unsettled enabl
 figure, so signoff saw no row go from pass to fail (design note 49), and the verdict was SIGNOFF
 FAIL. Commit 97226ef makes an unsettled model enable read as its window's start, a lower bound,
 as the amplitude bench reads an unsettled tone. A `signoff run signoff/avelyn.toml --only faults`
-on a clean clone of that commit (FAULTS-RESULT) is the check that stands in for a whole run, which
-did not fit in the time left; CI runs the whole of it on the submitted commit.
+on a clean clone of that commit (2026-12-21, 07:07–07:42) stands in for a whole run, which did
+not fit in the time left: every planted fault's run gave a failing figure (the model's
+`model_enable` 7.5 µs against 2 µs at slow_hot, the loop gain −0.58 to −3.05 dB, 14386 failed
+checks of the controller's bench, 2 constraint warnings of the flow), but its clean baseline, a
+whole rows run on two cores, was stopped unfinished, so no faults verdict was printed. CI runs
+the whole sign-off on the submitted commit.
 `signoff run --release` was not run: it needs a whole run and the pending list is not empty.
 
 ### CI's time
