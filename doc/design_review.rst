@@ -329,8 +329,7 @@ Review of the drawn core and of the remaining plan
      - high
      - no clock added to the OOK path (the '1' takes the enable's path); the blanking of 3 clocks
      - ``ook_one`` and ``ook_zero`` at every corner, worst 1.175 µs at fast_cold (run11): met; the
-       '1' with 8 mismatch samples at fast_cold once, outside CI, before out_keep: 1.137–1.259 µs
-       (README)
+       '1' with 8 mismatch samples at fast_cold once, outside CI: 1.044–1.276 µs (README)
    * - R42
      - an exponential τ alone cannot model the transition within 20%
      - high

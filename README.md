@@ -100,8 +100,9 @@ amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.
 fourth edge.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
-signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, on the tree before
-out_keep): 1.137–1.259 µs, boost end 0.73–0.80 of the hold amplitude. The crossed corners are
+signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
+3202016): each '1' settled within 1.044–1.276 µs (worst sample 7, limit 1.5 µs), its boost ended
+at 0.726–0.826 of the hold amplitude, and no boost ended by the limit. The crossed corners are
 in `doc/design-notes.md`: nothing stopped working.
 
 ## Use
