@@ -68,5 +68,15 @@ test: check-netlist test-rtl test-wave test-datasheet core signoff test-flow
 signoff: rtl core-netlist
 	$(SIGNOFF) run $(CONFIG)
 
-corners:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
+# the 12-bit pattern of make typical at the four corners, each run on a core of its own (JOBS);
+# MISMATCH=1 gives each corner SAMPLES mismatch samples (2: eight runs for eight cores)
+SAMPLES ?= 2
+JOBS    ?= 8
+comma   := ,
+corners: rtl core-netlist
+	@case "$(MISMATCH)" in ''|0|1) ;; *) echo "make: MISMATCH is 1 or 0 (got '$(MISMATCH)')" >&2; exit 2;; esac
+	@mkdir -p build/signoff
+	{ $(SIGNOFF) sim $(CONFIG) prbs --corner $(subst $(eval) ,$(comma),$(strip $(CORNERS))) \
+	  $(if $(filter 1,$(MISMATCH)),--samples $(SAMPLES)) -j $(JOBS) --out build/signoff/corners; \
+	  echo $$? > build/signoff/corners.status; } 2>&1 | tee build/signoff/corners.log; \
+	  exit $$(cat build/signoff/corners.status)

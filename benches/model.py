@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import tranbench as tb  # noqa: E402  (compose, run, seed and operating-point check)
+from tranbench import fill, params_line, pwl  # noqa: E402  (the decks' @MARK@ fillers)
 import wave as wv  # noqa: E402
 from model import envelope as env  # noqa: E402
 from model import noise as pn  # noqa: E402
@@ -32,24 +33,16 @@ RECOVERY_CYCLES = 4
 STEP_S = 55e-12           # the decks' largest time step (tran 55p ... 55p), which sets every step here
 
 # EDGE
-T_SELECT_S = 2e-6         # SEL_B rises in the transistor run
+T_SELECT_S = 0.6e-6       # SEL_B rises in the transistor run, 0.43 us after the pump (PUMP_*) ends
 DATA_PHASE = 0.5          # the data edge half a clock after a clock edge
 SETTLE_AFTER_S = 2e-6     # the run ends this long after SEL_B
 SEED_WINDOW_S = (3e-9, 20e-9)   # after SEL_A falls
+PUMP_START_S = 20e-9      # the seed and edge runs pump tank A up to its hold amplitude from here
+PUMP_S = 150e-9           # for this long (under half the tank's 2Q/w of 0.34 us)
+PUMP_REST_S = 40e-9       # then rings at hold this long before B is selected
+SEED_TANK_TOLERANCE = 0.03  # tank A within 3% of the hold amplitude, else one rerun
 ENABLE_END_S = 8e-6       # the model's cold start runs this long after EN (a slow one settles too)
 FINAL_WINDOW_S = 0.5e-6   # final-amplitude window of the settling (benches/wave.py's settle_time)
-
-
-def params_line(**values) -> str:
-    return ".param " + " ".join(f"{k}={v:.9g}" for k, v in values.items())
-
-
-def fill(deck: str, params: str, **marks) -> str:
-    for mark, text in {"PARAMS": params, **marks}.items():
-        if len(re.findall(rf"@{mark}@", deck)) < 1:
-            sys.exit(f"model: the deck has no @{mark}@")
-        deck = deck.replace(f"@{mark}@", text)
-    return deck
 
 
 def simulated_frequency(f_hz: float) -> float:
@@ -60,11 +53,6 @@ def simulated_frequency(f_hz: float) -> float:
     drive at that frequency, so the core and C_0 are seen at the tank's own frequency.
     """
     return math.atan(math.pi * f_hz * STEP_S) / (math.pi * STEP_S)
-
-
-def pwl(points) -> str:
-    # B-source pwl() goes on past its last point with its last slope: the callers end on a flat part
-    return "pwl(time, " + ", ".join(f"{t:.9g}, {v:.6g}" for t, v in points) + ")"
 
 
 def crossing(t, x, t_from=0.0, rising=True) -> float:
@@ -225,26 +213,42 @@ def recovery_windows(t, v, i_in, out, f_hz, t_off, t_stop):
     return a, y, k, since
 
 
+def pump(resonator, a_v, c_core_f, t_end):
+    """A sine current that rings a tank up to a_v over PUMP_S: its tone and pwl() amplitude.
+
+    V grows as I t / (2 C), C half the pads' susceptance slope (Resonator.pump_capacitance)."""
+    f = pn.oscillation_frequency(resonator, c_core_f)
+    i_pump = 2 * a_v * resonator.pump_capacitance(f, c_core_f) / PUMP_S
+    t0, t1 = PUMP_START_S, PUMP_START_S + PUMP_S
+    return f, pwl([(0, 0), (t0, 0), (t0 + 2e-9, i_pump), (t1, i_pump), (t1 + 2e-9, 0), (t_end + 1e-6, 0)])
+
+
 def seed_run(rundir, resonator_a, a_hold, c_core_f):
-    """Resonator B's amplitude after the overlap, tank A at a_hold: its motional current as a source."""
-    t_sel = 120e-9
+    """Resonator B's amplitude after the overlap, from resonator A rung up to its hold amplitude."""
+    t_sel = PUMP_START_S + PUMP_S + PUMP_REST_S
     t_release = t_sel + env.CLOCK_S
-    # tone A as it rings with the core beside C_0, 1.6 MHz from resonator B's own
-    f_a = pn.oscillation_frequency(resonator_a, c_core_f)
-    i_motional = a_hold * 2 * math.pi * f_a * (resonator_a.c_0_f + c_core_f)
-    params = params_line(f_drive=simulated_frequency(f_a), c_0=resonator_a.c_0_f,
-                         t_sel=t_sel, tck=env.CLOCK_S)
-    deck = fill(tb.compose(tb.ROOT / "benches/model_seed.spice"), params,
-                TSTOP=f"{(t_release + SEED_WINDOW_S[1] + 5e-9) * 1e9:.3f}n",
-                AMPLITUDE=pwl([(0, 0), (40e-9, i_motional), (t_release + 1e-6, i_motional)]))
-    log = tb.run(deck, "model_seed", rundir)
-    tb.check_operating_point(log, "model_seed", transient=True)
-    d = wv.read_raw(rundir / "model_seed.raw")
-    f = simulated_frequency(f_a)
-    before = envelope_mean(d["time"], d["ra_p"] - d["ra_n"], f, t_sel - 30e-9, t_sel - 5e-9)
-    seed = envelope_mean(d["time"], d["rb_p"] - d["rb_n"], f, t_release + SEED_WINDOW_S[0],
-                         t_release + SEED_WINDOW_S[1])
-    return seed, before
+    t_stop = t_release + SEED_WINDOW_S[1] + 5e-9
+    seed = tank_a = float("nan")
+    a_pump = a_hold
+    for _ in range(2):
+        f_a, amplitude = pump(resonator_a, a_pump, c_core_f, t_stop)
+        params = params_line(f_drive=simulated_frequency(f_a), t_sel=t_sel, tck=env.CLOCK_S)
+        deck = fill(tb.compose(tb.ROOT / "benches/model_seed.spice"), params,
+                    TSTOP=f"{t_stop * 1e9:.3f}n", AMPLITUDE=amplitude)
+        log = tb.run(deck, "model_seed", rundir)
+        tb.check_operating_point(log, "model_seed", transient=True)
+        d = wv.read_raw(rundir / "model_seed.raw")
+        f = simulated_frequency(f_a)
+        tank_a = envelope_mean(d["time"], d["ra_p"] - d["ra_n"], f, t_sel - 20e-9, t_sel - 5e-9)
+        seed = envelope_mean(d["time"], d["rb_p"] - d["rb_n"], f, t_release + SEED_WINDOW_S[0],
+                             t_release + SEED_WINDOW_S[1])
+        if abs(tank_a / a_hold - 1) < SEED_TANK_TOLERANCE:
+            break
+        a_pump *= a_hold / tank_a  # the pads' amplitude is linear in the pump's current
+    if not abs(tank_a / a_hold - 1) < 2 * SEED_TANK_TOLERANCE:
+        sys.exit(f"model: the seed run's tank A reached {tank_a * 1e3:.1f} mV against {a_hold * 1e3:.1f} mV")
+    # the overlap couples B to A through two on switches: the seed is linear in A's amplitude
+    return seed * a_hold / tank_a, tank_a
 
 
 def envelope_mean(t, v, f_hz, t0, t1) -> float:
@@ -268,14 +272,16 @@ def noise_run(rundir, f_tone):
     return found
 
 
-def edge_run(rundir, t_data, sigma):
+def edge_run(rundir, t_data, sigma, resonator_a, a_hold, c_core_f):
     t_end = T_SELECT_S + SETTLE_AFTER_S
+    f_a, amplitude = pump(resonator_a, a_hold, c_core_f, t_end)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     tb.write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
     tb.write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
-    params = params_line(te=T_SELECT_S, tck=env.CLOCK_S, tr=0.1e-9, blank=env.BLANK)
+    params = params_line(te=T_SELECT_S, tck=env.CLOCK_S, tr=0.1e-9, blank=env.BLANK,
+                         f_drive=simulated_frequency(f_a))
     deck = fill(tb.compose(tb.ROOT / "benches/model_edge.spice"), params,
-                TSTOP=f"{t_end * 1e6:.4f}u")
+                TSTOP=f"{t_end * 1e6:.4f}u", AMPLITUDE=amplitude)
     log = tb.run(deck, "model_edge", rundir)
     tb.check_operating_point(log, "model_edge", transient=True)
     d = wv.read_raw(rundir / "model_edge.raw")
@@ -284,12 +290,17 @@ def edge_run(rundir, t_data, sigma):
     f = wv.tone_freq(t, vo, t[-1] - 0.5e-6, t[-1])
     te, ae = wv.envelope(t, vo, f)
     settle, final = wv.settle_time(te, ae, t_data, t[-1])
+    before = envelope_mean(t, vo, simulated_frequency(f_a), T_SELECT_S - 100e-9, T_SELECT_S - 60e-9)
+    after = te >= t_data - 0.2e-6
+    np.savetxt(rundir / "transistor_envelope.txt", np.column_stack([(te[after] - t_data) * 1e9, ae[after] * 1e3]),
+               fmt="%.4f", header="the transistors' edge (model_edge), written by benches/model.py: time from the "
+               "data edge (ns), OUTP - OUTN amplitude (mV)")
     vdd = float(tb.env("SIGNOFF_VDD"))
     t_boost_off = crossing(t, d["xdut.xl.bb"] - vdd / 2, T_SELECT_S + env.CLOCK_S + 2e-9, rising=False)
     t_boost_on = crossing(t, d["xdut.xl.bb"] - vdd / 2, T_SELECT_S, rising=True)
     tr_env, ar_env = wv.envelope(t, d["rb_p"] - d["rb_n"], f)
     seed_tr = float(np.interp(t_boost_on, tr_env, ar_env)) if math.isfinite(t_boost_on) else float("nan")
-    return dict(settle_s=settle, final_v=final, f_hz=f, boost_on_s=t_boost_on - t_data,
+    return dict(settle_s=settle, final_v=final, f_hz=f, out_a_v=before, boost_on_s=t_boost_on - t_data,
                 boost_off_s=t_boost_off - t_data, seed_v=seed_tr)
 
 
@@ -391,11 +402,12 @@ def main() -> None:
         figs.say(name, value, fmt)
 
     # one transistor transition: the extracted core
-    tr = edge_run(rundir, t_data, sigma)
+    tr = edge_run(rundir, t_data, sigma, tones["a"], a_hold, design["c_core_hold_f"])
     figs.say("t_transistor_us", tr["settle_s"] * 1e6, "{:.4f}")
     figs.say("boost_transistor_ns", (tr["boost_off_s"] - tr["boost_on_s"]) * 1e9, "{:.1f}")
     figs.say("seed_transistor_mv", tr["seed_v"] * 1e3, "{:.2f}")
     figs.say("a_final_transistor_mv", tr["final_v"] * 1e3, "{:.1f}")
+    figs.say("out_a_before_edge_transistor_mv", tr["out_a_v"] * 1e3, "{:.1f}")
     figs.say("f_tone_b_mhz", tr["f_hz"] / 1e6, "{:.2f}")
     if math.isfinite(tr["settle_s"]) and math.isfinite(model.settle_s):
         figs.say("t_error_pct", 100 * abs(model.settle_s - tr["settle_s"]) / tr["settle_s"], "{:.1f}")

@@ -13,15 +13,16 @@ XRRDY ready ready_c vddl 0 ctrl_rx
 XRB rb_p rb_n resonator_b
 
 * TANK A
-* The motional branch as a sine current beside C_0: over the overlap's few tens of ns a Q = 983
-* tank's motional current does not change, while its pads' voltage falls as B's pads load them.
-* The current rises over 40 ns, so the pads take no offset and the load's loop follows it.
-C0A ra_p ra_n {c_0}
-BMA ra_p ra_n I = sin(2*pi*f_drive*time) * @AMPLITUDE@
+* Resonator A itself, pumped up to the hold amplitude by a sine current that stops before the
+* overlap: during the overlap B's pads load A through two on switches, and A's motional current
+* falls within the clock (a current source in its place held A's pads and gave 14-31% more seed)
+XRA ra_p ra_n resonator_a
+BPUMP ra_p ra_n I = sin(2*pi*f_drive*time) * @AMPLITUDE@
 
 * CONTROLLER OUTPUTS
-* A at hold; B selected at t_sel and A dropped one clock later, as in the overlap clock; ARM
-* stays low, so the seed is read from B's drains before any hold growth adds to it
+* A at hold from the start; B selected at t_sel and A dropped one clock later, as in the
+* overlap clock; ARM stays low, so the seed is read from B's drains before any hold growth adds
+* to it
 VSELA sel_a_c 0 pwl(0 {vdd} 't_sel+tck' {vdd} 't_sel+tck+0.1n' 0)
 VSELB sel_b_c 0 pwl(0 0 t_sel 0 't_sel+0.1n' {vdd})
 VARM arm_c 0 0

@@ -23,16 +23,16 @@ VLO lo 0 0
 VCLK clk_s 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
 VRST rst_n_s 0 pwl(0 0 50n 0 '50n+tr' {vdd})
 VEN en_s 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
-* edge k at t1 + (k-1) tb + k tph (t1 = 3 us): four phases of the clock, the fourth on a rising
+* edge k at t1 + (k-1) tb + k tph (t1 = 2.5 us): four phases of the clock, the fourth on a rising
 * edge
 * DATA as a B-source: its edges set no breakpoints. As a PWL source, an edge at a clock edge
 * put two breakpoints one rounding step apart (7 tb + 4 tph against 897 clock periods), and
 * ngspice's step of a tenth of their gap did not advance time: "timestep too small" at the
 * edge (doc/design-notes.md, note 45). The 1 ns ramp is still taken in 55 ps steps. A flat last
 * point, as pwl() extrapolates its last slope.
-BDATA data_s 0 V = {vdd}*pwl(time, 0,0, 3.0078125u,0, 3.0088125u,1, 7.015625u,1,
-+ 7.016625u,0, 11.0234375u,0, 11.0244375u,1, 15.03125u,1,
-+ 15.03225u,0, 20u,0)
+BDATA data_s 0 V = {vdd}*pwl(time, 0,0, 2.5078125u,0, 2.5088125u,1, 6.515625u,1,
++ 6.516625u,0, 10.5234375u,0, 10.5244375u,1, 14.53125u,1,
++ 14.53225u,0, 20u,0)
 
 XSCLK clk_s clk clk_c vddl 0 ctrl_src
 XSRST rst_n_s rst_n rst_n_c vddl 0 ctrl_src
@@ -63,7 +63,7 @@ XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 + v(xdut.xl.xc.xta_hp) v(xdut.xl.xc.xta_hn) v(xdut.xl.xc.xta_bp) v(xdut.xl.xc.xta_bn)
 + v(xdut.xl.xc.xtb_hp) v(xdut.xl.xc.xtb_hn) v(xdut.xl.xc.xtb_bp) v(xdut.xl.xc.xtb_bn)
 + i(vdd)
-.tran 55p 17.04u 0 55p
+.tran 55p 16.14u 0 55p
 .control
 run
 set filetype=binary

@@ -4,12 +4,14 @@
 Every degeneration code 0..31, both branches, hold and boost bias: 128 loop-gain sweeps by
 Middlebrook's double injection (see the deck's header), 1 kHz to 100 MHz, 10 points a decade.
 Prints loop_gain_max_db (the largest over all of them), the worst case's code, branch and bias,
-the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz).
+the largest at each bias, and plateau_c31_db (branch A, hold, code 31, at 30 MHz); writes the
+curves of codes 0, 17 and 31 to curves.txt.
 
 The boost bias is reached as in the product (see the deck's header): for each branch a first
-run of the deck is a 600 ns transient from the hold bias with ARM rising (the load's common-mode
+run of the deck is a 400 ns transient from the hold bias with ARM rising (the load's common-mode
 loop settles in it); every node's final voltage becomes a .nodeset for that branch's
-boost-bias sweeps, which run in a deck of their own (the hold-bias sweeps, whose operating point is unique, run without it).
+boost-bias sweeps, which run in a deck of their own; the hold-bias sweeps, whose operating point
+is unique, start from the transient's first point (that operating point), which only speeds it.
 With CODE=N in the environment only that code runs, and each curve is printed as a table
 (make stability CODE=17).
 """
@@ -29,11 +31,11 @@ TRAN = """alterparam code={code}
 alterparam sela={sela}
 alterparam selb={selb}
 reset
-tran 0.5n 600n
+tran 0.5n 400n
 set filetype=binary
 write bias_{bl}.raw
 """
-VARM_RAMP = "VARM arm_c 0 pwl(0 0 10n {vdd} 600n {vdd})"
+VARM_RAMP = "VARM arm_c 0 pwl(0 0 10n {vdd} 400n {vdd})"
 
 RUN = """alterparam code={code}
 alterparam sela={sela}
@@ -103,6 +105,8 @@ alter @v.xdut.xl{br}.vprb[acmag]=0
 # (layout/parallel_fingers.py): XM1 of xcp_pair is R?_P, GP?, ?_SP
 PAIR = "xr{bl}_{side}__g{side}{bl}__{bl}_s{side}"
 
+CURVE_CODES = (0, 17, 31)  # the datasheet's loop gain against frequency
+
 TABLE = """let tph = 180/pi*cph(t)
 print frequency tdb tph > curve_{code}_{bl}_{bias}.txt
 echo "CURVE {code} {bl} {bias}"
@@ -135,11 +139,13 @@ def main() -> None:
         nodes = [k for k in d if k != "time" and not k.startswith("i(") and "#" not in k]
         if f"xdut.b{bl}" not in nodes:
             sys.exit(f"stability: the bias transient of branch {bl} saved no boost gate")
-        sets = [f"v({k})={float(np.asarray(d[k])[-1]):.9g}" for k in nodes]
-        nodeset = "\n".join(".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6))
-        # 2. that branch's sweeps: at hold bias (ARM low: one operating point, found from a
-        # zero start as always) and at boost bias from the state the transient left
-        for bias, armv, sets_here in (("hold", 0, ""), ("boost", 1, nodeset)):
+        def nodeset(k):
+            sets = [f"v({n})={float(np.asarray(d[n])[k]):.9g}" for n in nodes]
+            return "\n".join(".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6))
+        # 2. that branch's sweeps: at hold bias (ARM low: its one operating point, started from
+        # the transient's first point, which is that operating point) and at boost bias from the
+        # state the transient left
+        for bias, armv, sets_here in (("hold", 0, nodeset(0)), ("boost", 1, nodeset(-1))):
             runs = [CMRUN.format(code=20, armv=armv, **sel)] + \
                 [CMBRANCH.format(bl=bl, bias=bias, br=br) for br in "ab"]
             for k, code in enumerate(codes):
@@ -148,7 +154,8 @@ def main() -> None:
                     code=code, b=bl.upper(), bl=bl, bias=bias, armv=armv,
                     pair1=PAIR.format(bl=bl, side="p"), pair2=PAIR.format(bl=bl, side="n"),
                     prev=f"ac{2 * k + 3}", **sel,
-                    table=TABLE.format(code=code, bl=bl, bias=bias) if only is not None else ""))
+                    table=TABLE.format(code=code, bl=bl, bias=bias)
+                    if only is not None or code in CURVE_CODES else ""))
             deck = re.sub(r"^@NODESET@$", lambda _: sets_here, deck0, flags=re.M)
             deck = re.sub(r"^@RUNS@$", lambda _: "".join(runs), deck, flags=re.M)
             log += tb.run(deck, f"stability_{bl}_{bias}", rundir)
@@ -195,17 +202,18 @@ def main() -> None:
         print(f"cm_ugf_{state}_min_mhz = {min(c[3] for c in sel) / 1e6:.3g}")
         print(f"cm_gain_dc_{state}_min_db = {min(c[5] for c in sel):.1f}")
     print(f"cm_pm_min_deg = {min(180 + c[4] for c in cml):.1f}")
-    if only is not None:
-        # the curves, for make stability CODE=N (the tool keeps only figures on its output)
-        text = []
-        for code, bl, bias, val in res:
+    # the curves of CURVE_CODES (the datasheet's plot), or of CODE=N for make stability; the
+    # tool keeps only figures on its output
+    text = []
+    for code, bl, bias, val in res:
+        if only is not None or code in CURVE_CODES:
             text.append(f"# code {code}, branch {bl.upper()}, {bias} bias: largest {val:.2f} dB")
             text.append("# frequency (Hz)   loop gain (dB)   phase (deg)")
             for line in (rundir / f"curve_{code}_{bl}_{bias}.txt").read_text().splitlines():
                 f = line.split()
                 if len(f) == 4 and f[0].isdigit():
                     text.append(f"{float(f[1]):12.4g} {float(f[2]):10.2f} {float(f[3]):10.1f}")
-        (rundir / "curves.txt").write_text("\n".join(text) + "\n")
+    (rundir / "curves.txt").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":

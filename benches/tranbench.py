@@ -232,6 +232,25 @@ def write_seed(path: Path, head: str, sigma: float, t_end: float, seed: int) -> 
     path.write_text(f"{head} I = {sigma:.6g}*pwl(time,{pts})\n")
 
 
+# DECKS WITH MARKS (the command benches' decks: @PARAMS@ and the other @MARK@ lines)
+
+def params_line(**values) -> str:
+    return ".param " + " ".join(f"{k}={v:.9g}" for k, v in values.items())
+
+
+def fill(deck: str, params: str, **marks) -> str:
+    for mark, text in {"PARAMS": params, **marks}.items():
+        if len(re.findall(rf"@{mark}@", deck)) < 1:
+            sys.exit(f"tranbench: the deck has no @{mark}@")
+        deck = deck.replace(f"@{mark}@", text)
+    return deck
+
+
+def pwl(points) -> str:
+    # B-source pwl() goes on past its last point with its last slope: the callers end on a flat part
+    return "pwl(time, " + ", ".join(f"{t:.9g}, {v:.6g}" for t, v in points) + ")"
+
+
 def write_spiceinit(rundir: Path) -> None:
     """One thread a run, and the kit's compiled models (as the tool's own start-up file)."""
     osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

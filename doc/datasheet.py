@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Avelyn's datasheet (doc/datasheet.md and its plots) from a sign-off run's spec/values.csv."""
+"""Avelyn's datasheet (doc/datasheet.md and its plots) from a sign-off run's spec/values.csv and its bench folders."""
 
 import argparse
 import csv
@@ -25,6 +25,15 @@ PLOTS = [
 ]
 
 LOGIC_BENCHES = {"flow": "logic flow", "rtl": "logic simulation"}
+# rows shown in tables of their own rather than among the stretch goals
+OWN_TABLES = {"tone_a", "tone_b", "supply_hold"}
+# the block-current bench's supplies (benches/blockpower_post.py), in the datasheet's words
+BLOCKS = [("branch_a", "branch A, selected: tails, pair, switches and load"),
+          ("branch_b", "branch B, not selected"), ("bias_ref", "bias reference"),
+          ("gate_drv", "select and boost gate driver"), ("amp_det", "amplitude detector"),
+          ("comp5t", "comparator"), ("drv_inv", "output driver"),
+          ("references", "bench references IREF_H, IREF_B, IREF_D")]
+CURVE_CODES = (0, 17, 31)
 UNITS = {"us": "µs", "um2": "µm²", "uW": "µW", "nW": "nW", "deg": "°"}
 
 
@@ -117,6 +126,68 @@ def read_model(path):
     if not figures:
         raise DatasheetError(f"{path}: no figures")
     return figures
+
+
+def read_printout(path, names):
+    """A bench's 'name = number' lines (its other lines skipped); each of names must be there."""
+    figures = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    for line in lines:
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: not a number: {line.strip()}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_curves(path):
+    """The stability bench's curves.txt: {(code, branch, bias): (frequency, gain_db)}."""
+    curves, key = {}, None
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    for line in lines:
+        head = re.match(r"# code (\d+), branch ([AB]), (hold|boost) bias", line)
+        if head:
+            key = (int(head.group(1)), head.group(2), head.group(3))
+            curves[key] = ([], [])
+        elif line.startswith("#") or not line.strip():
+            continue
+        else:
+            cells = line.split()
+            if key is None or len(cells) != 3:
+                raise DatasheetError(f"{path}: not a curve line: {line}")
+            curves[key][0].append(float(cells[0]))
+            curves[key][1].append(float(cells[1]))
+    return curves
+
+
+def read_envelope(path):
+    """Columns of a model bench envelope file (time from the data edge in ns first)."""
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    for line in lines:
+        if line.startswith("#") or not line.strip():
+            continue
+        try:
+            rows.append([float(cell) for cell in line.split()])
+        except ValueError:
+            raise DatasheetError(f"{path}: not a number line: {line}")
+    if not rows:
+        raise DatasheetError(f"{path}: no points")
+    return [list(column) for column in zip(*rows)]
 
 
 def read_pending(path):
@@ -282,6 +353,58 @@ def plot(path, title, unit, series, corner_names, values, rows):
     return True
 
 
+def plot_loop_gain(path, curves, corner):
+    """Loop gain against frequency at CURVE_CODES, each branch, hold and boost bias."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=100, sharey=True)
+    for axis, branch in zip(axes, "AB"):
+        for index, code in enumerate(CURVE_CODES):
+            for bias, style in (("hold", "-"), ("boost", "--")):
+                if (code, branch, bias) in curves:
+                    frequency, gain = curves[(code, branch, bias)]
+                    axis.semilogx(frequency, gain, style, color=f"C{index}", linewidth=1,
+                                  label=f"code {code}, {bias}")
+        axis.axhline(-6, color="0.4", linestyle=":", linewidth=1, label="limit")
+        axis.set_title(f"branch {branch}, {corner}", fontsize=10)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, linewidth=0.5, alpha=0.5)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_edges(path, edges):
+    """An A-to-B edge's OUTP - OUTN envelope at each corner: transistors and model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = 2
+    rows = (len(edges) + columns - 1) // columns
+    figure, axes = plt.subplots(rows, columns, figsize=(7.0, 2.4 * rows), dpi=100, squeeze=False)
+    for axis, (corner, (transistors, model)) in zip(axes.flat, edges.items()):
+        axis.plot(transistors[0], transistors[1], linewidth=1, label="transistors")
+        axis.plot(model[0], model[2], "--", linewidth=1, label="model")
+        axis.set_xlim(-100, 1500)
+        axis.set_title(corner, fontsize=10)
+        axis.grid(True, linewidth=0.5, alpha=0.5)
+    for axis in axes.flat[len(edges):]:
+        axis.set_visible(False)
+    for axis in axes[-1]:
+        axis.set_xlabel("time from the data edge (ns)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("OUTP - OUTN (mV)")
+    axes.flat[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # ---- DOCUMENT ----
 
 def write(args):
@@ -290,7 +413,11 @@ def write(args):
     rows = {row["name"]: row for row in config["spec"]}
     benches = {bench["name"]: bench for bench in config["bench"]}
     values = read_values(args.values, corners, rows)
-    model = read_model(args.model) if args.model else {}
+    spec_dir = Path(args.values).parent
+    # the model's printout: the file named, or the run's own at the typical corner
+    model_log = spec_dir / "model" / "typical" / "command.log"
+    model = read_model(args.model) if args.model else \
+        read_printout(model_log, ()) if model_log.exists() else {}
     pending = read_pending("signoff/pending")
     analog_pins, logic_pins = read_pins()
     references, code, period = read_conditions()
@@ -355,7 +482,7 @@ def write(args):
         ("Controller", lambda row: row["figure"].split(".")[0] in LOGIC_BENCHES),
     ]
     for title, member in groups:
-        chosen = [row for row in rows.values() if member(row)]
+        chosen = [row for row in rows.values() if member(row) and row["name"] not in OWN_TABLES]
         if not chosen:
             continue
         lines += ["", f"## {title}", ""] + header
@@ -363,8 +490,53 @@ def write(args):
                   for row in chosen]
 
     if model:
-        lines += ["", "## Model", "", "| figure | value | from |", "| --- | --- | --- |"]
+        lines += ["", "## Model", "", "The model bench's printout at the typical corner: its block runs' figures, "
+                  "the model's edge and enable, the boost sweep, and one transistor edge for its error.", "",
+                  "| figure | value | from |", "| --- | --- | --- |"]
         lines += [f"| {name} | {number(value)} | model, {args.run} |" for name, value in model.items()]
+
+    corner_names = list(corners)
+
+    lines += ["", "## Tones", ""]
+    tones = {name: {entry[0]: entry[2] for entry in values.get(name, [])} for name in ("tone_a", "tone_b")}
+    if any(tones.values()):
+        lines += ["Each tone at hold bias in a short run at two time steps, extrapolated to zero step "
+                  f"(tones bench, {args.run}); the circuit's own capacitance pulls each below its "
+                  "resonator's parallel resonance.", "",
+                  "| corner | space tone, A (MHz) | mark tone, B (MHz) |", "| --- | --- | --- |"]
+        lines += [f"| {corner} | " + " | ".join(f"{tones[name][corner]:.4f}" if corner in tones[name] else "—"
+                                              for name in ("tone_a", "tone_b")) + " |"
+                  for corner in corner_names if any(corner in tones[name] for name in tones)]
+    else:
+        lines.append("The tones: not in this run.")
+
+    lines += ["", "## Loop margin at the fixed code", ""]
+    margins = [(corner, read_printout(spec_dir / "model" / corner / "command.log", ("m_hold", "m_boost")))
+               for corner in corner_names if (spec_dir / "model" / corner / "command.log").exists()]
+    if margins:
+        lines += [f"M is the pair's small-signal negative resistance over the resonator's R_m, from the "
+                  f"model bench's block runs at code {code} ({args.run}).", "",
+                  "| corner | code | M at hold | M at boost |", "| --- | --- | --- | --- |"]
+        lines += [f"| {corner} | {code} | {figures['m_hold']:.2f} | {figures['m_boost']:.2f} |"
+                  for corner, figures in margins]
+    else:
+        lines.append("M at each corner: not in this run.")
+
+    lines += ["", "## Supply current by block", ""]
+    power = sorted(path.parent.name for path in (spec_dir / "blockpower").glob("*/command.log"))
+    if power:
+        for corner in power:
+            names = [f"i_{block}_{state}_ua" for block, _ in BLOCKS for state in ("hold", "idle")]
+            figures = read_printout(spec_dir / "blockpower" / corner / "command.log", names + ["i_total_hold_ua"])
+            lines += [f"At {corner}, each block on its own supply (blockpower bench, {args.run}): at hold "
+                      "with branch A settled, and disabled (every select low, before the enable).", "",
+                      "| block | at hold (µA) | disabled (µA) |", "| --- | --- | --- |"]
+            lines += [f"| {text} | {figures[f'i_{block}_hold_ua']:.2f} | {figures[f'i_{block}_idle_ua']:.2f} |"
+                      for block, text in BLOCKS]
+            total_idle = sum(figures[f"i_{block}_idle_ua"] for block, _ in BLOCKS)
+            lines += [f"| total | {figures['i_total_hold_ua']:.2f} | {total_idle:.2f} |", ""]
+    else:
+        lines.append("Current by block: not in this run.")
 
     lines += ["", "## Area", ""]
     for name, text in (("core_area", "drawn core (pairs, couplings, banks, tails, select switches)"),
@@ -374,13 +546,38 @@ def write(args):
         lines.append(f"- {text[0].upper() + text[1:]}: {area}.")
 
     lines += ["", "## Plots", ""]
-    corner_names = list(corners)
     for file_name, title, unit, series in PLOTS:
         path = out.parent / file_name
         if plot(path, title, unit, series, corner_names, values, rows):
             lines += [f"![{title}]({file_name})", ""]
         else:
             lines += [f"{title}: not in this run.", ""]
+
+    path = out.parent / "datasheet_loop_gain.png"
+    curves_file = spec_dir / "stability" / "typical" / "curves.txt"
+    if path.exists():
+        path.unlink()
+    if curves_file.exists():
+        plot_loop_gain(path, read_curves(curves_file), "typical")
+        lines += [f"![Loop gain against frequency at codes {', '.join(map(str, CURVE_CODES))}, typical]"
+                  "(datasheet_loop_gain.png)", ""]
+    else:
+        lines += ["Loop gain against frequency: not in this run.", ""]
+
+    path = out.parent / "datasheet_edge.png"
+    if path.exists():
+        path.unlink()
+    edges = {}
+    for corner in corner_names:
+        folder = spec_dir / "model" / corner
+        if (folder / "transistor_envelope.txt").exists():
+            edges[corner] = (read_envelope(folder / "transistor_envelope.txt"),
+                             read_envelope(folder / "model_envelope.txt"))
+    if edges:
+        plot_edges(path, edges)
+        lines += ["![An A-to-B edge's envelope, transistors and model](datasheet_edge.png)", ""]
+    else:
+        lines += ["An edge's envelope, transistors and model: not in this run.", ""]
 
     lines += [f"Written by `{generator}` from run {args.run}."]
     out.write_text("\n".join(lines) + "\n")
@@ -391,7 +588,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the run's name, printed beside every figure")
     parser.add_argument("--values", default=VALUES, help=f"the run's values.csv (default {VALUES})")
-    parser.add_argument("--model", help="the model's printout, 'name = number' lines")
+    parser.add_argument("--model", help="the model's printout, 'name = number' lines (default: the "
+                        "run's own model/typical/command.log beside its values.csv)")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args(argv)

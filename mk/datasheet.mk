@@ -2,7 +2,9 @@
 # Included by the top Makefile, or run alone:  make -f mk/datasheet.mk datasheet RUN=run11
 #
 #   datasheet RUN=NAME   from build/signoff/avelyn/spec/values.csv (VALUES=... for another
-#                        run's file, DATASHEET_MODEL=... for the model's printout)
+#                        run's file, DATASHEET_MODEL=... for a model printout other than the
+#                        run's own at typical); the run's bench folders beside values.csv give
+#                        the tones, M, block currents, loop gain and edge plots
 #   test-datasheet       the generator's tests
 
 DATASHEET_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)

@@ -19,6 +19,7 @@ RTL_CTRL  := $(RTL_ROOT)/rtl/boost_ctrl.sv
 RTL_COSIM := $(RTL_ROOT)/rtl/boost_ctrl_cosim.sv
 RTL_TB    := $(RTL_ROOT)/tests/rtl/tb_boost_ctrl.sv
 RTL_RESET := $(RTL_ROOT)/tests/rtl/tb_boost_ctrl_reset.sv
+RTL_TBINC := $(RTL_ROOT)/tests/rtl/tb_common.svh
 RTL_BENCHES := tb_boost_ctrl tb_boost_ctrl_reset
 
 # boost_ctrl.sv has no `timescale of its own: it takes the one of the file
@@ -35,13 +36,14 @@ $(RTL_BUILD)/boost_ctrl_cosim.vvp: $(RTL_COSIM) $(RTL_CTRL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_IVFLAGS) -s boost_ctrl_cosim -o $@ $(RTL_COSIM) $(RTL_CTRL)
 
-$(RTL_BUILD)/tb_boost_ctrl.vvp: $(RTL_TB) $(RTL_CTRL)
+# the two benches share their check counts and clock steps (tb_common.svh)
+$(RTL_BUILD)/tb_boost_ctrl.vvp: $(RTL_TB) $(RTL_TBINC) $(RTL_CTRL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(RTL_IVFLAGS) -s tb_boost_ctrl -o $@ $(RTL_TB) $(RTL_CTRL)
+	$(IVERILOG) $(RTL_IVFLAGS) -I $(dir $(RTL_TBINC)) -s tb_boost_ctrl -o $@ $(RTL_TB) $(RTL_CTRL)
 
-$(RTL_BUILD)/tb_boost_ctrl_reset.vvp: $(RTL_RESET) $(RTL_CTRL)
+$(RTL_BUILD)/tb_boost_ctrl_reset.vvp: $(RTL_RESET) $(RTL_TBINC) $(RTL_CTRL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(RTL_IVFLAGS) -s tb_boost_ctrl_reset -o $@ $(RTL_RESET) $(RTL_CTRL)
+	$(IVERILOG) $(RTL_IVFLAGS) -I $(dir $(RTL_TBINC)) -s tb_boost_ctrl_reset -o $@ $(RTL_RESET) $(RTL_CTRL)
 
 # Synthesis check: generic cells, no latch of any kind may be inferred.
 $(RTL_BUILD)/boost_ctrl.synth.log: $(RTL_CTRL)

@@ -35,6 +35,14 @@ class Resonator:
         z_motional = self.r_m_ohm + 1j * w * self.l_m_h + 1 / (1j * w * self.c_m_f)
         return 1j * w * self.c_0_f + 1 / z_motional
 
+    def pump_capacitance(self, f_hz: float, c_core_f: float) -> float:
+        """Half the susceptance's slope dB/dw at f_hz, the core's c_core_f beside C_0: the C of
+        the parallel tank that a sine current at its resonance charges, V = I t / (2 C); the
+        motional branch's stored energy makes it far larger than C_0."""
+        dw = 2 * math.pi * f_hz * 1e-6
+        db = (self.admittance(f_hz + dw / (2 * math.pi)) - self.admittance(f_hz - dw / (2 * math.pi))).imag
+        return 0.5 * (db / (2 * dw) + c_core_f)
+
 
 def spice_number(text: str) -> float:
     m = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumk])?", text.strip().lower())

@@ -128,5 +128,49 @@ with tempfile.TemporaryDirectory() as folder:
                             cwd=ROOT, capture_output=True, text=True)
     check("missing values.csv fails", result.returncode != 0)
 
+# ---- THE RUN FOLDER'S OWN FILES: TONES, M, BLOCK CURRENTS, CURVES, ENVELOPES ----
+BLOCK_LOG = "tranbench: blockpower operating point 1 of 1: latch reset\n" + "".join(
+    f"i_{block}_{state}_ua = {(1.5 if state == 'hold' else 0.25) + k}\n"
+    for k, (block, _) in enumerate(datasheet.BLOCKS)
+    for state in ("hold", "idle")) + "i_total_hold_ua = 99.5\n"
+CURVES = "".join(
+    f"# code {code}, branch {branch}, {bias} bias: largest -8.00 dB\n"
+    "# frequency (Hz)   loop gain (dB)   phase (deg)\n"
+    "        1000     -20.00       10.0\n   1e+08      -9.00      -80.0\n"
+    for code in (0, 17, 31) for branch in "AB" for bias in ("hold", "boost"))
+with tempfile.TemporaryDirectory() as folder:
+    base = Path(folder)
+    for sub, name, text in (
+            ("model/typical", "command.log", "tranbench: model_seed operating point 1 of 1\n"
+             "m_hold = 1.62\nm_boost = 5.38\n"),
+            ("model/typical", "transistor_envelope.txt", "# header\n-10.0 60.0\n0.0 61.0\n500.0 270.0\n"),
+            ("model/typical", "model_envelope.txt", "# header\n0.0 61.0 60.0\n500.0 271.0 268.0\n"),
+            ("stability/typical", "curves.txt", CURVES),
+            ("blockpower/typical", "command.log", BLOCK_LOG)):
+        (base / sub).mkdir(parents=True, exist_ok=True)
+        (base / sub / name).write_text(text)
+    tones = GOOD + "tone_a,typical,912.6881,MHz,extracted\ntone_b,typical,914.2903,MHz,extracted\n"
+    code, out = run(folder, tones)
+    text = out.read_text() if out.exists() else ""
+    check("run folder files: exit 0", code == 0)
+    check("tones with four decimals", "| typical | 912.6881 | 914.2903 |" in text)
+    check("tones not among the stretch goals", "Space tone (data 0)" not in text)
+    check("M from the model's printout, its other lines skipped", "| typical | 20 | 1.62 | 5.38 |" in text)
+    check("block current at hold and disabled", "| comparator | 6.50 | 5.25 |" in text)
+    for png in ("datasheet_loop_gain.png", "datasheet_edge.png"):
+        path = base / png
+        check(f"{png} drawn, small", path.exists() and path.read_bytes()[:4] == b"\x89PNG"
+              and path.stat().st_size < 150_000)
+    (base / "blockpower/typical/command.log").write_text(BLOCK_LOG.replace("i_comp5t_idle_ua", "i_comp5t_off"))
+    check("a block figure missing fails", run(folder, tones)[0] != 0)
+    (base / "blockpower/typical/command.log").write_text(BLOCK_LOG.replace("i_comp5t_idle_ua = 5.25", "i_comp5t_idle_ua = n/a"))
+    check("a block figure not a number fails", run(folder, tones)[0] != 0)
+    (base / "blockpower/typical/command.log").write_text(BLOCK_LOG)
+    (base / "stability/typical/curves.txt").write_text(CURVES + "1e3 -20\n")
+    check("a garbled curve line fails", run(folder, tones)[0] != 0)
+    (base / "stability/typical/curves.txt").write_text(CURVES)
+    (base / "model/typical/model_envelope.txt").write_text("# no points\n")
+    check("an envelope with no points fails", run(folder, tones)[0] != 0)
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

@@ -23,17 +23,8 @@ module tb_boost_ctrl;
         .sel_a, .sel_b, .arm, .ready_en
     );
 
-    // CHECK BOOKKEEPING
-    int n_pass = 0, n_fail = 0;
-
-    task automatic check(input bit ok, input string what);
-        if (ok) n_pass++;
-        else begin
-            n_fail++;
-            if (n_fail <= 20)
-                $display("FAIL at %0t ps: %s", $time, what);
-        end
-    endtask
+    // CHECK BOOKKEEPING AND STIMULUS HELPERS: check, at_phase, step, expect_out
+    `include "tb_common.svh"
 
     function automatic int lim_clocks(input logic [5:0] l);
         return (l == 0) ? 64 : int'(l);
@@ -179,28 +170,6 @@ module tb_boost_ctrl;
         end
         p = {sel_a, sel_b, arm, ready_en};
     end
-
-    // STIMULUS HELPERS
-    // Wait for the next rising edge, then phase ps (0 < phase < TCLK).
-    task automatic at_phase(input int phase);
-        @(posedge clk);
-        #(phase);
-    endtask
-
-    // Sample point 3 ps after the next rising edge, n times: after the model and the rules at
-    // 2 ps, so that an input written here reaches them only at the next clock.
-    task automatic step(input int n = 1);
-        repeat (n) begin
-            @(posedge clk);
-            #3;
-        end
-    endtask
-
-    task automatic expect_out(input logic [3:0] v, input string what);
-        check({sel_a, sel_b, arm, ready_en} === v,
-              $sformatf("%s: got %b%b%b%b, expected %b",
-                        what, sel_a, sel_b, arm, ready_en, v));
-    endtask
 
     // Clocks from now until arm is sampled low, at most max.
     task automatic clocks_until_arm_low(output int n, input int max);

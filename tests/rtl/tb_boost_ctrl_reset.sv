@@ -25,17 +25,8 @@ module tb_boost_ctrl_reset;
         #(TCLK / 2) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
     end
 
-    // CHECKS
-    int n_pass = 0, n_fail = 0;
-
-    task automatic check(input bit ok, input string what);
-        if (ok) n_pass++;
-        else begin
-            n_fail++;
-            if (n_fail <= 20)
-                $display("FAIL at %0t ps: %s", $time, what);
-        end
-    endtask
+    // CHECKS: check, at_phase, step, expect_out
+    `include "tb_common.svh"
 
     // The reduction XOR is x when any bit is x or z. Icarus 13's $isunknown reads every
     // concatenation as unknown, so it is not used here.
@@ -51,23 +42,6 @@ module tb_boost_ctrl_reset;
         if (watching) check(known, $sformatf("output unknown at a clock: %b%b%b%b",
                                                sel_a, sel_b, arm, ready_en));
     end
-
-    task automatic step(input int n = 1);
-        repeat (n) begin
-            @(posedge clk);
-            #3;
-        end
-    endtask
-
-    task automatic at_phase(input int phase);
-        @(posedge clk);
-        #(phase);
-    endtask
-
-    task automatic expect_out(input logic [3:0] v, input string what);
-        check({sel_a, sel_b, arm, ready_en} === v,
-              $sformatf("%s: got %b%b%b%b, expected %b", what, sel_a, sel_b, arm, ready_en, v));
-    endtask
 
     initial begin
         // RESET FROM UNKNOWN

@@ -129,12 +129,12 @@ the boost's end and the supply current. `make test` ends with the sign-off's ver
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 12 min, one core (run11) |
 | `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3 min (run11) |
-| `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run | seconds |
+| `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run's values and bench folders (`VALUES=` for another run's) | seconds |
 | `make bench BENCH=x [CORNER=x]` | one sign-off bench at one corner | 1–30 min |
 | `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
 | `make rtl`, `make test-rtl` | the d_cosim image; the controller's bench and reset test | seconds |
 | `make test-wave` | the measurement code's, the OOK bench's and the model's tests | seconds |
-| `make corners MISMATCH=1` | not built yet (`signoff/pending`) | — |
+| `make corners MISMATCH=1` | `make typical`'s 12-bit pattern at the four corners, 2 mismatch samples each (`SAMPLES=`), eight runs side by side (`JOBS=8`), each run's edges, amplitude, boost end and power; log in `build/signoff/corners.log` | about 2.5 h on 8 cores (estimated from `make typical`; not yet run) |
 
 ## Pins
 

@@ -622,7 +622,7 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   power); the boost bench's hold-only run, which settles in 1.51 µs at typical (boost bench,
   2026-12-21), ends 4 µs after its edge (12 to 6 µs). CI's time is in the README.
 
-## 47. The model misses the transistors' transition at slow_hot and fast_cold (open)
+## 47. The model missed the transistors' transition at slow_hot and fast_cold
 - **Failed:** the model bench's first cut (model/envelope.py against one transistor A-to-B
   transition on the extracted core, `signoff sim signoff/avelyn.toml model` on a copy of the
   tree before notes 42–44, 2026-12-21): 5.9% at typical, 48.1% at slow_hot (0.622 against
@@ -635,11 +635,29 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   after the boost, and the tank drops 2.7% within 10 ns of the boost's end; neither is in the
   model, and the settling there is decided within 0.5 mV of the 10% band. The slow_hot cause
   is a reading of the waveforms, not confirmed by a run.
-- **Not yet mended:** the seed from a block run with resonator A's motional branch, and the
-  old tank's tone at OUTP/OUTN in the model. On the tree with notes 42–44 in place (the same
-  bench at the four corners, 2026-12-21) the error is 7.2% at typical, 0.8% at slow_hot, 11.8%
-  at slow_cold and 97.8% at fast_cold (0.378 against 0.191 µs), so `model_error` stays on the
-  pending list for fast_cold.
+- **Attempt 1** (run11, the tree with notes 42–44 in place): 7.2% at typical, 0.8% at
+  slow_hot, 11.8% at slow_cold and 97.8% at fast_cold (0.378 against 0.191 µs).
+- **Cause found:** the seed run's constant current held tank A's pads at 290 mV through the
+  overlap, while in the transistor run OUTP − OUTN fell to 137–143 mV and B grew at 1.8 against
+  2.7 mV/ns (fast_cold, the two runs' envelopes side by side). Once B's pads join through two
+  on switches, B's 8 pF C_0 loads A's loop far below its own Q, and A's motional current falls
+  within the clock: it is not constant, as the first cut assumed. The block seed was 14–31% above
+  the transistors' at all four corners (70.2 against 59.8 mV at typical).
+- **Attempt 2** (the model's side at the four corners, 2026-12-21, 09:39–10:00, against the
+  transistor edges of the same bench on the unchanged circuit before it): resonator A itself
+  in the seed run, rung up to the model's hold amplitude by a 150 ns sine current that stops
+  before the overlap (sized from half the pads' susceptance slope, which the motional branch's
+  stored energy makes about 170 pF; one rerun if A lands more than 3% off, and the seed scaled by
+  the hold amplitude over A's, as the coupling is linear in it). Seeds 61.5, 31.8, 32.2 and
+  97.4 mV against the transistors' 59.8, 30.2, 29.5 and 91.6; the model's error 2.9% at typical,
+  3.0% at slow_hot, 10.5% at slow_cold and 2.6% at fast_cold (0.196 against 0.191 µs).
+- **The transistor edge from a tone at hold** (model bench at the four corners, 2026-12-21,
+  10:15–10:30): tone A rung up by the same pump and settled at hold for 0.43 µs before the edge,
+  in place of a cold start 2 µs before it, after which A had been 2% below its hold amplitude at
+  fast_cold (note 50). The transistors' seeds are now 61.8, 30.5, 30.4 and 97.5 mV against the
+  model's 61.6, 31.8, 32.2 and 97.4, and the model's error 1.1% at typical, 2.9% at slow_hot,
+  9.3% at slow_cold and 4.1% at fast_cold: `model_error` is met at every corner. The 9.3% at
+  slow_cold (the model 0.336 against 0.370 µs) was not analysed further.
 - The boost's M at slow_hot is 4.81 (τ_b 89.7 ns) against the architecture's budget of 5
   (85 ns); the locked transition and enable rows are met there, so no change was made.
 
@@ -666,6 +684,36 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** an enable that has not settled in the model's window reads as the window's start
   (7.5 µs), a lower bound, with a printed note, as the amplitude bench reads a tone that has not
   settled. The clean design's enable settles at every corner and is unchanged.
+
+## 50. CI still took 84 minutes against the 75 aimed at
+- **Failed:** `.ci/run` on commit c994ecf took 84 minutes (5058 s), with the model, the OOK
+  bench and their faults in, against the 75 aimed at.
+- **Cause:** the amplitude bench's two 0.5 µs windows each read a tone that had settled well
+  before them, the pattern bench's first edge waited 3 µs and its last segment 2 µs, the
+  stability bench solved 64 hold-bias operating points from zero and ran its bias transients for
+  600 ns, and the model's transistor edge simulated a 2 µs cold start of tone A before it (its
+  bench is also the longest run of the faults' stage, which runs after the rows).
+- **Fix:** amplitude windows of 0.3 µs, A's ending 2.2 µs after its select and B's 1.5 µs after
+  its own (3.8 µs a run, was 4.5). Read on the old runs' waveforms (the eight typical samples
+  of a whole run on commit c994ecf, 2026-12-21, and two fast_cold samples of an earlier one),
+  the new windows give A 0.1–0.8% below the old window's mean and B within −0.25 to +0.04%: the
+  amplitude figure moves down by under 1%. Pattern: first edge at 2.5 µs (tone A
+  there within 0.1% of its value 0.5 µs later, amplitude bench at typical), last segment 1.6 µs
+  (16.14 µs a run, was 17.04); the four edges keep their clock phases. Stability: each hold-bias
+  operating point starts from the bias transient's first point, which is that operating point
+  (the figures at typical unchanged, −7.94 dB), and the transient lasts 400 ns, 5.5 time
+  constants of the slower, idle branch's common-mode loop (2.2 MHz), as it only gives the boost
+  bias's operating point a start. The model's edge: tone A rung up to the hold amplitude by the
+  seed run's 150 ns pump and settled at hold for 0.43 µs before the edge (2.6 µs a run, was 4).
+  CI's new time is in the README.
+
+## 51. The block-current bench had not run since the post scripts returned their figures
+- **Failed:** `signoff sim signoff/avelyn.toml blockpower` (typical, 2026-12-21) printed every
+  block's current, then stopped in tranbench with "argument of type 'bool' is not iterable".
+- **Cause:** no row read the bench, so it did not run in CI, and its post script still returned
+  True or False after the others had moved to returning their figures.
+- **Fix:** blockpower_post returns its figures and names the ones the datasheet's block table
+  needs (REQUIRED); the row `supply_hold` (typical) runs it in every sign-off.
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
