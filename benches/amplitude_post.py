@@ -8,7 +8,7 @@ import wave as wv  # noqa: E402  (benches/wave.py)
 from tranbench import Figures  # noqa: E402
 
 PARAMS = ("t_a", "t_b", "tck")
-SETTLED = 0.3e-6     # final-amplitude window before each select edge and the run's end
+SETTLED = 0.5e-6     # final-amplitude window before each select edge and the run's end
 DRIFT_SPAN = 0.1e-6
 SETTLE_NAME = {"a": "t_enable_us", "b": "t_transition_us"}
 # the settling is judged up to 10 ns before each window's end: at t_b SEL_B joins B's tank to
@@ -48,7 +48,7 @@ def post(rundir: Path) -> Figures:
         # settling within 10% of the window's mean, as the pattern bench judges its edges; a
         # tone still outside the band in its window gets the window's end, a lower bound
         t_edge = t_sel[tone] - latency
-        t_set, _ = wv.settle_time(te, ae, t_edge, t1 - END_MARGIN, final_window=SETTLED - END_MARGIN)
+        t_set, _ = wv.settle_time(te, ae, t_edge, t1 - END_MARGIN)
         if not np.isfinite(t_set):
             print(f"amplitude_post: tone {tone} not settled in its window; "
                   f"{SETTLE_NAME[tone]} is the window's end, a lower bound")

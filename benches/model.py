@@ -33,11 +33,11 @@ RECOVERY_CYCLES = 4
 STEP_S = 55e-12           # the decks' largest time step (tran 55p ... 55p), which sets every step here
 
 # EDGE
-T_SELECT_S = 0.6e-6       # SEL_B rises in the transistor run, 0.43 us after the pump (PUMP_*) ends
+T_SELECT_S = 2e-6         # SEL_B rises in the transistor run
 DATA_PHASE = 0.5          # the data edge half a clock after a clock edge
 SETTLE_AFTER_S = 2e-6     # the run ends this long after SEL_B
 SEED_WINDOW_S = (3e-9, 20e-9)   # after SEL_A falls
-PUMP_START_S = 20e-9      # the seed and edge runs pump tank A up to its hold amplitude from here
+PUMP_START_S = 20e-9      # the seed run pumps tank A up to its hold amplitude from here
 PUMP_S = 150e-9           # for this long (under half the tank's 2Q/w of 0.34 us)
 PUMP_REST_S = 40e-9       # then rings at hold this long before B is selected
 SEED_TANK_TOLERANCE = 0.03  # tank A within 3% of the hold amplitude, else one rerun
@@ -272,16 +272,14 @@ def noise_run(rundir, f_tone):
     return found
 
 
-def edge_run(rundir, t_data, sigma, resonator_a, a_hold, c_core_f):
+def edge_run(rundir, t_data, sigma, f_a):
     t_end = T_SELECT_S + SETTLE_AFTER_S
-    f_a, amplitude = pump(resonator_a, a_hold, c_core_f, t_end)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     tb.write_seed(rundir / "noise_a.inc", "BSEEDA ra_p ra_n", sigma, t_end, seed * 2 + 0)
     tb.write_seed(rundir / "noise_b.inc", "BSEEDB rb_p rb_n", sigma, t_end, seed * 2 + 1)
-    params = params_line(te=T_SELECT_S, tck=env.CLOCK_S, tr=0.1e-9, blank=env.BLANK,
-                         f_drive=simulated_frequency(f_a))
+    params = params_line(te=T_SELECT_S, tck=env.CLOCK_S, tr=0.1e-9, blank=env.BLANK)
     deck = fill(tb.compose(tb.ROOT / "benches/model_edge.spice"), params,
-                TSTOP=f"{t_end * 1e6:.4f}u", AMPLITUDE=amplitude)
+                TSTOP=f"{t_end * 1e6:.4f}u")
     log = tb.run(deck, "model_edge", rundir)
     tb.check_operating_point(log, "model_edge", transient=True)
     d = wv.read_raw(rundir / "model_edge.raw")
@@ -402,7 +400,7 @@ def main() -> None:
         figs.say(name, value, fmt)
 
     # one transistor transition: the extracted core
-    tr = edge_run(rundir, t_data, sigma, tones["a"], a_hold, design["c_core_hold_f"])
+    tr = edge_run(rundir, t_data, sigma, pn.oscillation_frequency(tones["a"], design["c_core_hold_f"]))
     figs.say("t_transistor_us", tr["settle_s"] * 1e6, "{:.4f}")
     figs.say("boost_transistor_ns", (tr["boost_off_s"] - tr["boost_on_s"]) * 1e9, "{:.1f}")
     figs.say("seed_transistor_mv", tr["seed_v"] * 1e3, "{:.2f}")

@@ -14,21 +14,16 @@ XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 XLOAD drv vddn 0 drv_load
 XRRDY ready ready_c vddl 0 ctrl_rx
 
-* TANK A AT HOLD
-* A sine current rings tank A up to the model's hold amplitude from 20 to 170 ns (model.py's
-* pump), and A then settles at hold bias until te: the edge starts from a tone at hold, as one
-* 250 kb/s bit after the last edge, without simulating a cold start and its settling
-BPUMP ra_p ra_n I = sin(2*pi*f_drive*time) * @AMPLITUDE@
-
 * CONTROLLER OUTPUTS, TIMED AS BOOST_CTRL TIMES THEM
-* A selected from the start at hold (ARM low, the latch reset, as after the clean-up 50 ns
-* before an edge); at te B is selected, A dropped one clock later as ARM rises, RDY_EN blank + 1
-* clocks after ARM. The data edge itself lies a fraction of a clock before the synchroniser's
-* third edge and is not simulated.
-VSELA sel_a_c 0 pwl(0 {vdd} 'te+tck' {vdd} 'te+tck+tr' 0)
+* tone A from noise at 0.1 us; the clean-up 50 ns before te; at te B is selected, A dropped one
+* clock later as ARM rises, RDY_EN blank + 1 clocks after ARM. The data edge itself lies a
+* fraction of a clock before the synchroniser's third edge and is not simulated.
+VSELA sel_a_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te+tck' {vdd} 'te+tck+tr' 0)
 VSELB sel_b_c 0 pwl(0 0 te 0 'te+tr' {vdd})
-VARM arm_c 0 pwl(0 0 'te+tck' 0 'te+tck+tr' {vdd})
-VREN rdy_en_c 0 pwl(0 0 'te+(blank+2)*tck' 0 'te+(blank+2)*tck+tr' {vdd})
+VARM arm_c 0 pwl(0 0 0.1u 0 '0.1u+tr' {vdd} 'te-50n' {vdd} 'te-50n+tr' 0 'te+tck' 0
++ 'te+tck+tr' {vdd})
+VREN rdy_en_c 0 pwl(0 0 '0.1u+(blank+1)*tck' 0 '0.1u+(blank+1)*tck+tr' {vdd} 'te-50n' {vdd}
++ 'te-50n+tr' 0 'te+(blank+2)*tck' 0 'te+(blank+2)*tck+tr' {vdd})
 XBSELA sel_a_c sel_a vddl 0 ctrl_out
 XBSELB sel_b_c sel_b vddl 0 ctrl_out
 XBARM arm_c arm vddl 0 ctrl_out

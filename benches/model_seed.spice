@@ -13,6 +13,8 @@ XRRDY ready ready_c vddl 0 ctrl_rx
 XRB rb_p rb_n resonator_b
 
 * TANK A
+* A block run for the model, driven as the sweep's forced amplitudes are: no start-up is read
+* from it, and the oscillator's own start-up benches start from noise.
 * Resonator A itself, pumped up to the hold amplitude by a sine current that stops before the
 * overlap: during the overlap B's pads load A through two on switches, and A's motional current
 * falls within the clock (a current source in its place held A's pads and gave 14-31% more seed)

@@ -1,26 +1,31 @@
-* tones: one tone at hold bias, rung up by a short sine current, then ringing on its own
+* tones: both tones at hold bias, the cold start of A and the switch to B, at one maximum step
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
 @PARAMS@
 
+* seeded noise across each resonator (tones.py writes these, sized from .noise)
+.include noise_a.inc
+.include noise_b.inc
+
 XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + sel_a sel_b arm rdy_en ready avelyn_osc
+* the latches of gate_drv and comp5t start reset (Q low, READY low), as before an enable
 .nodeset v(xdut.xl.xg.q)=0 v(xdut.xl.xg.qb)={vdd} v(xdut.xl.xk.y)=0 v(xdut.xl.xk.yb)={vdd}
 + v(ready)=0
 XLOAD drv vddn 0 drv_load
 XRRDY ready ready_c vddl 0 ctrl_rx
 
-* the selected tank's pads get a sine current at its tone as simulated at this step, up to
-* t_pump, which brings it near its hold amplitude (model.py's seed run sizes it the same way);
-* from t_pump it rings at hold bias alone
-BPUMP @PADS@ I = sin(2*pi*f_drive*time) * @AMPLITUDE@
-
-* CONTROLLER OUTPUTS: one branch selected from the start, ARM and RDY_EN low (hold bias only)
-VSELA sel_a_c 0 {sela*vdd}
-VSELB sel_b_c 0 {selb*vdd}
-VARM arm_c 0 0
-VREN rdy_en_c 0 0
+* CONTROLLER OUTPUTS, TIMED AS BOOST_CTRL TIMES THEM (as in the amplitude bench)
+* cold start of A at t_a; at t_b B is selected, A drops one clock later as ARM rises again
+VSELA sel_a_c 0 pwl(0 0 {t_a} 0 't_a+tr' {vdd} 't_b+tck' {vdd} 't_b+tck+tr' 0)
+VSELB sel_b_c 0 pwl(0 0 {t_b} 0 't_b+tr' {vdd})
+* ARM falls 50 ns before the switch (the controller's clean-up after READY)
+VARM arm_c 0 pwl(0 0 {t_a} 0 't_a+tr' {vdd} 't_b-50n' {vdd} 't_b-50n+tr' 0 't_b+tck' 0
++ 't_b+tck+tr' {vdd})
+* blanking: RDY_EN three clocks after ARM (blank = 2)
+VREN rdy_en_c 0 pwl(0 0 't_a+3*tck' 0 't_a+3*tck+tr' {vdd} 't_b-50n' {vdd} 't_b-50n+tr' 0
++ 't_b+4*tck' 0 't_b+4*tck+tr' {vdd})
 XBSELA sel_a_c sel_a vddl 0 ctrl_out
 XBSELB sel_b_c sel_b vddl 0 ctrl_out
 XBARM arm_c arm vddl 0 ctrl_out

@@ -499,14 +499,21 @@ def write(args):
 
     lines += ["", "## Tones", ""]
     tones = {name: {entry[0]: entry[2] for entry in values.get(name, [])} for name in ("tone_a", "tone_b")}
-    if any(tones.values()):
-        lines += ["Each tone at hold bias in a short run at two time steps, extrapolated to zero step "
-                  f"(tones bench, {args.run}); the circuit's own capacitance pulls each below its "
-                  "resonator's parallel resonance.", "",
-                  "| corner | space tone, A (MHz) | mark tone, B (MHz) |", "| --- | --- | --- |"]
-        lines += [f"| {corner} | " + " | ".join(f"{tones[name][corner]:.4f}" if corner in tones[name] else "—"
-                                              for name in ("tone_a", "tone_b")) + " |"
-                  for corner in corner_names if any(corner in tones[name] for name in tones)]
+    pulls = {corner: read_printout(spec_dir / "pattern" / corner / "command.log", ("pull_a_ppm", "pull_b_ppm"))
+             for corner in corner_names if (spec_dir / "pattern" / corner / "command.log").exists()}
+    if any(tones.values()) or pulls:
+        lines += ["The tones at hold bias: from two runs at two time steps extrapolated to zero step (tones "
+                  "bench), and each corner's offset from its resonator's parallel resonance, read in the "
+                  f"pattern bench's settled segments at the 55 ps step and mapped back to zero step ({args.run}). "
+                  "The circuit's own capacitance pulls both tones low.", "",
+                  "| corner | space tone A (MHz) | mark tone B (MHz) | A from its f_p (ppm) | B from its f_p (ppm) |",
+                  "| --- | --- | --- | --- | --- |"]
+        for corner in corner_names:
+            if not (any(corner in tones[name] for name in tones) or corner in pulls):
+                continue
+            cells = [f"{tones[name][corner]:.4f}" if corner in tones[name] else "—" for name in ("tone_a", "tone_b")]
+            cells += [f"{pulls[corner][key]:.0f}" if corner in pulls else "—" for key in ("pull_a_ppm", "pull_b_ppm")]
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     else:
         lines.append("The tones: not in this run.")
 
@@ -544,6 +551,8 @@ def write(args):
         entries = values.get(name, [])
         area = f"{number(entries[0][2])} µm²" if entries else "not in this run"
         lines.append(f"- {text[0].upper() + text[1:]}: {area}.")
+    if (out.parent / "layout.png").exists():
+        lines += ["", "![The drawn core, from its GDS (make core-png)](layout.png)"]
 
     lines += ["", "## Plots", ""]
     for file_name, title, unit, series in PLOTS:

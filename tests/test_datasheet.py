@@ -146,14 +146,16 @@ with tempfile.TemporaryDirectory() as folder:
             ("model/typical", "transistor_envelope.txt", "# header\n-10.0 60.0\n0.0 61.0\n500.0 270.0\n"),
             ("model/typical", "model_envelope.txt", "# header\n0.0 61.0 60.0\n500.0 271.0 268.0\n"),
             ("stability/typical", "curves.txt", CURVES),
-            ("blockpower/typical", "command.log", BLOCK_LOG)):
+            ("blockpower/typical", "command.log", BLOCK_LOG),
+            ("pattern/typical", "command.log", "pull_a_ppm = -1655\npull_b_ppm = -1654\n")):
         (base / sub).mkdir(parents=True, exist_ok=True)
         (base / sub / name).write_text(text)
     tones = GOOD + "tone_a,typical,912.6881,MHz,extracted\ntone_b,typical,914.2903,MHz,extracted\n"
     code, out = run(folder, tones)
     text = out.read_text() if out.exists() else ""
     check("run folder files: exit 0", code == 0)
-    check("tones with four decimals", "| typical | 912.6881 | 914.2903 |" in text)
+    check("tones with four decimals, the pattern's offsets beside them",
+          "| typical | 912.6881 | 914.2903 | -1655 | -1654 |" in text)
     check("tones not among the stretch goals", "Space tone (data 0)" not in text)
     check("M from the model's printout, its other lines skipped", "| typical | 20 | 1.62 | 5.38 |" in text)
     check("block current at hold and disabled", "| comparator | 6.50 | 5.25 |" in text)

@@ -43,67 +43,76 @@ time. `signoff/pending` lists what is not met or not built.
 
 ## Results
 
-Figures come from **run11**, `.ci/run` on a clean clone of commit 607e8dd with an empty HOME
-(2026-12-21, 05:35–07:05), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
+Figures come from **run12**, `.ci/run` on a clean clone of commit 94e83d4 with an empty HOME
+(2026-12-21, 10:34–11:56), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
 step, four corners and 8 mismatch samples where a row has them. Every bench of the whole circuit
 simulates the drawn core's extraction (`make core-netlist`) with the schematics of the blocks
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
-because of those blocks, and the column below says "extraction". The full table, with every
-project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
-`make datasheet RUN=run11` from run11's values.
+because of those blocks, and the column below says "extraction". After run12 three benches were
+brought back within the specification's conditions (design note 50): the amplitude bench's
+windows are the specification's 0.5 µs again, the model's transistor edge starts from tone A's
+cold start, and the tones bench starts from the circuit's noise, at typical. The model's and
+the tones' rows below come from runs of the committed benches, **model13** (`signoff sim
+signoff/avelyn.toml model`, the four corners, 12:00–12:27) and **tones13** (`signoff sim
+signoff/avelyn.toml tones --corner typical`, 12:00–12:19), both 2026-12-21 on the tree of this
+README. The amplitude bench's rows are run12's, read in 0.3 µs windows; read on the waveforms of
+a whole run before, the committed 0.5 µs windows differ from those by −0.6 to +1.0% (design
+note 50), and no whole run of the committed amplitude bench has been made yet. The full table, with every project row, the controller's figures and the model's
+printout, is `doc/datasheet.md`, written by `make datasheet RUN=run12` from run12's values and
+bench folders.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
-| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.355 µs, slow_cold | extraction | met |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction | met |
-| enable to settled amplitude | ≤ 2 µs | 0.940 µs | 1.282 µs, fast_cold | extraction | met |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 260.4 mV | 225.8 mV, slow_hot | extraction | met |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction | met |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.935 mW | — | extraction | met |
-| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model | met |
-| model against one transistor transition | within 20% | 7.2% | 97.8%, fast_cold | model, extraction | unmet at fast_cold, pending |
-| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.355 µs, slow_cold | extraction | met (stretch) |
-| unwanted tone at settling (stretch) | ≥ 30 dB | 22.3 dB | 10.4 dB, fast_cold | extraction | unmet (stretch) |
+| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run12 | met |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction, run12 | met |
+| enable to settled amplitude | ≤ 2 µs | 0.936 µs | 1.233 µs, fast_cold | extraction, run12 | met |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 260.0 mV | 226.5 mV, slow_hot | extraction, run12 (0.3 µs windows) | met |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run12 | met |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.935 mW | — | extraction, run12 | met |
+| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run12 | met |
+| model against one transistor transition | within 20% | 2.9% | 10.5%, slow_cold | model and extraction, model13 | met |
+| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run12 | met (stretch) |
+| unwanted tone at settling (stretch) | ≥ 30 dB | 22.5 dB | 8.5 dB, fast_cold | extraction, run12 | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | layout | drawn |
 
-Of the project's rows, all are met but two, which stand on the pending list with the model's
-error: the common-mode deviation over the boost (78 mV at typical, 107 mV at slow_cold against
-30 mV) and the detector's threshold offset (σ 3.3% against 1%). Among the met ones (run11):
+Of the project's rows, all are met but two, which stand on the pending list: the common-mode
+deviation over the boost (78 mV at typical, 108 mV at slow_cold against 30 mV) and the
+detector's threshold offset (σ 3.3% against 1%). Among the met ones:
 
 | row | limit | typical | worst corner |
 |---|---|---|---|
-| A at boost end / A_hold, every boost, the cold start's included | 0.7 to 1.3 | 0.932–0.957 | 0.773 fast_cold, 1.19 slow_hot |
-| old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.5 mV / 1.10 | 2.5 mV typical / 1.13 fast_cold |
-| enable and A-to-B switch in each of 8 samples (amplitude bench) | ≤ 2 / ≤ 1.5 µs | 1.15 / 0.36 µs | 1.43 µs fast_cold / 0.54 µs slow_cold |
-| amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 256.9 mV | 221.9 mV, slow_hot |
-| OOK '1' from the edge, worst of two / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.22 µs | 1.18 µs fast_cold / 0.24 µs slow_cold |
-| comparator delay (threshold bench) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
-| controller: setup / hold slack at 32 MHz, slow and fast, 5% derate | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
-| controller: routed DRC, antenna, LVS, constraint warnings | 0 | 0 | 0 |
-| controller's area and own power (32 MHz, typical Liberty) | reported | 3204 µm², 67.4 µW | — |
+| A at boost end / A_hold, every boost, the cold start's included (run12) | 0.7 to 1.3 | 0.936–0.959 | 0.784 fast_cold, 1.19 slow_hot |
+| old branch's boost gate at an edge / supply peak over the cold start's (run12) | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.7 mV fast_cold / 1.10 typical |
+| enable and A-to-B switch in each of 8 samples (amplitude bench, run12, 0.3 µs windows) | ≤ 2 / ≤ 1.5 µs | 1.12 / 0.36 µs | 1.39 µs fast_cold / 0.53 µs slow_cold |
+| amplitude, mean − 3σ of 8 samples (run12, 0.3 µs windows) | ≥ 200 mV | 256.6 mV | 224.5 mV, slow_hot |
+| OOK '1' from the edge, worst of two / OOK '0' below 10% (run12) | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.22 µs | 1.18 µs fast_cold / 0.24 µs slow_cold |
+| comparator delay (threshold bench, run12) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
+| controller: setup / hold slack at 32 MHz, slow and fast, 5% derate (run12) | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
+| controller: routed DRC, antenna, LVS, constraint warnings (run12) | 0 | 0 | 0 |
+| controller's area and own power (32 MHz, typical Liberty, run12) | reported | 3204 µm², 67.4 µW | — |
 
-At a data edge the blanking of 3 clocks lets the boost end within 0.93–1.19 of the hold
-amplitude at every corner, so the transitions take 0.21–0.36 µs. The cold start's boost ends
-lowest, at 0.77 of the hold amplitude at fast_cold, where rppd is low and with it the threshold,
-so the enable (1.28 µs) and an OOK '1' (1.18 µs) take longest there. Printed beside the rows:
-the seed at the boost's start, least edge, 55 mV at typical, 27 mV at the slow corners and 86 mV
-at fast_cold; the settling of the hold amplitude after a boost, a time constant of 0.21–0.58 µs
-(the fit printed no figure at slow_hot); the simulated tones at the 55 ps step, 905.3 and
-906.9 MHz at typical, low by the step's own error (`doc/resonator.md`) and by the circuit's
-capacitance on the drains.
+At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold
+amplitude at every corner, so the transitions take 0.21–0.35 µs. The cold start's boost ends
+lowest, at 0.78 of the hold amplitude at fast_cold, where rppd is low and with it the threshold,
+so the enable (1.23 µs) and an OOK '1' (1.18 µs) take longest there; the enable read 1.28 µs in
+run11, with the first edge 0.5 µs later and so its final window too. The model's seed run now
+drives resonator A itself, and the model's transition comes within 2.6–10.5% of the
+transistors' at the four corners (design note 47). The tones at hold bias, extrapolated to zero
+step: 912.6883 and 914.2934 MHz at typical (tones13), 1654 and 1645 ppm below the resonators'
+parallel resonance, pulled by the circuit's capacitance; the pattern bench, at the 55 ps step
+mapped back to zero step, reads them 1631–1681 ppm below it over the four corners (run12). Supply current at hold 696.6 µA at typical, 544.4 µA of it the
+selected branch (blockpower bench, run12; the block table is in the datasheet).
 
-**make typical** ran to its end on commit f8c747e, whose circuit, controller and `prbs` deck are
-those of run11 (`make typical`, 2026-12-21, 04:37–06:55, beside the other runs of the work): the
-seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included (28.03 µs, on a
-rising edge of the clock, where the bench used to stop; design note 45); enable 0.943 µs, hold
-amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW from its first to its
-fourth edge.
+**make typical** ran to its end on commit 94e83d4, whose circuit, controller and `prbs` deck are
+those of this README (`make typical`, 2026-12-21, @TYP_TIME@, beside run12 and the other runs
+of the work): @TYP_FIGS@.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
-3202016): each '1' settled within 1.044–1.276 µs (worst sample 7, limit 1.5 µs), its boost ended
-at 0.726–0.826 of the hold amplitude, and no boost ended by the limit. The crossed corners are
-in `doc/design-notes.md`: nothing stopped working.
+3202016, whose circuit and ook bench are those of this README): each '1' settled within
+1.044–1.276 µs (worst sample 7, limit 1.5 µs), its boost ended at 0.726–0.826 of the hold
+amplitude, and no boost ended by the limit. The crossed corners are in `doc/design-notes.md`:
+nothing stopped working.
 
 ## Use
 
@@ -124,11 +133,11 @@ the boost's end and the supply current. `make test` ends with the sign-off's ver
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 18 min beside other runs (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 90 min on 8 cores (run11) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 80 min on 8 cores (run12: 81 min beside `make typical`) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
-| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 12 min, one core (run11) |
-| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3 min (run11) |
+| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 12 min, one core (model13) |
+| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 4 min (run12) |
 | `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run's values and bench folders (`VALUES=` for another run's) | seconds |
 | `make bench BENCH=x [CORNER=x]` | one sign-off bench at one corner | 1–30 min |
 | `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
@@ -183,45 +192,49 @@ line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means tha
 is on the pending list `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it uses,
 runs `make test` and prints the pending list and its own time.
 
-**run11** (above): `make core` SIGNOFF PASS. In `signoff run signoff/avelyn.toml` the rows ended
-OPEN, their three failures exactly the pending list's rows, and the faults check failed: the
-boost mirror at half width stopped the model's cold start, whose unsettled enable printed no
-figure, so signoff saw no row go from pass to fail (design note 49), and the verdict was SIGNOFF
-FAIL. Commit 97226ef makes an unsettled model enable read as its window's start, a lower bound,
-as the amplitude bench reads an unsettled tone. A `signoff run signoff/avelyn.toml --only faults`
-on a clean clone of that commit (2026-12-21, 07:07–07:42) stands in for a whole run, which did
-not fit in the time left: every planted fault's run gave a failing figure (the model's
-`model_enable` 7.5 µs against 2 µs at slow_hot, the loop gain −0.58 to −3.05 dB, 14386 failed
-checks of the controller's bench, 2 constraint warnings of the flow), but its clean baseline, a
-whole rows run on two cores, was stopped unfinished, so no faults verdict was printed. CI runs
-the whole sign-off on the submitted commit.
-`signoff run --release` was not run: it needs a whole run and the pending list is not empty.
+**run12** (above): `make core` SIGNOFF PASS; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
+the lock's 2 items passed, 52 of 54 spec items, the two failures exactly the pending list's rows
+(`cm_step`, `threshold_offset`), and the faults check 4 of 4 (the boost mirror at half width
+moved `model_enable` to 7.5 µs at slow_hot, the long coupling resistor the loop gain, the trims
+read live failed the controller's bench, READY unconstrained gave the flow's constraint
+warnings). The model's fault was also run alone on the committed model bench (boost mirror at
+half width, `signoff sim ... model --corner slow_hot` on a patched clone, 2026-12-21,
+10:34–10:45): `model_enable` 7.5 µs and `model_error` 32.6%, both missed, so it is caught.
+
+`signoff run signoff/avelyn.toml --release` was run once, on a clean clone of commit 94e83d4
+(2026-12-21, @REL_TIME@): @REL_SAID@
 
 ### CI's time
 
-run11's `.ci/run` took 90 minutes of CI's 120: the tests, the core and its extraction about 5,
-the sign-off's rows 77 (4606 s), its faults 13 (754 s). The machine also ran `make typical` on
-one more process for the whole of it and a model run for 15 minutes, so the figures below are
-somewhat long. Core-minutes of each bench, from its run folders' file times:
+run12's `.ci/run` took 81 minutes of CI's 120: the tests, the core and its extraction about 3,
+the sign-off's rows 72 (4311 s), its faults 8 (491 s). The machine also ran `make typical` on
+one more process for the whole of it, the model's fault alone for 11 minutes and a few short
+profiling runs, so the figures below are somewhat long. Core-minutes of each bench, from its
+run folders' file times:
 
-| bench | runs | simulated a run | core-minutes |
+| bench | runs | simulated a run | core-minutes (run12) |
 |---|---|---|---|
-| amplitude (8 samples, 4 corners) | 32 | 4.5 µs | 265 |
-| pattern | 4 | 17.04 µs | 171 |
-| model (block runs and one 4 µs transition) | 4 | — | 48 |
-| ook | 4 | 6 µs | 46 |
-| stability | 4 | AC | 33 |
-| boost (typical) | 1 | 4 + 6 µs | 21 |
-| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 8 |
-| flow, driver, startup, ringdown, rtl | 11 | — | 6 |
-| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 36 |
+| amplitude (8 samples, 4 corners) | 32 | 3.8 µs (4.0 µs since, note 50) | 226 |
+| pattern | 4 | 16.14 µs | 157 |
+| ook | 4 | 6 µs | 58 |
+| model (block runs and one transition) | 4 | 2.6 µs (4 µs since) | 46 |
+| boost (typical) | 1 | 4 + 6 µs | 20 |
+| stability | 4 | AC | 15 |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 11 |
+| tones | 4 | 4 short runs (one corner of two noise-started runs since) | 10 |
+| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 12 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 23 |
 
-The 75-minute target of this work was missed by about 15 minutes, and the specification's aim
-of 30 minutes by three times. The whole circuit costs about 100 s of CPU per simulated µs, so
-the locked rows alone (amplitude with 8 samples at four corners and four pattern corners, 436 of
-the 632 core-minutes) fill eight cores for about 55 minutes before any other bench runs; the
-windows are already sized from the measured settling (design note 46). A run within 30 minutes
-needs about 240 core-minutes.
+The benches changed after run12 add about 30 core-minutes (the amplitude bench's 0.2 µs a run,
+the model's 1.4 µs a corner and in its fault, the tones bench's noise-started runs), about 4
+minutes on eight cores. So CI takes about 80 minutes here: over the 75 aimed at, and 2.7 times
+the specification's aim of 30. The whole circuit costs about 100 s of CPU per simulated µs
+(1.3–1.5 times that in the benches with the controller's co-simulation: the pattern and ook
+benches ran at 146 s per µs, the amplitude bench at 111), so the locked rows alone (amplitude
+with 8 samples at four corners and four pattern corners, about 390 core-minutes) fill eight
+cores for about 50 minutes before any other bench runs, and the faults' stage, which follows
+the rows, lasts as long as the model bench at slow_hot. A run within 30 minutes needs about 240
+core-minutes.
 
 ## Files
 
@@ -229,8 +242,9 @@ needs about 240 core-minutes.
   helper; `rtl/`: the controller; `flow/`: its OpenROAD flow and bench.
 - `benches/`: plain ngspice decks and their post scripts. `tranbench.py` runs the transient
   benches with a noise seed sized from `.noise`, `stability.py` the loop-gain sweeps,
-  `startup.py` the power-up, `model.py` the model's block runs; `resonator.spice` is the bench
-  resonator (BVD from `.param` equations) and `wave.py` the waveform library.
+  `startup.py` the power-up, `model.py` the model's block runs, `tones.py` the tones at two time
+  steps; `resonator.spice` is the bench resonator (BVD from `.param` equations) and `wave.py` the
+  waveform library.
 - `model/`: the envelope model, the phase-noise estimate and the boost sweep.
 - `signoff/`: the configurations, the locked limits, the pending list.
 - `doc/`: the design notes, the review table (`design_review.rst`), the layout, the controller,

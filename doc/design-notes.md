@@ -650,14 +650,15 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   stored energy makes about 170 pF; one rerun if A lands more than 3% off, and the seed scaled by
   the hold amplitude over A's, as the coupling is linear in it). Seeds 61.5, 31.8, 32.2 and
   97.4 mV against the transistors' 59.8, 30.2, 29.5 and 91.6; the model's error 2.9% at typical,
-  3.0% at slow_hot, 10.5% at slow_cold and 2.6% at fast_cold (0.196 against 0.191 µs).
-- **The transistor edge from a tone at hold** (model bench at the four corners, 2026-12-21,
-  10:15–10:30): tone A rung up by the same pump and settled at hold for 0.43 µs before the edge,
-  in place of a cold start 2 µs before it, after which A had been 2% below its hold amplitude at
-  fast_cold (note 50). The transistors' seeds are now 61.8, 30.5, 30.4 and 97.5 mV against the
-  model's 61.6, 31.8, 32.2 and 97.4, and the model's error 1.1% at typical, 2.9% at slow_hot,
-  9.3% at slow_cold and 4.1% at fast_cold: `model_error` is met at every corner. The 9.3% at
-  slow_cold (the model 0.336 against 0.370 µs) was not analysed further.
+  2.9% at slow_hot, 10.5% at slow_cold and 2.6% at fast_cold (0.196 against 0.191 µs).
+- **A tone at hold before the edge, tried and dropped:** the transistor edge started from tone
+  A rung up by the same pump and settled at hold for 0.43 µs (a run of 2.6 µs in place of 4),
+  gave 1.1, 2.9, 9.3 and 4.1% (run12). The specification lets no kick start an oscillation in a
+  transient bench, so the edge runs from A's cold start again (note 50).
+- **Result:** the committed model bench, attempt 2 with the edge from A's cold start, at the
+  four corners (model13, 2026-12-21, 12:00–12:27): the model's error 2.9% at typical, 2.9% at
+  slow_hot, 10.5% at slow_cold and 2.6% at fast_cold; `model_error` is met at every corner. The
+  10.5% at slow_cold (the model 0.336 against 0.375 µs) was not analysed further.
 - The boost's M at slow_hot is 4.81 (τ_b 89.7 ns) against the architecture's budget of 5
   (85 ns); the locked transition and enable rows are met there, so no change was made.
 
@@ -688,24 +689,28 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 ## 50. CI still took 84 minutes against the 75 aimed at
 - **Failed:** `.ci/run` on commit c994ecf took 84 minutes (5058 s), with the model, the OOK
   bench and their faults in, against the 75 aimed at.
-- **Cause:** the amplitude bench's two 0.5 µs windows each read a tone that had settled well
-  before them, the pattern bench's first edge waited 3 µs and its last segment 2 µs, the
-  stability bench solved 64 hold-bias operating points from zero and ran its bias transients for
-  600 ns, and the model's transistor edge simulated a 2 µs cold start of tone A before it (its
-  bench is also the longest run of the faults' stage, which runs after the rows).
-- **Fix:** amplitude windows of 0.3 µs, A's ending 2.2 µs after its select and B's 1.5 µs after
-  its own (3.8 µs a run, was 4.5). Read on the old runs' waveforms (the eight typical samples
-  of a whole run on commit c994ecf, 2026-12-21, and two fast_cold samples of an earlier one),
-  the new windows give A 0.1–0.8% below the old window's mean and B within −0.25 to +0.04%: the
-  amplitude figure moves down by under 1%. Pattern: first edge at 2.5 µs (tone A
-  there within 0.1% of its value 0.5 µs later, amplitude bench at typical), last segment 1.6 µs
-  (16.14 µs a run, was 17.04); the four edges keep their clock phases. Stability: each hold-bias
-  operating point starts from the bias transient's first point, which is that operating point
-  (the figures at typical unchanged, −7.94 dB), and the transient lasts 400 ns, 5.5 time
-  constants of the slower, idle branch's common-mode loop (2.2 MHz), as it only gives the boost
-  bias's operating point a start. The model's edge: tone A rung up to the hold amplitude by the
-  seed run's 150 ns pump and settled at hold for 0.43 µs before the edge (2.6 µs a run, was 4).
-  CI's new time is in the README.
+- **Cause:** the amplitude bench's tone A settled well before its window, the pattern bench's
+  first edge waited 3 µs and its last segment 2 µs, and the stability bench solved 64 hold-bias
+  operating points from zero and ran its bias transients for 600 ns.
+- **Fix:** the amplitude bench's switch to B at 2.5 µs (its final window, the specification's
+  0.5 µs before the edge, starts 1.9 µs after A's select) and its end 1.5 µs after the switch
+  (4.0 µs a run, was 4.5). Read on the old runs' waveforms (the eight typical and seven slow_hot
+  samples of a whole run on commit c994ecf, two fast_cold samples of an earlier one), the new
+  windows read −0.6 to +1.0% off the old ones: low at typical and fast_cold, where the tone still
+  rises, and high at slow_hot, where the cold start's boost overshoots (1.19 of the hold
+  amplitude) and the tone still falls; the least amplitude, at slow_hot, reads up to 1% higher. Pattern: first edge at 2.5 µs (tone A there within
+  0.1% of its value 0.5 µs later, amplitude bench at typical), last segment 1.6 µs (16.14 µs a
+  run, was 17.04); the four edges keep their clock phases. Stability: each hold-bias operating
+  point starts from the bias transient's first point, which is that operating point (every
+  figure at typical unchanged), and the transient lasts 400 ns, 5.5 time constants of the
+  slower, idle branch's common-mode loop (2.2 MHz), as it only gives the boost bias's operating
+  point a start (4.9 to 3.1 minutes a corner). run12 is in the README.
+- **Tried and dropped:** 0.3 µs amplitude windows and a model edge and tones bench whose
+  oscillation a sine current started: run12 ran them, but the specification reads the final
+  amplitude over the last 0.5 µs before the next edge and lets no kick start an oscillation in a
+  transient bench. The windows are 0.5 µs again, the model's edge starts from A's cold start,
+  and the tones bench starts from noise, at typical only (the pattern bench prints every
+  corner's tones at the 55 ps step, mapped back to zero step).
 
 ## 51. The block-current bench had not run since the post scripts returned their figures
 - **Failed:** `signoff sim signoff/avelyn.toml blockpower` (typical, 2026-12-21) printed every
