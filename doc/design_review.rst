@@ -54,7 +54,7 @@ Review of the architecture
      - high
      - per-branch loads; the switches join only the detector and the driver
      - amplitude bench with 8 samples: least sample 260.0 mV at typical, 226.5 mV at slow_hot
-       (run12, 0.3 µs windows): met on the drawn core (design notes 35, 38, 39)
+       (run12, 0.3 µs windows); 227.4 mV at slow_hot with the committed 0.5 µs windows (amp13): met on the drawn core (design notes 35, 38, 39)
    * - R6
      - the driver inverter sits off its trip point and never toggles
      - high
@@ -77,7 +77,7 @@ Review of the architecture
      - the common-mode loop keeps the pair out of triode (see R15); hold about 0.27 mA a side
        from a stacked diode (design note 38)
      - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 256.6 mV at typical,
-       224.5 mV at slow_hot (run12, 0.3 µs windows): met on the drawn core (design notes 35, 36, 38, 39)
+       224.5 mV at slow_hot (run12, 0.3 µs windows); 224.1 mV at slow_hot (amp13): met on the drawn core (design notes 35, 36, 38, 39)
    * - R10
      - power does not close
      - high

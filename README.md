@@ -49,17 +49,20 @@ step, four corners and 8 mismatch samples where a row has them. Every bench of t
 simulates the drawn core's extraction (`make core-netlist`) with the schematics of the blocks
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
 because of those blocks, and the column below says "extraction". After run12 three benches were
-brought back within the specification's conditions (design note 50): the amplitude bench's
-windows are the specification's 0.5 µs again, the model's transistor edge starts from tone A's
-cold start, and the tones bench starts from the circuit's noise, at typical. The model's and
-the tones' rows below come from runs of the committed benches, **model13** (`signoff sim
-signoff/avelyn.toml model`, the four corners, 12:00–12:27) and **tones13** (`signoff sim
-signoff/avelyn.toml tones --corner typical`, 12:00–12:19), both 2026-12-21 on the tree of this
-README. The amplitude bench's rows are run12's, read in 0.3 µs windows; read on the waveforms of
-a whole run before, the committed 0.5 µs windows differ from those by −0.6 to +1.0% (design
-note 50), and no whole run of the committed amplitude bench has been made yet. The full table, with every project row, the controller's figures and the model's
-printout, is `doc/datasheet.md`, written by `make datasheet RUN=run12` from run12's values and
-bench folders.
+brought back within the specification's conditions (design note 50): the amplitude bench's windows
+are the specification's 0.5 µs again, the model's transistor edge starts from tone A's cold start,
+and the tones bench starts from the circuit's noise, at typical. The model's and the tones' rows
+below come from runs of the committed benches, **model13** (`signoff sim signoff/avelyn.toml
+model`, the four corners, 12:00–12:27) and **tones13** (`signoff sim signoff/avelyn.toml tones
+--corner typical`, 12:00–12:19), both 2026-12-21 on the tree of this README. The amplitude bench's
+rows are run12's, read in 0.3 µs windows; read on the waveforms of a whole run before, the
+committed 0.5 µs windows differ from those by −0.6 to +1.0% (design note 50); the committed
+bench was run at slow_hot, the corner of the least amplitude, with its 8 samples (**amp13**,
+`signoff sim signoff/avelyn.toml amplitude --corner slow_hot`, 12:53–13:14): least sample 227.4 mV
+(226.5 in run12), mean − 3σ 224.1 mV, enable 0.97–1.28 µs, switch 0.32–0.34 µs, all met. No
+whole run of it at the four corners has been made yet. The full table, with every project row, the
+controller's figures and the model's printout, is `doc/datasheet.md`, written by `make datasheet
+RUN=run12` from run12's values and bench folders.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -91,21 +94,24 @@ detector's threshold offset (σ 3.3% against 1%). Among the met ones:
 | controller: routed DRC, antenna, LVS, constraint warnings (run12) | 0 | 0 | 0 |
 | controller's area and own power (32 MHz, typical Liberty, run12) | reported | 3204 µm², 67.4 µW | — |
 
-At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold
-amplitude at every corner, so the transitions take 0.21–0.35 µs. The cold start's boost ends
-lowest, at 0.78 of the hold amplitude at fast_cold, where rppd is low and with it the threshold,
-so the enable (1.23 µs) and an OOK '1' (1.18 µs) take longest there; the enable read 1.28 µs in
-run11, with the first edge 0.5 µs later and so its final window too. The model's seed run now
-drives resonator A itself, and the model's transition comes within 2.6–10.5% of the
-transistors' at the four corners (design note 47). The tones at hold bias, extrapolated to zero
-step: 912.6883 and 914.2934 MHz at typical (tones13), 1654 and 1645 ppm below the resonators'
-parallel resonance, pulled by the circuit's capacitance; the pattern bench, at the 55 ps step
-mapped back to zero step, reads them 1631–1681 ppm below it over the four corners (run12). Supply current at hold 696.6 µA at typical, 544.4 µA of it the
-selected branch (blockpower bench, run12; the block table is in the datasheet).
+At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold amplitude
+at every corner, so the transitions take 0.21–0.35 µs. The cold start's boost ends lowest, at 0.78
+of the hold amplitude at fast_cold, where rppd is low and with it the threshold, so the enable
+(1.23 µs) and an OOK '1' (1.18 µs) take longest there; the enable read 1.28 µs in run11, with the
+first edge 0.5 µs later and so its final window too. The model's seed run now drives resonator A
+itself, and the model's transition comes within 2.6–10.5% of the transistors' at the four corners
+(design note 47). The tones at hold bias, extrapolated to zero step: 912.6883 and 914.2934 MHz at
+typical (tones13), 1654 and 1645 ppm below the resonators' parallel resonance, pulled by the
+circuit's capacitance; the pattern bench, at the 55 ps step mapped back to zero step, reads them
+1631–1681 ppm below it over the four corners (run12). Supply current at hold 696.6 µA at typical,
+544.4 µA of it the selected branch (blockpower bench, run12; the block table is in the datasheet).
 
 **make typical** ran to its end on commit 94e83d4, whose circuit, controller and `prbs` deck are
-those of this README (`make typical`, 2026-12-21, @TYP_TIME@, beside run12 and the other runs
-of the work): @TYP_FIGS@.
+those of this README (`make typical`, 2026-12-21, 10:35–12:50, beside run12 and the other runs of
+the work): the seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included
+(28.03 µs, on a rising edge of the clock; design note 45); enable 0.943 µs, hold amplitude 262.3
+mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW from its first to its fourth
+edge.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
@@ -125,14 +131,15 @@ Python parts need numpy, and the datasheet's plots matplotlib, both from Debian'
     make typical      # the main job
     make test         # every test and the whole sign-off, as CI runs it
 
-`make typical` builds the controller's co-simulation image and the drawn core's extraction,
-then runs the whole circuit at 27 °C and 1.2 V with 12 bits of pseudo-random data at 250 kb/s,
-about two hours on one idle core. It prints each edge's transition time, the amplitude at hold,
-the boost's end and the supply current. `make test` ends with the sign-off's verdict and prints the pending list.
+`make typical` builds the controller's co-simulation image and the drawn core's extraction, then
+runs the whole circuit at 27 °C and 1.2 V with 12 bits of pseudo-random data at 250 kb/s, about two
+hours on one idle core. It prints each edge's transition time, the amplitude at hold, the boost's
+end and the supply current. `make test` ends with the sign-off's verdict and prints the pending
+list.
 
 | target | what it prints | time here |
 |---|---|---|
-| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 18 min beside other runs (Results) |
+| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside run12 (Results) |
 | `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 80 min on 8 cores (run12: 81 min beside `make typical`) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
@@ -197,9 +204,11 @@ the lock's 2 items passed, 52 of 54 spec items, the two failures exactly the pen
 (`cm_step`, `threshold_offset`), and the faults check 4 of 4 (the boost mirror at half width
 moved `model_enable` to 7.5 µs at slow_hot, the long coupling resistor the loop gain, the trims
 read live failed the controller's bench, READY unconstrained gave the flow's constraint
-warnings). The model's fault was also run alone on the committed model bench (boost mirror at
-half width, `signoff sim ... model --corner slow_hot` on a patched clone, 2026-12-21,
-10:34–10:45): `model_enable` 7.5 µs and `model_error` 32.6%, both missed, so it is caught.
+warnings). The model's fault was also run alone on a patched clone of 94e83d4 (`signoff sim ...
+model --corner slow_hot`, 2026-12-21, 10:34–10:45): `model_enable` 7.5 µs and `model_error`
+32.6%, both missed. The model bench as committed differs from 94e83d4's only in its transistor
+edge (from A's cold start again), which `model_enable` does not read; with that edge the same
+fault gave 7.5 µs in a faults-only run on commit 97226ef.
 
 `signoff run signoff/avelyn.toml --release` was run once, on a clean clone of commit 94e83d4
 (2026-12-21, @REL_TIME@): @REL_SAID@

@@ -698,13 +698,14 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   samples of a whole run on commit c994ecf, two fast_cold samples of an earlier one), the new
   windows read −0.6 to +1.0% off the old ones: low at typical and fast_cold, where the tone still
   rises, and high at slow_hot, where the cold start's boost overshoots (1.19 of the hold
-  amplitude) and the tone still falls; the least amplitude, at slow_hot, reads up to 1% higher. Pattern: first edge at 2.5 µs (tone A there within
-  0.1% of its value 0.5 µs later, amplitude bench at typical), last segment 1.6 µs (16.14 µs a
-  run, was 17.04); the four edges keep their clock phases. Stability: each hold-bias operating
-  point starts from the bias transient's first point, which is that operating point (every
-  figure at typical unchanged), and the transient lasts 400 ns, 5.5 time constants of the
-  slower, idle branch's common-mode loop (2.2 MHz), as it only gives the boost bias's operating
-  point a start (4.9 to 3.1 minutes a corner). run12 is in the README.
+  amplitude) and the tone still falls; the least amplitude, at slow_hot, reads up to 1% higher.
+  Pattern: first edge at 2.5 µs (tone A there within 0.1% of its value 0.5 µs later, amplitude
+  bench at typical), last segment 1.6 µs (16.14 µs a run, was 17.04); the four edges keep their
+  clock phases. Stability: each hold-bias operating point starts from the bias transient's first
+  point, which is that operating point, and the transient lasts 400 ns, 5.5 time constants of
+  the slower, idle branch's common-mode loop (2.2 MHz), as it only gives the boost bias's
+  operating point a start (4.9 to 3.1 minutes a corner; every stability figure at the four
+  corners equals run11's in run12). run12 took 81 minutes beside `make typical` (README).
 - **Tried and dropped:** 0.3 µs amplitude windows and a model edge and tones bench whose
   oscillation a sine current started: run12 ran them, but the specification reads the final
   amplitude over the last 0.5 µs before the next edge and lets no kick start an oscillation in a
