@@ -211,7 +211,12 @@ edge (from A's cold start again), which `model_enable` does not read; with that 
 fault gave 7.5 µs in a faults-only run on commit 97226ef.
 
 `signoff run signoff/avelyn.toml --release` was run once, on a clean clone of commit 94e83d4
-(2026-12-21, @REL_TIME@): @REL_SAID@
+(2026-12-21, 11:57–13:29, beside `make typical` and the other runs of the work): its last line was
+**SIGNOFF FAIL** (exit 1). The release bars turn an open item into a failure: the lock passed (2 of
+2), the spec check failed with 52 of 54 items, its two failures the pending list's rows (`cm_step`
+108 mV at slow_cold against 30 mV, `threshold_offset` σ 3.29% against 1%), and the faults check
+passed (4 of 4). The stretch rows (`unwanted_tone` missed, 8.5 dB at fast_cold) stay notes at
+release. A release needs those two rows met; `make corners`, not yet run, is no sign-off item.
 
 ### CI's time
 
