@@ -5,9 +5,8 @@ Each finding of the reviews, with its failing case, its severity, the fix or the
 none, and the test or run that covers it. Severity is *high* where a binding row fails or
 passes falsely, *medium* where a project row or a margin is at stake, and *low* for the
 project's records. run12 is the ``signoff run`` of ``.ci/run`` on a clean clone, named in the
-README; in it every bench of the whole circuit simulates the drawn core's extraction. model13
-and tones13 are the runs of two benches changed after it, named in the README; the amplitude
-bench's windows were widened after it too (design note 50).
+README; in it every bench of the whole circuit simulates the drawn core's extraction. amp13,
+model13 and tones13 are the runs of the three benches changed after it, named in the README.
 
 Review of the architecture
 --------------------------
@@ -48,13 +47,13 @@ Review of the architecture
      - load legs for every tail state, charge cancellation on their gate, blanking of 3 clocks
      - pattern ``cm_step`` (see R27): 68–108 mV (run12): open; ``limit_ends`` 0; comp5t is armed
        by RDY_EN, so no READY latches during blanking (design note 36): ``enable_mismatch`` and
-       ``transition_mismatch`` in every amplitude sample, worst 1.386 and 0.529 µs (run12, 0.3 µs windows): met
+       ``transition_mismatch`` in every amplitude sample, worst 1.399 and 0.510 µs (amp13): met
    * - R5
      - a shared load puts the select switch in the tank
      - high
      - per-branch loads; the switches join only the detector and the driver
-     - amplitude bench with 8 samples: least sample 260.0 mV at typical, 226.5 mV at slow_hot
-       (run12, 0.3 µs windows); 227.4 mV at slow_hot with the committed 0.5 µs windows (amp13): met on the drawn core (design notes 35, 38, 39)
+     - amplitude bench with 8 samples: least sample 259.5 mV at typical, 227.4 mV at slow_hot
+       (amp13): met on the drawn core (design notes 35, 38, 39)
    * - R6
      - the driver inverter sits off its trip point and never toggles
      - high
@@ -76,8 +75,8 @@ Review of the architecture
      - high
      - the common-mode loop keeps the pair out of triode (see R15); hold about 0.27 mA a side
        from a stacked diode (design note 38)
-     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 256.6 mV at typical,
-       224.5 mV at slow_hot (run12, 0.3 µs windows); 224.1 mV at slow_hot (amp13): met on the drawn core (design notes 35, 36, 38, 39)
+     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 256.4 mV at typical,
+       224.1 mV at slow_hot (amp13): met on the drawn core (design notes 35, 36, 38, 39)
    * - R10
      - power does not close
      - high

@@ -55,21 +55,19 @@ and the tones bench starts from the circuit's noise, at typical. The model's and
 below come from runs of the committed benches, **model13** (`signoff sim signoff/avelyn.toml
 model`, the four corners, 12:00–12:27) and **tones13** (`signoff sim signoff/avelyn.toml tones
 --corner typical`, 12:00–12:19), both 2026-12-21 on the tree of this README. The amplitude bench's
-rows are run12's, read in 0.3 µs windows; read on the waveforms of a whole run before, the
-committed 0.5 µs windows differ from those by −0.6 to +1.0% (design note 50); the committed
-bench was run at slow_hot, the corner of the least amplitude, with its 8 samples (**amp13**,
-`signoff sim signoff/avelyn.toml amplitude --corner slow_hot`, 12:53–13:14): least sample 227.4 mV
-(226.5 in run12), mean − 3σ 224.1 mV, enable 0.97–1.28 µs, switch 0.32–0.34 µs, all met. No
-whole run of it at the four corners has been made yet. The full table, with every project row, the
-controller's figures and the model's printout, is `doc/datasheet.md`, written by `make datasheet
-RUN=run12` from run12's values and bench folders.
+rows come from the committed bench, its 8 samples at the four corners (**amp13**, `signoff sim
+signoff/avelyn.toml amplitude`, slow_hot 12:53–13:14 and the other corners 13:34–13:55,
+2026-12-21); run12 had read them in 0.3 µs windows (least sample 226.5 mV at slow_hot, against
+227.4 mV now; design note 50). The full table, with every project row, the controller's figures and
+the model's printout, is `doc/datasheet.md`, written by `make datasheet RUN=run12` from run12's
+values and bench folders.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
 | transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run12 | met |
 | boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction, run12 | met |
 | enable to settled amplitude | ≤ 2 µs | 0.936 µs | 1.233 µs, fast_cold | extraction, run12 | met |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 260.0 mV | 226.5 mV, slow_hot | extraction, run12 (0.3 µs windows) | met |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 259.5 mV | 227.4 mV, slow_hot | extraction, amp13 | met |
 | loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run12 | met |
 | average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.935 mW | — | extraction, run12 | met |
 | phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run12 | met |
@@ -86,8 +84,8 @@ detector's threshold offset (σ 3.3% against 1%). Among the met ones:
 |---|---|---|---|
 | A at boost end / A_hold, every boost, the cold start's included (run12) | 0.7 to 1.3 | 0.936–0.959 | 0.784 fast_cold, 1.19 slow_hot |
 | old branch's boost gate at an edge / supply peak over the cold start's (run12) | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.7 mV fast_cold / 1.10 typical |
-| enable and A-to-B switch in each of 8 samples (amplitude bench, run12, 0.3 µs windows) | ≤ 2 / ≤ 1.5 µs | 1.12 / 0.36 µs | 1.39 µs fast_cold / 0.53 µs slow_cold |
-| amplitude, mean − 3σ of 8 samples (run12, 0.3 µs windows) | ≥ 200 mV | 256.6 mV | 224.5 mV, slow_hot |
+| enable and A-to-B switch in each of 8 samples (amplitude bench, amp13) | ≤ 2 / ≤ 1.5 µs | 1.13 / 0.34 µs | 1.40 µs fast_cold / 0.51 µs slow_cold |
+| amplitude, mean − 3σ of 8 samples (amp13) | ≥ 200 mV | 256.4 mV | 224.1 mV, slow_hot |
 | OOK '1' from the edge, worst of two / OOK '0' below 10% (run12) | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.22 µs | 1.18 µs fast_cold / 0.24 µs slow_cold |
 | comparator delay (threshold bench, run12) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
 | controller: setup / hold slack at 32 MHz, slow and fast, 5% derate (run12) | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
