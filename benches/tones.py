@@ -20,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import tranbench as tb  # noqa: E402  (compose, run, seed, deck marks, operating-point check)
 import wave as wv  # noqa: E402
+from model.envelope import CLOCK_S  # noqa: E402  (the controller's clock)
 from model.resonator import read_resonators  # noqa: E402
 
 STEPS_S = (55e-12, 27.5e-12)  # the benches' step, and half of it
@@ -28,7 +29,6 @@ T_END_S = 2.4e-6
 # each tone's window, settled: A's cold start is within 10% by 1.4 us after its select at every
 # corner (amplitude bench), B's switch within 0.6 us
 WINDOWS_S = {"a": (1.2e-6, T_B_S), "b": (2.1e-6, T_END_S)}
-CLOCK_S = 31.25e-9
 
 
 def tone_run(rundir: Path, step_s: float, sigma: float, seed: int) -> dict[str, tuple[float, float]]:
