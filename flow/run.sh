@@ -30,10 +30,13 @@ fi
 # ---- BLOCK DRC ----
 # The flow's own `make drc` runs the minimal deck with the global density
 # rules, which only a whole chip with its fill can meet. The block is judged
-# on the full deck without them.
+# on the full deck without them. One thread: with two, KLayout 0.30.8 now and
+# then dies of a segmentation fault while freeing its deep shape store after
+# the report is written (twice in five flow runs on 2026-12-21, one of them in
+# CI), and a crash is a failed check.
 gds=$work/results/ihp-sg13g2/boost_ctrl/base/6_final.gds
 if ! klayout -zz -rd in_gds="$gds" -rd report_file="$work/drc_block.lyrdb" \
-     -rd densityRules=false -rd threads="${FLOW_CORES:-2}" \
+     -rd densityRules=false -rd threads=1 \
      -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_maximal.lydrc" > "$work/drc_block.log" 2>&1; then
   tail -n 20 "$work/drc_block.log" >&2
   echo "flow: the block DRC failed (log: build/flow/drc_block.log)" >&2
