@@ -13,7 +13,6 @@
 #   make rtl | test-rtl   the boost controller's d_cosim image | its own benches and synthesis check
 #   make bench BENCH=x    one sign-off bench at one corner (CORNER=typical by default)
 #
-# The corners target is not built yet (signoff/pending): make corners stops with that message.
 
 .DEFAULT_GOAL := help
 SIGNOFF ?= signoff
