@@ -4,11 +4,12 @@
 .options method=trap
 * reltol stays at its default 1e-3: 1e-4 cost 37% more time points and iterations for the same
 * envelope (doc/design-notes.md, note 10)
-.param tr=0.1n tck=31.25n t_a=0.1u t_b=2.5u
+.param tr=0.1n tck=31.25n t_a=0.1u t_b=2.3u
 * After a boost the hold amplitude settles with a time constant of 0.3-0.55 us (the pattern
 * bench's settle_tau figures). Each tone's final window is the specification's 0.5 us before the
-* next edge: A's ends 2.4 us after its select, B's 1.5 us after its own (the run's end), where
-* both read within about 1% of the amplitude later on (doc/design-notes.md, note 50).
+* next edge: A's ends 2.2 us after its select, B's 1.3 us after its own (the run's end), each
+* starting at least 0.3 us after the latest settling of the 32 samples; they read within 1.3% of
+* windows 0.2 us later (doc/design-notes.md, note 52).
 .csparam t_a={t_a} t_b={t_b} tck={tck}
 
 .include noise_a.inc
@@ -38,7 +39,7 @@ XBARM arm_c arm vddl 0 ctrl_out
 XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 
 .save v(outp) v(outn) v(ready)
-.tran 55p 4.0u 0 55p
+.tran 55p 3.6u 0 55p
 .control
 run
 set filetype=binary

@@ -35,7 +35,7 @@ STEP_S = 55e-12           # the decks' largest time step (tran 55p ... 55p), whi
 # EDGE
 T_SELECT_S = 2e-6         # SEL_B rises in the transistor run
 DATA_PHASE = 0.5          # the data edge half a clock after a clock edge
-SETTLE_AFTER_S = 2e-6     # the run ends this long after SEL_B
+SETTLE_AFTER_S = 1.3e-6   # the run ends this long after SEL_B (the amplitude bench's B, note 52)
 SEED_WINDOW_S = (3e-9, 20e-9)   # after SEL_A falls
 PUMP_START_S = 20e-9      # the seed run pumps tank A up to its hold amplitude from here
 PUMP_S = 150e-9           # for this long (under half the tank's 2Q/w of 0.34 us)

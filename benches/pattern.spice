@@ -17,12 +17,15 @@ XDUT vdd 0 ra_p ra_n rb_p rb_n outp outn drv iref_h iref_b iref_d d4 d3 d2 d1 d0
 + v(ready)=0
 XLOAD drv vddn 0 drv_load
 
-* bench clock, reset, enable and data, through the pins into the controller's input buffers
+* bench clock, reset, enable and data, straight into the controller's bridge: the host's pins
+* and the controller's input buffers are digital, on VDDL, and no figure reads them; simulated
+* they cost about 10% of the run (doc/design-notes.md, note 52). READY keeps its pin and buffer,
+* the load on the IP's output.
 VHI hi 0 {vdd}
 VLO lo 0 0
-VCLK clk_s 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
-VRST rst_n_s 0 pwl(0 0 50n 0 '50n+tr' {vdd})
-VEN en_s 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
+VCLK clk 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
+VRST rst_n 0 pwl(0 0 50n 0 '50n+tr' {vdd})
+VEN en 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
 * edge k at t1 + (k-1) tb + k tph (t1 = 2.5 us): four phases of the clock, the fourth on a rising
 * edge
 * DATA as a B-source: its edges set no breakpoints. As a PWL source, an edge at a clock edge
@@ -30,20 +33,16 @@ VEN en_s 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
 * ngspice's step of a tenth of their gap did not advance time: "timestep too small" at the
 * edge (doc/design-notes.md, note 45). The 1 ns ramp is still taken in 55 ps steps. A flat last
 * point, as pwl() extrapolates its last slope.
-BDATA data_s 0 V = {vdd}*pwl(time, 0,0, 2.5078125u,0, 2.5088125u,1, 6.515625u,1,
+BDATA data 0 V = {vdd}*pwl(time, 0,0, 2.5078125u,0, 2.5088125u,1, 6.515625u,1,
 + 6.516625u,0, 10.5234375u,0, 10.5244375u,1, 14.53125u,1,
 + 14.53225u,0, 20u,0)
 
-XSCLK clk_s clk clk_c vddl 0 ctrl_src
-XSRST rst_n_s rst_n rst_n_c vddl 0 ctrl_src
-XSEN en_s en en_c vddl 0 ctrl_src
-XSDATA data_s data data_c vddl 0 ctrl_src
 XRRDY ready ready_c vddl 0 ctrl_rx
 
 .model a2d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
 * d_in = clk rst_n en data ready limit[5:0] blank[2:0] mode ook_tone; limit = 48 = 110000,
 * blank = 2 = 010, FSK (mode 0)
-AADC [clk_c rst_n_c en_c data_c ready_c hi hi lo lo lo lo lo hi lo lo lo]
+AADC [clk rst_n en data ready_c hi hi lo lo lo lo lo hi lo lo lo]
 + [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone] a2d
 ACTRL [d_clk d_rst_n d_en d_data d_ready d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_b2 d_b1 d_b0 d_mode d_tone]
 + [d_sel_a d_sel_b d_arm d_ready_en] ctrl
