@@ -721,6 +721,43 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** blockpower_post returns its figures and names the ones the datasheet's block table
   needs (REQUIRED); the row `supply_hold` (typical) runs it in every sign-off.
 
+## 52. CI would still have taken about 80 minutes
+- **Failed:** with the benches of commit 18bd7dc, CI was expected at about 80 minutes here
+  (run12's 81 minutes less its dropped cuts), and took 91 on the CI machine.
+- **Cause:** the co-simulated benches (pattern, ook) ran at 146 s of CPU per simulated µs
+  against the amplitude bench's 111: their clock, reset, enable and data went through a 500 Ω
+  source, a pin and a kit buffer (`sg13g2_buf_1`) into the bridge, and the clock's buffer
+  switches 64 times a µs. The amplitude windows still began 0.6 µs and more after the latest
+  settling of the 32 samples, and the OOK '1's and the model's edge ran longer than their
+  windows need.
+- **Measured:** the first 1.2 µs of the pattern deck (typical, 2026-12-21, beside eight other
+  runs): 112.2 s of CPU with the host's buffers, 94.4 s without them, 90.9 s also saving only
+  OUTP, OUTN and READY; the amplitude deck's first 1.1 µs took 85.3 s beside them. So the
+  buffers cost 10-16% and the saved vectors about 4%, which the pattern bench's figures read.
+- **Fix:** the host's clock, reset, enable and data drive the bridge directly in the pattern
+  and ook benches (the host's pins and the controller's input buffers are digital, on VDDL, and
+  no figure reads them; READY keeps its pin wire and buffer, the load on the IP's output). The
+  amplitude bench switches to B 2.2 µs after A's select and ends 1.3 µs after B's (3.6 µs a
+  run, was 4.0): each window starts at least 0.38 µs after the latest settling of amp13's 32
+  samples. Read on amp13's waveforms, the new windows give amplitudes within −1.1 to +1.3% of
+  the old ones (higher at slow_hot, where the cold start's overshoot still decays), the enable
+  time up to 0.09 µs shorter (worst 1.363 µs against 1.399, fast_cold) and the transition time
+  up to 0.03 µs shorter (worst 0.477 µs against 0.510, slow_cold), as the final amplitude is
+  the mean of an earlier window. The OOK bench gives each '1' 2.0 µs (1.5 µs to settle and the
+  final window; 5.63 µs a run, was 6), and the model's transistor edge ends 1.3 µs after SEL_B,
+  as the amplitude bench's B (3.3 µs a run, was 4). The prbs bench of `make typical` keeps the
+  host's buffers: no CI row runs it.
+
+## 53. The flow's block DRC crashed in CI
+- **Failed:** CI on commit 18bd7dc stopped the flow bench: the block DRC of `flow/run.sh` ended
+  in KLayout's "Signal number: 11", so the flow's rows had no figures and the planted
+  READY-unclocked fault could catch nothing. A flow run on a clean clone reproduced it.
+- **Cause:** KLayout 0.30.8 with two threads sometimes dies while freeing its deep shape store,
+  after the report is written (two of five flow runs on 2026-12-21; none of 42 DRC runs alone
+  on the same layouts, 20 of them with two threads).
+- **Fix:** the block DRC runs on one thread, as the kit's notes advise for KLayout's DRC; six
+  flow runs on clean clones passed. Its time is unchanged (70 s with one thread or two).
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
