@@ -92,32 +92,34 @@ sh flow/bench.sh "$tmp/odb" > /dev/null 2>&1
 check "garbled database fails" $([ $? -ne 0 ] && echo yes)
 
 # ---- KNOWN ANSWERS FROM THE CONSTRAINTS ----
+# sdc_variant NAME SED: the bench on the clean run with flow/constraint.sdc changed by SED,
+# its figures in $tmp/NAME.out
+sdc_variant() {
+  sed "$2" flow/constraint.sdc > "$tmp/$1.sdc"
+  sh flow/bench.sh "$tmp/clean" "$tmp/$1.sdc" > "$tmp/$1.out" 2> /dev/null
+}
+
 # The worst setup path at slow is a 5 ns crossing bound: at 2 ns its slack
 # drops by exactly 3 ns, and at 0.2 ns it is negative and counted.
-sed 's/set_max_delay 5.0/set_max_delay 2.0/' flow/constraint.sdc > "$tmp/bound2.sdc"
-sh flow/bench.sh "$tmp/clean" "$tmp/bound2.sdc" > "$tmp/bound2.out" 2> /dev/null
+sdc_variant bound2 's/set_max_delay 5.0/set_max_delay 2.0/'
 check "2 ns bound: setup slack 3 ns lower" \
   $(near "$(figure "$tmp/bound2.out" setup_slack_slow_ns)" "$(awk -v s="$setup" 'BEGIN { print s - 3 }')" 0.002 && echo yes)
 
-sed 's/set_max_delay 5.0/set_max_delay 0.2/' flow/constraint.sdc > "$tmp/bound02.sdc"
-sh flow/bench.sh "$tmp/clean" "$tmp/bound02.sdc" > "$tmp/bound02.out" 2> /dev/null
+sdc_variant bound02 's/set_max_delay 5.0/set_max_delay 0.2/'
 check "0.2 ns bound: negative setup slack, violations counted" \
   $(near "$(figure "$tmp/bound02.out" setup_slack_slow_ns)" "$(awk -v s="$setup" 'BEGIN { print s - 4.8 }')" 0.002 &&
     [ "$(figure "$tmp/bound02.out" setup_violations_slow)" -gt 0 ] && echo yes)
 
 # A hold uncertainty 0.25 ns larger takes 0.25 ns from the worst hold slack.
-sed 's/set_clock_uncertainty -hold 0.05/set_clock_uncertainty -hold 0.30/' flow/constraint.sdc > "$tmp/hold.sdc"
-sh flow/bench.sh "$tmp/clean" "$tmp/hold.sdc" > "$tmp/hold.out" 2> /dev/null
+sdc_variant hold 's/set_clock_uncertainty -hold 0.05/set_clock_uncertainty -hold 0.30/'
 check "hold uncertainty +0.25 ns: hold slack 0.25 ns lower" \
   $(near "$(figure "$tmp/hold.out" hold_slack_fast_ns)" "$(awk -v s="$hold" 'BEGIN { print s - 0.25 }')" 0.002 && echo yes)
 
-sed '/set_input_delay 0 -clock clk \$async_inputs/d' flow/constraint.sdc > "$tmp/noinput.sdc"
-sh flow/bench.sh "$tmp/clean" "$tmp/noinput.sdc" > "$tmp/noinput.out" 2> /dev/null
+sdc_variant noinput '/set_input_delay 0 -clock clk \$async_inputs/d'
 check "en and data without input delay: constraint warnings counted" \
   $([ "$(figure "$tmp/noinput.out" constraint_warnings_slow)" -gt 0 ] && echo yes)
 
-sed 's/get_ports {en data}/get_ports {en dta}/' flow/constraint.sdc > "$tmp/typo.sdc"
-sh flow/bench.sh "$tmp/clean" "$tmp/typo.sdc" > "$tmp/typo.out" 2> /dev/null
+sdc_variant typo 's/get_ports {en data}/get_ports {en dta}/'
 check "a port name that matches nothing: constraint warnings counted" \
   $([ "$(figure "$tmp/typo.out" constraint_warnings_fast)" -gt 0 ] && echo yes)
 

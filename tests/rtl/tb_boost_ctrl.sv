@@ -281,6 +281,33 @@ module tb_boost_ctrl;
     // DIRECTED TESTS: FSK
     int phases[4] = '{1, 7000, TCLK / 2, TCLK - 1};
 
+    // READY held at level: four OOK '1's on the given tone and four FSK edges, each boost ended
+    // by the limit l with one select up
+    task automatic ready_stuck(input bit level, input bit tone, input logic [5:0] l,
+                               input logic [2:0] b);
+        int n;
+        string tag;
+        tag = level ? "READY stuck high" : "READY stuck low";
+        ook_enable(tone, l, b);
+        if (level) begin
+            at_phase(9000);
+            ready = 1;
+        end
+        for (int k = 0; k < 4; k++) begin
+            ook_one(phases[k], {"OOK '1', ", tag});
+            clocks_until_arm_low(n, 20);
+            check(n == lim_clocks(l) && (sel_a ^ sel_b), $sformatf("%s: OOK limit ending after %0d clocks", tag, n));
+            ook_zero(phases[3 - k], {"OOK '0', ", tag});
+        end
+        reenable(!tone, l, b, 7000);
+        for (int k = 0; k < 4; k++) begin
+            clocks_until_arm_low(n, 20);
+            data_edge(!data, phases[k], {"FSK edge, ", tag});
+            clocks_until_arm_low(n, 20);
+            check(n == lim_clocks(l), $sformatf("%s: FSK limit ending after %0d clocks", tag, n));
+        end
+    endtask
+
     task automatic directed_fsk();
         int n;
         // reset with everything idle
@@ -548,40 +575,10 @@ module tb_boost_ctrl;
         expect_out(4'b1010, "'1', '0', '1' one clock each: second boost from cold");
 
         // READY stuck low: every '1' and every FSK edge ends at the limit
-        ready = 0;
-        ook_enable(1, 6'd9, 3'd1);
-        for (int k = 0; k < 4; k++) begin
-            ook_one(phases[k], "OOK '1', READY stuck low");
-            clocks_until_arm_low(n, 20);
-            check(n == 9 && (sel_a ^ sel_b), $sformatf("READY stuck low: OOK limit ending after %0d clocks", n));
-            ook_zero(phases[3 - k], "OOK '0', READY stuck low");
-        end
-        reenable(0, 6'd9, 3'd1, 7000);
-        for (int k = 0; k < 4; k++) begin
-            clocks_until_arm_low(n, 20);
-            data_edge(!data, phases[k], "FSK edge, READY stuck low");
-            clocks_until_arm_low(n, 20);
-            check(n == 9, $sformatf("READY stuck low: FSK limit ending after %0d clocks", n));
-        end
-
+        ready_stuck(0, 1, 6'd9, 3'd1);
         // READY stuck high from before arm: no edge while armed, so every boost ends at the limit
         // (the gate driver has already ended it at ready_en)
-        ook_enable(0, 6'd11, 3'd2);
-        at_phase(9000);
-        ready = 1;
-        for (int k = 0; k < 4; k++) begin
-            ook_one(phases[k], "OOK '1', READY stuck high");
-            clocks_until_arm_low(n, 20);
-            check(n == 11, $sformatf("READY stuck high: OOK limit ending after %0d clocks", n));
-            ook_zero(phases[3 - k], "OOK '0', READY stuck high");
-        end
-        reenable(1, 6'd11, 3'd2, 7000);
-        for (int k = 0; k < 4; k++) begin
-            clocks_until_arm_low(n, 20);
-            data_edge(!data, phases[k], "FSK edge, READY stuck high");
-            clocks_until_arm_low(n, 20);
-            check(n == 11, $sformatf("READY stuck high: FSK limit ending after %0d clocks", n));
-        end
+        ready_stuck(1, 0, 6'd11, 3'd2);
         at_phase(9000);
         ready = 0;
     endtask

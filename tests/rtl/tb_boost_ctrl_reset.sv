@@ -43,6 +43,20 @@ module tb_boost_ctrl_reset;
                                                sel_a, sel_b, arm, ready_en));
     end
 
+    // READY and DATA low and the mode and trims known at phase, then EN up at en_phase
+    task automatic enable_with(input int phase, input logic m, input logic tone,
+                               input logic [5:0] l, input logic [2:0] b, input int en_phase);
+        at_phase(phase);
+        ready = 1'b0;
+        data = 1'b0;
+        mode = m;
+        ook_tone = tone;
+        limit = l;
+        blank = b;
+        at_phase(en_phase);
+        en = 1'b1;
+    endtask
+
     initial begin
         // RESET FROM UNKNOWN
         // Reset clears every flop at once, before any clock, whatever the other inputs hold.
@@ -72,15 +86,7 @@ module tb_boost_ctrl_reset;
         expect_out(4'b0000, "en low with data, trims and ready unknown");
 
         // FSK FROM THE FIRST ENABLE
-        at_phase(5000);
-        ready = 1'b0;
-        data = 1'b0;
-        mode = 1'b0;
-        ook_tone = 1'bx;         // not read in FSK
-        limit = 6'd6;
-        blank = 3'd1;
-        at_phase(7000);
-        en = 1'b1;
+        enable_with(5000, 1'b0, 1'bx, 6'd6, 3'd1, 7000);   // OOK_TONE is not read in FSK
         step(3);
         expect_out(4'b1010, "FSK cold start on A");
         // trims and mode unknown while enabled: they are held from the enable
@@ -118,15 +124,7 @@ module tb_boost_ctrl_reset;
         expect_out(4'b0000, "released again with en low");
 
         // OOK FROM AN ENABLE
-        at_phase(3000);
-        ready = 1'b0;
-        data = 1'b0;
-        mode = 1'b1;
-        ook_tone = 1'b1;
-        limit = 6'd5;
-        blank = 3'd0;
-        at_phase(3000);
-        en = 1'b1;
+        enable_with(3000, 1'b1, 1'b1, 6'd5, 3'd0, 3000);
         step(4);
         mode = 1'bx;
         ook_tone = 1'bx;
