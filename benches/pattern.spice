@@ -1,4 +1,4 @@
-* pattern: enable, then four data edges, the whole circuit with its controller
+* pattern: enable, then four data edges at 250 kb/s, the whole circuit with its controller
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/drive.spice
 .options method=trap
@@ -26,17 +26,16 @@ VLO lo 0 0
 VCLK clk 0 pulse(0 {vdd} 0 {tr} {tr} '15.625n-tr' 31.25n)
 VRST rst_n 0 pwl(0 0 50n 0 '50n+tr' {vdd})
 VEN en 0 pwl(0 0 {t_en} 0 't_en+tr' {vdd})
-* edges 1-3 at t1 + (k-1) tb + k tph (t1 = 2.5 us, tb = 4 us: two whole bits at 250 kb/s for the
-* power), edge 4 at 12 us + 4 tph, 1.5 us after edge 3 as no row reads a longer bit; four phases
-* of the clock, the fourth on a rising edge; the run ends 1.6 us after edge 4
+* edge k at t1 + (k-1) tb + k tph (t1 = 2.5 us): four phases of the clock, the fourth on a rising
+* edge
 * DATA as a B-source: its edges set no breakpoints. As a PWL source, an edge at a clock edge
 * put two breakpoints one rounding step apart (7 tb + 4 tph against 897 clock periods), and
 * ngspice's step of a tenth of their gap did not advance time: "timestep too small" at the
 * edge (doc/design-notes.md, note 45). The 1 ns ramp is still taken in 55 ps steps. A flat last
 * point, as pwl() extrapolates its last slope.
 BDATA data 0 V = {vdd}*pwl(time, 0,0, 2.5078125u,0, 2.5088125u,1, 6.515625u,1,
-+ 6.516625u,0, 10.5234375u,0, 10.5244375u,1, 12.03125u,1,
-+ 12.03225u,0, 20u,0)
++ 6.516625u,0, 10.5234375u,0, 10.5244375u,1, 14.53125u,1,
++ 14.53225u,0, 20u,0)
 
 XRRDY ready ready_c vddl 0 ctrl_rx
 
@@ -63,7 +62,7 @@ XBREN rdy_en_c rdy_en vddl 0 ctrl_out
 + v(xdut.xl.xc.xta_hp) v(xdut.xl.xc.xta_hn) v(xdut.xl.xc.xta_bp) v(xdut.xl.xc.xta_bn)
 + v(xdut.xl.xc.xtb_hp) v(xdut.xl.xc.xtb_hn) v(xdut.xl.xc.xtb_bp) v(xdut.xl.xc.xtb_bn)
 + i(vdd)
-.tran 55p 13.64u 0 55p
+.tran 55p 16.14u 0 55p
 .control
 run
 set filetype=binary

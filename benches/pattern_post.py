@@ -126,9 +126,7 @@ class Boosts:
         return rec
 
 
-def post(rundir: Path, raw: str = "pattern.raw", power_to_edge: int = 3) -> Figures:
-    """The figures of a pattern run; the power is averaged from the first edge to edge
-    power_to_edge (pattern: edges 1 to 3, two whole bits of alternating data)."""
+def post(rundir: Path, raw: str = "pattern.raw") -> Figures:
     d = wv.read_raw(Path(rundir) / raw)
     figs = Figures()
     t = d["time"]
@@ -274,9 +272,9 @@ def post(rundir: Path, raw: str = "pattern.raw", power_to_edge: int = 3) -> Figu
     summarize(figs, tones, TONE_WORST)
 
     # POWER
-    # from the first edge over whole bit periods
+    # from the first edge over whole bit periods (pattern: edge 1 to edge 4)
     if len(edges) >= 2:
-        m = (t >= edges[0]) & (t <= edges[min(power_to_edge - 1, len(edges) - 1)])
+        m = (t >= edges[0]) & (t <= edges[min(3, len(edges) - 1)])
         p = vdd * np.trapezoid(i_vdd[m], t[m]) / (t[m][-1] - t[m][0])
         figs.say("p_avg_mw", p * 1e3)
         figs.say("i_avg_ma", p / vdd * 1e3)

@@ -9,5 +9,4 @@ REQUIRED = {"t_transition_max_us", "a_hold_a_mv", "i_avg_ma"}
 
 
 def post(rundir: Path):
-    # the power from the first edge to the fourth, as make typical has always printed it
-    return pattern_post.post(rundir, "prbs.raw", power_to_edge=4)
+    return pattern_post.post(rundir, "prbs.raw")

@@ -275,9 +275,8 @@ def test_pattern_post_known_answers_both_orders() -> None:
         assert figs["t_transition_max_us"] == max(per_edge) == per_edge[int(np.argmax(taus))]
         per_edge = [figs[f"edge{k + 1}_unwanted_db"] for k in range(4)]
         assert figs["unwanted_db_min"] == min(per_edge) == per_edge[int(np.argmin(edge["unwanted_db"]))]
-        # the pattern's power from edge 1 to edge 3 (two whole bits): the boosts of edges 1 and 2
         q = edge["charge_nc"]
-        p_mw = 1e3 * VDD * (5e-4 + 1e-9 * (q[0] + q[1]) / (EDGE_T0[2] - EDGE_T0[0]))
+        p_mw = 1e3 * VDD * (5e-4 + 1e-9 * (q[0] + q[1] + q[2]) / (EDGE_T0[3] - EDGE_T0[0]))
         assert abs(figs["p_avg_mw"] / p_mw - 1) < 1e-3, (figs["p_avg_mw"], p_mw)
         assert abs(figs["cm_step_max_mv"] - 40.0) < 0.5
         assert abs(figs["boost_charge_max_nc"] - 0.62) < 0.01
@@ -299,16 +298,6 @@ def test_pattern_post_known_answers_both_orders() -> None:
         assert abs(figs["tail_vds_min_mv"] - 190.0) < 0.1
         assert figs["wrong_tone_segments"] == 0 and figs["limit_ends"] == 0
         assert abs(figs["f_b_sim_mhz"] / figs["f_a_sim_mhz"] - 915.8 / 914.2) < 5e-6
-
-
-def test_prbs_power_to_the_fourth_edge() -> None:
-    """make typical's power runs from edge 1 to edge 4: the boosts of edges 1 to 3."""
-    with tempfile.TemporaryDirectory() as tmp:
-        pattern_raw(Path(tmp) / "pattern.raw", EDGES)
-        figs = quiet(pattern_post.post, Path(tmp), "pattern.raw", 4)
-    q = EDGES["charge_nc"]
-    p_mw = 1e3 * VDD * (5e-4 + 1e-9 * (q[0] + q[1] + q[2]) / (EDGE_T0[3] - EDGE_T0[0]))
-    assert abs(figs["p_avg_mw"] / p_mw - 1) < 1e-3, (figs["p_avg_mw"], p_mw)
 
 
 def test_pattern_post_wrong_tone_and_missing_node() -> None:

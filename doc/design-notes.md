@@ -745,8 +745,18 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   up to 0.03 µs shorter (worst 0.477 µs against 0.510, slow_cold), as the final amplitude is
   the mean of an earlier window. The OOK bench gives each '1' 2.0 µs (1.5 µs to settle and the
   final window; 5.63 µs a run, was 6), and the model's transistor edge ends 1.3 µs after SEL_B,
-  as the amplitude bench's B (3.3 µs a run, was 4). The prbs bench of `make typical` keeps the
-  host's buffers: no CI row runs it.
+  as the amplitude bench's B (3.3 µs a run, was 4). The prbs bench of `make typical` is
+  unchanged: it keeps the host's buffers.
+- **Queue:** run12's timeline showed that signoff starts the benches in the order of their first
+  rows, the locked file's first; the tones bench (one job of two runs, about 15 minutes) came
+  last and would have ended the stage alone. Its rows now open the project's own, and a list
+  schedule of run12's job times, scaled for the cuts above, gives 70 minutes for the stage
+  against 78 with the old order (both on run12's loaded machine).
+- **Tried and dropped:** the pattern's fourth edge 1.5 µs after the third, with the power over
+  edges 1 to 3 (13.64 µs a run, about 22 core-minutes less). At typical the third edge's final
+  window then fell 1.0–1.5 µs after it, and its transition read 0.215 µs against 0.240 with a
+  whole bit, its unwanted tone 15.1 dB against 22.5: the edges of the pattern bench stay a bit
+  of 250 kb/s apart, as the data the IP is specified for.
 
 ## 53. The flow's block DRC crashed in CI
 - **Failed:** CI on commit 18bd7dc stopped the flow bench: the block DRC of `flow/run.sh` ended
