@@ -104,12 +104,35 @@ circuit's capacitance; the pattern bench, at the 55 ps step mapped back to zero 
 1631–1681 ppm below it over the four corners (run12). Supply current at hold 696.6 µA at typical,
 544.4 µA of it the selected branch (blockpower bench, run12; the block table is in the datasheet).
 
-**make typical** ran to its end on commit 94e83d4, whose circuit, controller and `prbs` deck are
-those of this README (`make typical`, 2026-12-21, 10:35–12:50, beside run12 and the other runs of
-the work): the seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included
-(28.03 µs, on a rising edge of the clock; design note 45); enable 0.943 µs, hold amplitude 262.3
-mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW from its first to its fourth
-edge.
+**make typical** ran to its end on a clean clone of commit 0ab1b34, whose circuit, controller
+and `prbs` deck are those of this README (`make typical`, 2026-12-21, 15:52–18:08, beside `make
+corners` and the work's bench runs): the seven edges of the 12-bit pattern took 0.229–0.256 µs,
+the fourth one included (28.03 µs, on a rising edge of the clock; design note 45); enable 0.943
+µs, hold amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW
+from its first to its fourth edge. Every figure equals that of its run on commit 94e83d4.
+
+**make corners MISMATCH=1** ran once, on a clean clone of commit 0ab1b34 (2026-12-21,
+15:52–18:15, eight runs side by side beside `make typical` and the work's bench runs): the 12-bit
+pattern of `make typical` at each corner with two mismatch samples; all eight runs ran to their
+end. Each run's seven edges and its enable:
+
+| corner, sample | enable | transitions | least final amplitude | boost end / A_hold | power | cm step | unwanted tone |
+|---|---|---|---|---|---|---|---|
+| typical 1 / 2 | 1.019 / 0.915 µs | 0.228–0.256 / 0.196–0.230 µs | 260.2 / 255.4 mV | 0.95–0.97 / 0.99–1.01 | 0.881 / 0.876 mW | 96 / 75 mV | 20.8 / 21.4 dB |
+| slow_hot 1 / 2 | 1.310 / 1.598 µs | 0.477–0.683 / 0.695–0.808 µs | 220.4 / 216.3 mV | 1.21–1.22 / 1.25–1.28 | 0.795 / 0.791 mW | 84 / 70 mV | 41.6 / 44.0 dB |
+| slow_cold 1 / 2 | 0.955 / 1.010 µs | 0.314–0.353 / 0.296–0.341 µs | 250.4 / 248.1 mV | 0.95–0.97 / 0.98–1.00 | 0.791 / 0.788 mW | 123 / 102 mV | 30.6 / 35.6 dB |
+| fast_cold 1 / 2 | 1.240 / 1.086 µs | 0.183–0.208 / 0.181–0.281 µs | 280.7 / 275.4 mV | 0.79–1.09 / 0.83–1.14 | 0.983 / 0.976 mW | 117 / 95 mV | 12.3 / 8.2 dB |
+
+Every binding limit held in every sample: transitions within 1.5 µs, enable within 2 µs, final
+amplitude at least 200 mV, no boost ended by the limit, every segment on its own tone. What
+failed: the common-mode step over the boost (70–123 mV against 30 mV, the pending row
+`cm_step`) and the unwanted tone at typical and fast_cold (8.2–21.4 dB against the stretch row's
+30 dB). At slow_hot the mismatch samples ended their boosts at 1.21–1.28 of the hold amplitude
+(1.16–1.19 without mismatch in run12, against the project's bar of 1.3): READY came 95–110 ns
+after the blanking's end there (22–29 ns at typical), and the overshoot's decay, with its time
+constant of about 0.6 µs, made those transitions 0.48–0.81 µs against 0.32 µs without mismatch
+(design note 54, where the cause is still open). The power row is set at typical; fast_cold draws
+0.98 mW.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
@@ -137,7 +160,7 @@ list.
 
 | target | what it prints | time here |
 |---|---|---|
-| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside run12 (Results) |
+| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
 | `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 80 min on 8 cores (run12: 81 min beside `make typical`) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
@@ -148,7 +171,7 @@ list.
 | `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
 | `make rtl`, `make test-rtl` | the d_cosim image; the controller's bench and reset test | seconds |
 | `make test-wave` | the measurement code's, the OOK bench's and the model's tests | seconds |
-| `make corners MISMATCH=1` | `make typical`'s 12-bit pattern at the four corners, 2 mismatch samples each (`SAMPLES=`), eight runs side by side (`JOBS=8`), each run's edges, amplitude, boost end and power; log in `build/signoff/corners.log` | about 2.5 h on 8 cores (estimated from `make typical`; not yet run) |
+| `make corners MISMATCH=1` | `make typical`'s 12-bit pattern at the four corners, 2 mismatch samples each (`SAMPLES=`), eight runs side by side (`JOBS=8`), each run's edges, amplitude, boost end and power; log in `build/signoff/corners.log` | 2 h 23 min on 8 cores, beside `make typical` (Results) |
 
 ## Pins
 

@@ -768,6 +768,22 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
 - **Fix:** the block DRC runs on one thread, as the kit's notes advise for KLayout's DRC; six
   flow runs on clean clones passed. Its time is unchanged (70 s with one thread or two).
 
+## 54. With mismatch at slow_hot the boost overshoots to 1.28 of the hold amplitude
+- **Seen:** `make corners MISMATCH=1` (2026-12-21, README): at slow_hot the two mismatch samples
+  ended every boost at 1.21–1.28 of the hold amplitude (1.16–1.19 without mismatch, run12), and
+  their transitions took 0.48–0.81 µs against 0.32 µs without mismatch. Every limit held: the
+  project's bar on the boost end is 1.3, the transition's 1.5 µs.
+- **Measured:** READY rose 95–110 ns after the blanking's end at every edge of the slow_hot
+  sample 2 (22–29 ns at typical sample 1), and each boost ended 0.75 ns after READY: the
+  detector fires late at slow_hot, with the tone already above its hold amplitude. The overshoot
+  then decays toward the hold amplitude with a time constant of about 0.6 µs (the runs'
+  settle_tau), and a transition lasts until the tone is within 10% of its final amplitude. Why
+  the firing amplitude sits that high at slow_hot with mismatch (the threshold bench's mismatch
+  samples run at typical) is not yet isolated.
+- **Open:** no change yet; the margin to the bar of 1.3 is 0.02 in the worst sample, and every
+  `make corners` run prints it. A threshold bench with mismatch samples at slow_hot is the next
+  run.
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at
