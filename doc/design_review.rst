@@ -4,9 +4,8 @@ Design review
 Each finding of the reviews, with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Severity is *high* where a binding row fails or
 passes falsely, *medium* where a project row or a margin is at stake, and *low* for the
-project's records. run12 is the ``signoff run`` of ``.ci/run`` on a clean clone, named in the
-README; in it every bench of the whole circuit simulates the drawn core's extraction. amp13,
-model13 and tones13 are the runs of the three benches changed after it, named in the README.
+project's records. run14 is the ``signoff run`` of ``.ci/run`` on a clean clone, named in the
+README; in it every bench of the whole circuit simulates the drawn core's extraction.
 
 Review of the architecture
 --------------------------
@@ -27,84 +26,84 @@ Review of the architecture
      - gate_drv ends the boost on READY AND RDY_EN and latches it off until ARM falls; READY is
        latched in comp5t
      - pattern ``kill_latency``, ``boost_end_low``, ``boost_end_high`` at every corner, the cold
-       start's boost counted too: 0.34–0.75 ns, A_end/A_hold 0.784–1.19 (run12): met (design
+       start's boost counted too: 0.34–0.75 ns, A_end/A_hold 0.787–1.19 (run14): met (design
        note 41)
    * - R2
      - no seed at a data edge, so the new tone grows from noise
      - high
      - the controller overlaps the selects by one clock
      - tests/rtl; pattern ``seed_min_mv``: 55 mV typical, 27 mV slow_hot and slow_cold
-       (run12): printed
+       (run14): printed
    * - R3
      - the stack has no headroom at slow_cold
      - high
      - per-branch loads, MIM cross-coupling, the load's common mode held at 0.68 VDD (see R15)
-     - pattern ``headroom_tail``, ``headroom_load``: tail V_DS ≥ 195 mV, load V_SD ≥ 216 mV (run12):
+     - pattern ``headroom_tail``, ``headroom_load``: tail V_DS ≥ 195 mV, load V_SD ≥ 218 mV (run14):
        met
    * - R4
      - the common mode moves with the boost and gives a false READY
      - medium
      - load legs for every tail state, charge cancellation on their gate, blanking of 3 clocks
-     - pattern ``cm_step`` (see R27): 68–108 mV (run12): open; ``limit_ends`` 0; comp5t is armed
+     - pattern ``cm_step`` (see R27): 68–108 mV (run14): open; ``limit_ends`` 0; comp5t is armed
        by RDY_EN, so no READY latches during blanking (design note 36): ``enable_mismatch`` and
-       ``transition_mismatch`` in every amplitude sample, worst 1.399 and 0.510 µs (amp13): met
+       ``transition_mismatch`` in every amplitude sample, worst 1.363 and 0.477 µs (run14): met
    * - R5
      - a shared load puts the select switch in the tank
      - high
      - per-branch loads; the switches join only the detector and the driver
-     - amplitude bench with 8 samples: least sample 259.5 mV at typical, 227.4 mV at slow_hot
-       (amp13): met on the drawn core (design notes 35, 38, 39)
+     - amplitude bench with 8 samples: least sample 258.3 mV at typical, 229.6 mV at slow_hot
+       (run14): met on the drawn core (design notes 35, 38, 39)
    * - R6
      - the driver inverter sits off its trip point and never toggles
      - high
      - three class-AB stages, each biased from IREF_H (see R18)
-     - pattern ``driver_swing``: 97.3–101 % (run12): met
+     - pattern ``driver_swing``: 97.4–101 % (run14): met
    * - R7
      - a resistive loop-gain region below the plateau latches the pair
      - high
      - MIM cross-coupling removes the DC loop
-     - stability bench from 1 kHz: −7.08 dB worst (slow_cold, code 31, boost) (run12): met
+     - stability bench from 1 kHz: −7.08 dB worst (slow_cold, code 31, boost) (run14): met
    * - R8
      - no stability margin at the top code
      - high
      - C_0 = 8 pF in the bench resonator
      - stability bench, code 31 is the worst code at every corner: −7.08 dB worst (slow_cold, code
-       31, boost) (run12): met
+       31, boost) (run14): met
    * - R9
      - the hold amplitude is not fully current-limited
      - high
      - the common-mode loop keeps the pair out of triode (see R15); hold about 0.27 mA a side
        from a stacked diode (design note 38)
-     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 256.4 mV at typical,
-       224.1 mV at slow_hot (amp13): met on the drawn core (design notes 35, 36, 38, 39)
+     - amplitude bench with mismatch, ``amplitude_3sigma``: mean − 3σ 255.4 mV at typical,
+       226.5 mV at slow_hot (run14): met on the drawn core (design notes 35, 36, 38, 39)
    * - R10
      - power does not close
      - high
      - seeded boost, loaded driver at 60 µA, hold cut to 0.512 mA a branch
-     - pattern ``power`` 0.935 mW at typical, ``boost_charge`` 0.265–0.515 nC (run12): met
+     - pattern ``power`` 0.934 mW at typical, ``boost_charge`` 0.265–0.515 nC (run14): met
    * - R11
      - OOK, clock phase and mismatch escape the benches
      - medium
      - edges at four clock phases, ``limit_ends``, amplitude and threshold with mismatch samples;
        the ``ook`` bench
      - pattern ``limit_ends`` 0; threshold bench; enable and transition in every amplitude sample;
-       ``ook_one``, ``ook_zero``, ``ook_select``, ``ook_limit_ends`` at every corner (run12): met
+       ``ook_one``, ``ook_zero``, ``ook_select``, ``ook_limit_ends`` at every corner (run14): met
    * - R12
      - numerical damping and warping of the resonator
      - medium
      - trapezoidal integration; tones identified against the simulated pair
-     - ``ringdown_q`` 1.655 %, ``ringdown_f`` 2.06 ppm (run12): met
+     - ``ringdown_q`` 1.655 %, ``ringdown_f`` 2.06 ppm (run14): met
    * - R13
      - simulation budget
      - low
      - 55 ps step, ``xtrtol=7``, a seed without breakpoints
-     - CI's own time in the README: run12's ``.ci/run`` took 81 minutes, about 575 core-minutes
+     - CI's own time in the README: run14's ``.ci/run`` took 76 minutes, about 497 core-minutes
        (see R34)
    * - R14
      - low codes cannot start fast
      - medium
      - fixed code 20 (3.26 pF)
-     - pattern ``m_boost``, printed at every corner (run12); the model's M at boost 4.78–5.57
+     - pattern ``m_boost``, printed at every corner (run14); the model's M at boost 4.78–5.57
 
 Second review of the first cut
 ------------------------------
@@ -128,8 +127,8 @@ Second review of the first cut
      - medium
      - the ring-down bench extrapolates the resonator's frequency to zero step; the pattern bench
        takes its tones back to zero step before identifying them
-     - ``ringdown_f`` (run12): met; the tones bench runs the whole circuit from noise at two steps
-       and extrapolates to zero step: 912.6883 and 914.2934 MHz at typical (tones13)
+     - ``ringdown_f`` (run14): met; the tones bench runs the whole circuit from noise at two steps
+       and extrapolates to zero step: 912.6883 and 914.2934 MHz at typical (run14)
 
 Review of the first cut and of the revised architecture
 -------------------------------------------------------
@@ -149,31 +148,31 @@ Review of the first cut and of the revised architecture
      - high
      - the load's common mode held at 0.68 VDD by a loop; the pair's gate bias V_S + V_GS of one
        pair finger (design note 18)
-     - ``pair_margin`` ≥ 185 mV (slow_hot) (run12): met; the amplitude on the drawn core met (R5)
+     - ``pair_margin`` ≥ 185 mV (slow_hot) (run14): met; the amplitude on the drawn core met (R5)
    * - R16
      - the headroom rows never look at the pair
      - medium
      - the stability bench prints the pair's V_DS − V_DSsat at hold and boost
-     - ``pair_margin`` (run12): met
+     - ``pair_margin`` (run14): met
    * - R17
      - the detector's threshold is a fixed ΔV_GS blind to the hold current, its sinks in triode at
        slow_cold
      - high
      - threshold I_T·R_T, I_T from hold fingers on VBH, R_T rppd; DET ≥ 320 mV and DREF ≥ 370 mV
        with no signal at slow_cold
-     - ``boost_end_low``, ``boost_end_high`` 0.784–1.19 (run12): met, with the threshold at 0.78
+     - ``boost_end_low``, ``boost_end_high`` 0.787–1.19 (run14): met, with the threshold at 0.78
        of the hold amplitude and a blanking of 3 clocks (design notes 40, 41); the offset open
        (R32)
    * - R18
      - the driver inverter is never loaded
      - high
      - every bench loads DRV with the next stage; drv_inv redesigned (design notes 21, 22)
-     - ``driver_swing`` 97.3–101 %; driver bench ``driver_alone`` ≥ 96.0 % (run12): met
+     - ``driver_swing`` 97.4–101 %; driver bench ``driver_alone`` ≥ 96.0 % (run14): met
    * - R19
      - no estimated wire loads
      - medium
      - spice/avelyn_wires.spice on the nets between blocks, each with its length and layer
-     - every bench (run12); once the core was drawn its extraction replaced its estimates
+     - every bench (run14); once the core was drawn its extraction replaced its estimates
        (``make core-netlist``), and the estimates stay only outside it
    * - R20
      - size reasons beside devices that do not hold
@@ -187,7 +186,7 @@ Review of the first cut and of the revised architecture
      - ``read_raw`` checks the point count, values and scale; worst-of picks through one helper
        checked against the rows; a missing figure fails the bench
      - ``make test-wave``: tests/test_wave.py (21), tests/test_post.py (12),
-       tests/test_fingers.py (8), tests/test_ook.py (3) and tests/test_model.py (18) pass (run12)
+       tests/test_fingers.py (8), tests/test_ook.py (3) and tests/test_model.py (18) pass (run14)
    * - R22
      - the project does not stand alone: outside names, stale 36 ps figures, pip in CI
      - low
@@ -201,69 +200,69 @@ Review of the first cut and of the revised architecture
        the layout (LVS), the boost mirror at half width (the model's ``model_enable``), the
        controller reading MODE and OOK_TONE live (``rtl_bench``) and READY constrained as a plain
        input (``flow_constraints``)
-     - ``signoff run``'s faults check, both configurations (run12): all caught, the model's
+     - ``signoff run``'s faults check, both configurations (run14): all caught, the model's
        (mended after design note 49) with ``model_enable`` 7.5 µs at slow_hot; the model's fault
        also caught alone on the committed model bench (README)
    * - R24
      - the controller's outputs drive gate_drv from ideal sources
      - medium
      - the kit's sg13g2_buf_2 on a supply of its own, with 30 fF of wire, in every bench
-     - benches/drive.spice (run12)
+     - benches/drive.spice (run14)
    * - R25
      - the select switches nearly open at slow_cold (−4.1 dB from tank to output)
      - high
      - a PMOS with its n-well on the tank node (design note 19), 64u since design note 39
-     - ``tank_loss`` ≤ 0.60 dB; ``seed_min_mv`` 55 mV typical, 27 mV slow_cold (run12): met
+     - ``tank_loss`` ≤ 0.60 dB; ``seed_min_mv`` 55 mV typical, 27 mV slow_cold (run14): met
    * - R26
      - READY is a pulse, not a level, and may be missed by the controller
      - high
      - READY latched in comp5t, armed by RDY_EN, which falls with ARM; the controller catches a
        pulse shorter than a clock
-     - tests/rtl with 48 short pulses at 16 phases, none missed; ``limit_ends`` 0 (run12): met
+     - tests/rtl with 48 short pulses at 16 phases, none missed; ``limit_ends`` 0 (run14): met
    * - R27
      - the common mode collapses at the boost's start, and ``cm_step`` averages it away
      - high
      - legs for each tail state, charge cancellation from BSTB and SELB onto the legs' gate, strong
        boost drive (design notes 20, 24); ``cm_step`` is the largest deviation over the boost
-     - ``cm_step`` 68–108 mV (run12): open after three attempts; ``headroom_tail`` met
+     - ``cm_step`` 68–108 mV (run14): open after three attempts; ``headroom_tail`` met
    * - R28
      - the slow_cold operating point falls back to a transient op without notice
      - high
      - tranbench reads ngspice's fall-backs and checks the start state; the latches start reset by
        ``.nodeset`` and ``rshunt`` 1 TΩ lets the operating point converge
      - tests/test_post.py with tests/cases/latch_op.spice; pattern ``op_stepping_failures`` 0 at
-       every corner (run12)
+       every corner (run14)
    * - R29
      - the unwanted tone is read over the rest of the bit, and right_tone checks the tones only
        against each other
      - medium
      - the old tone fitted in 0.4 µs from the moment of settling; each segment's tone, taken back to
        zero step, against its own resonator
-     - ``right_tone`` 0 (run12): met; ``unwanted_tone`` 8.5–29.5 dB (stretch, R40)
+     - ``right_tone`` 0 (run14): met; ``unwanted_tone`` 10.9–29.5 dB (stretch, R40)
    * - R30
      - no gate bias alone closes the pair's headroom at slow_cold
      - high
      - the load's common mode held by a loop (see R15)
-     - ``pair_margin``, ``cm_loop`` ≥ 52.8° (run12): met; the amplitude on the drawn core met (R5)
+     - ``pair_margin``, ``cm_loop`` ≥ 52.8° (run14): met; the amplitude on the drawn core met (R5)
    * - R31
      - the boost puts the tail in triode at slow_cold
      - high
      - the stack budgeted at boost; boost tail 360u/1u in 3 µm fingers (design note 18)
      - stability at boost bias −7.08 dB worst (slow_cold, code 31, boost); ``headroom_tail`` tail
-       V_DS ≥ 195 mV, load V_SD ≥ 216 mV (run12): met
+       V_DS ≥ 195 mV, load V_SD ≥ 218 mV (run14): met
    * - R32
      - an I·R threshold tracks the hold current but not the resonator
      - medium
      - threshold at 0.78 of the drawn core's hold amplitude (design note 40); followers, replica and
        comparator sized for matching
      - threshold bench: ``threshold_error`` −10.0 to +9.7 % (mean ± 3σ, typical): met;
-       ``threshold_offset`` σ 3.29 % (3σ 10 % against 3 %) (run12): open
+       ``threshold_offset`` σ 3.29 % (3σ 10 % against 3 %) (run14): open
    * - R33
      - a loaded driver breaks the power budget
      - medium
      - driver at 60 µA; hold about 0.53 mA a branch; block currents printed by
        benches/blockpower.spice
-     - ``power`` 0.935 mW at typical (run12): met
+     - ``power`` 0.934 mW at typical (run14): met
 
 Review of the drawn core and of the remaining plan
 --------------------------------------------------
@@ -285,10 +284,14 @@ Review of the drawn core and of the remaining plan
        amplitude 7 to 4.5 µs a run, pattern 20 to 17.04 µs, boost's hold-only run 12 to 6 µs;
        the model's fault row at slow_hot only (design note 46); then the amplitude bench 4.0 µs,
        the pattern 16.14 µs, the stability bench's hold points started from their own operating
-       point (design note 50)
-     - CI's time and each bench's core-minutes in the README: run12 took 81 minutes beside
-       ``make typical``, about 80 expected with the benches as committed, over the 75 aimed at
-       here: open
+       point (design note 50); the host's pins straight into the controller's bridge in the
+       co-simulated benches, amplitude windows 2.2 and 1.3 µs after each select (3.6 µs a run),
+       OOK '1's of 2.0 µs, the model's edge 3.3 µs, the tones bench queued first of the project's
+       own (design note 52)
+     - CI's time and each bench's core-minutes in the README: run14 took 76 minutes (4558 s), its
+       first 6 beside the last two runs of ``make corners`` (about 1.5 minutes of the eight
+       cores): about 75, the 75 aimed at within a minute; to be measured again on an idle
+       machine
    * - R35
      - the README did not say how to use the IP
      - low
@@ -306,21 +309,21 @@ Review of the drawn core and of the remaining plan
      - medium
      - boost gates are NAND4 with the other branch's inverted select (design note 42)
      - pattern ``old_boost_gate`` (≤ 100 mV) and ``edge_supply_peak`` (≤ 1.25 of the cold start's
-       peak) at every corner: 1.5–2.7 mV and 1.09–1.10 (run12): met
+       peak) at every corner: 1.5–2.9 mV and 1.07–1.10 (run14): met
    * - R38
      - OUTP/OUTN floated while no branch was selected, so a select stepped the detector and driver
      - medium
      - out_keep: two rhigh of about 220 kΩ to VCMR (design note 44)
      - ``ook`` bench, the '1' after a long '0': the output's common mode before it equals its
        running value within 3 mV at every corner (it sat 0.06–0.35 V off without out_keep), READY's
-       time and the driver's swing printed (run12)
+       time and the driver's swing printed (run14)
    * - R39
      - the cold start's boost was not judged
      - medium
      - the cold start's boost counted in ``boost_end_low``, ``boost_end_high``, ``kill_latency``
        and ``limit_ends``
      - pattern rows at every corner: the cold start's boost ends at 0.773 of the hold amplitude at
-       fast_cold, the lowest of the run (run12): met; tests/test_post.py with a cold start whose
+       fast_cold, the lowest of the run (run14): met; tests/test_post.py with a cold start whose
        READY latency is the run's worst
    * - R40
      - the old tank still rings when a fast transition settles: the unwanted tone 19 dB down at
@@ -328,21 +331,21 @@ Review of the drawn core and of the remaining plan
      - low
      - none yet: a quench across the old tank's drains for the first few hundred ns after an
        edge is for after the specification stands
-     - ``unwanted_tone`` (stretch), printed at every corner: 8.5–29.5 dB (run12): unmet
+     - ``unwanted_tone`` (stretch), printed at every corner: 10.9–29.5 dB (run14): unmet
    * - R41
      - an OOK '1' is a cold start held to a data edge's 1.5 µs, with 22 ns to spare at fast_cold
      - high
      - no clock added to the OOK path (the '1' takes the enable's path); the blanking of 3 clocks
-     - ``ook_one`` and ``ook_zero`` at every corner, worst 1.175 µs at fast_cold (run12): met; the
+     - ``ook_one`` and ``ook_zero`` at every corner, worst 1.135 µs at fast_cold (run14): met; the
        '1' with 8 mismatch samples at fast_cold once, outside CI: 1.044–1.276 µs (README)
    * - R42
      - an exponential τ alone cannot model the transition within 20%
      - high
      - model/envelope.py integrates dA/dt = A·(\|R_neg(A, I)\| − R_m)/(2L_m) from block runs, with
        the clock latency, the blanking and the decay at hold
-     - ``model_error`` at every corner (model13): 2.9 %, 2.9 %, 10.5 % and 2.6 % at typical, slow_hot, slow_cold
+     - ``model_error`` at every corner (run14): 0.3 %, 2.7 %, 3.7 % and 2.4 % at typical, slow_hot, slow_cold
        and fast_cold: met, with the seed run driving resonator A itself (design note 47); the
-       model's fault, the boost mirror at half width, is caught by ``model_enable`` (run12)
+       model's fault, the boost mirror at half width, is caught by ``model_enable`` (run14)
    * - R43
      - MODE and OOK_TONE could land a clock apart from DATA
      - medium
@@ -354,4 +357,4 @@ Review of the drawn core and of the remaining plan
      - high
      - DATA as a B-source, whose points set no breakpoints; the edge stays on the clock edge
        (design note 45)
-     - ``make typical`` ran to its end on commit f8c747e, through the edge at 28.03 µs (README)
+     - ``make typical`` ran to its end on commit 0ab1b34, through the edge at 28.03 µs (README)

@@ -43,66 +43,55 @@ time. `signoff/pending` lists what is not met or not built.
 
 ## Results
 
-Figures come from **run12**, `.ci/run` on a clean clone of commit 94e83d4 with an empty HOME
-(2026-12-21, 10:34–11:56), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
+Figures come from **run14**, `.ci/run` on a clean clone of commit 257f94e with an empty HOME
+(2026-12-21, 18:08–19:25), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
 step, four corners and 8 mismatch samples where a row has them. Every bench of the whole circuit
 simulates the drawn core's extraction (`make core-netlist`) with the schematics of the blocks
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
-because of those blocks, and the column below says "extraction". After run12 three benches were
-brought back within the specification's conditions (design note 50): the amplitude bench's windows
-are the specification's 0.5 µs again, the model's transistor edge starts from tone A's cold start,
-and the tones bench starts from the circuit's noise, at typical. The model's and the tones' rows
-below come from runs of the committed benches, **model13** (`signoff sim signoff/avelyn.toml
-model`, the four corners, 12:00–12:27) and **tones13** (`signoff sim signoff/avelyn.toml tones
---corner typical`, 12:00–12:19), both 2026-12-21 on the tree of this README. The amplitude bench's
-rows come from the committed bench, its 8 samples at the four corners (**amp13**, `signoff sim
-signoff/avelyn.toml amplitude`, slow_hot 12:53–13:14 and the other corners 13:34–13:55,
-2026-12-21); run12 had read them in 0.3 µs windows (least sample 226.5 mV at slow_hot, against
-227.4 mV now; design note 50). The full table, with every project row, the controller's figures and
-the model's printout, is `doc/datasheet.md`, written by `make datasheet RUN=run12` from run12's
-values and bench folders.
+because of those blocks, and the column below says "extraction". The full table, with every
+project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
+`make datasheet RUN=run14` from run14's values and bench folders.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
-| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run12 | met |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction, run12 | met |
-| enable to settled amplitude | ≤ 2 µs | 0.936 µs | 1.233 µs, fast_cold | extraction, run12 | met |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 259.5 mV | 227.4 mV, slow_hot | extraction, amp13 | met |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run12 | met |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.935 mW | — | extraction, run12 | met |
-| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run12 | met |
-| model against one transistor transition | within 20% | 2.9% | 10.5%, slow_cold | model and extraction, model13 | met |
-| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run12 | met (stretch) |
-| unwanted tone at settling (stretch) | ≥ 30 dB | 22.5 dB | 8.5 dB, fast_cold | extraction, run12 | unmet (stretch) |
+| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run14 | met |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction, run14 | met |
+| enable to settled amplitude | ≤ 2 µs | 0.970 µs | 1.281 µs, fast_cold | extraction, run14 | met |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 258.3 mV | 229.6 mV, slow_hot | extraction, run14 | met |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run14 | met |
+| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.934 mW | — | extraction, run14 | met |
+| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run14 | met |
+| model against one transistor transition | within 20% | 0.3% | 3.7%, slow_cold | model and extraction, run14 | met |
+| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run14 | met (stretch) |
+| unwanted tone at settling (stretch) | ≥ 30 dB | 22.8 dB | 10.9 dB, fast_cold | extraction, run14 | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | layout | drawn |
 
 Of the project's rows, all are met but two, which stand on the pending list: the common-mode
 deviation over the boost (78 mV at typical, 108 mV at slow_cold against 30 mV) and the
-detector's threshold offset (σ 3.3% against 1%). Among the met ones:
+detector's threshold offset (σ 3.3% against 1%). Among the met ones (run14):
 
 | row | limit | typical | worst corner |
 |---|---|---|---|
-| A at boost end / A_hold, every boost, the cold start's included (run12) | 0.7 to 1.3 | 0.936–0.959 | 0.784 fast_cold, 1.19 slow_hot |
-| old branch's boost gate at an edge / supply peak over the cold start's (run12) | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.7 mV fast_cold / 1.10 typical |
-| enable and A-to-B switch in each of 8 samples (amplitude bench, amp13) | ≤ 2 / ≤ 1.5 µs | 1.13 / 0.34 µs | 1.40 µs fast_cold / 0.51 µs slow_cold |
-| amplitude, mean − 3σ of 8 samples (amp13) | ≥ 200 mV | 256.4 mV | 224.1 mV, slow_hot |
-| OOK '1' from the edge, worst of two / OOK '0' below 10% (run12) | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.22 µs | 1.18 µs fast_cold / 0.24 µs slow_cold |
-| comparator delay (threshold bench, run12) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
-| controller: setup / hold slack at 32 MHz, slow and fast, 5% derate (run12) | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
-| controller: routed DRC, antenna, LVS, constraint warnings (run12) | 0 | 0 | 0 |
-| controller's area and own power (32 MHz, typical Liberty, run12) | reported | 3204 µm², 67.4 µW | — |
+| A at boost end / A_hold, every boost, the cold start's included | 0.7 to 1.3 | 0.937–0.959 | 0.787 fast_cold, 1.19 slow_hot |
+| old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.9 mV fast_cold / 1.10 typical, slow_hot |
+| enable and A-to-B switch in each of 8 samples (amplitude bench) | ≤ 2 / ≤ 1.5 µs | 1.11 / 0.32 µs | 1.36 µs fast_cold / 0.48 µs slow_cold |
+| amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 255.4 mV | 226.5 mV, slow_hot |
+| OOK '1' from the edge, worst of two / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.24 µs | 1.14 µs fast_cold / 0.26 µs slow_cold |
+| comparator delay (threshold bench) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
+| controller: setup / hold slack at 32 MHz, slow and fast, 5% derate | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
+| controller: routed DRC, antenna, LVS, constraint warnings | 0 | 0 | 0 |
+| controller's area and own power (32 MHz, typical Liberty) | reported | 3204 µm², 67.4 µW | — |
 
 At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold amplitude
-at every corner, so the transitions take 0.21–0.35 µs. The cold start's boost ends lowest, at 0.78
-of the hold amplitude at fast_cold, where rppd is low and with it the threshold, so the enable
-(1.23 µs) and an OOK '1' (1.18 µs) take longest there; the enable read 1.28 µs in run11, with the
-first edge 0.5 µs later and so its final window too. The model's seed run now drives resonator A
-itself, and the model's transition comes within 2.6–10.5% of the transistors' at the four corners
-(design note 47). The tones at hold bias, extrapolated to zero step: 912.6883 and 914.2934 MHz at
-typical (tones13), 1654 and 1645 ppm below the resonators' parallel resonance, pulled by the
-circuit's capacitance; the pattern bench, at the 55 ps step mapped back to zero step, reads them
-1631–1681 ppm below it over the four corners (run12). Supply current at hold 696.6 µA at typical,
-544.4 µA of it the selected branch (blockpower bench, run12; the block table is in the datasheet).
+at every corner, so the transitions take at most 0.35 µs. The cold start's boost ends lowest, at
+0.79 of the hold amplitude at fast_cold, where rppd is low and with it the threshold, so the enable
+(1.28 µs) and an OOK '1' (1.14 µs) take longest there. The model's transition comes within 0.3–3.7%
+of the transistors' at the four corners (design note 47). The tones at hold bias, extrapolated to
+zero step: 912.6883 and 914.2934 MHz at typical, 1654 and 1645 ppm below the resonators' parallel
+resonance, pulled by the circuit's capacitance; the pattern bench, at the 55 ps step mapped back to
+zero step, reads them 1630–1681 ppm below it over the four corners. Supply current at hold 696.6 µA
+at typical, 544.4 µA of it the selected branch (blockpower bench; the block table is in the
+datasheet).
 
 **make typical** ran to its end on a clean clone of commit 0ab1b34, whose circuit, controller
 and `prbs` deck are those of this README (`make typical`, 2026-12-21, 15:52–18:08, beside `make
@@ -161,11 +150,11 @@ list.
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 80 min on 8 cores (run12: 81 min beside `make typical`) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 76 min on 8 cores (run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
-| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 12 min, one core (model13) |
-| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 4 min (run12) |
+| `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
+| `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3.4 min (run14) |
 | `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run's values and bench folders (`VALUES=` for another run's) | seconds |
 | `make bench BENCH=x [CORNER=x]` | one sign-off bench at one corner | 1–30 min |
 | `make netlist`, `make check-netlist` | the leaf cells' netlists from xschem, or their check | 1 min |
@@ -220,16 +209,12 @@ line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means tha
 is on the pending list `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it uses,
 runs `make test` and prints the pending list and its own time.
 
-**run12** (above): `make core` SIGNOFF PASS; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
+**run14** (above): `make core` SIGNOFF PASS; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
 the lock's 2 items passed, 52 of 54 spec items, the two failures exactly the pending list's rows
 (`cm_step`, `threshold_offset`), and the faults check 4 of 4 (the boost mirror at half width
 moved `model_enable` to 7.5 µs at slow_hot, the long coupling resistor the loop gain, the trims
 read live failed the controller's bench, READY unconstrained gave the flow's constraint
-warnings). The model's fault was also run alone on a patched clone of 94e83d4 (`signoff sim ...
-model --corner slow_hot`, 2026-12-21, 10:34–10:45): `model_enable` 7.5 µs and `model_error`
-32.6%, both missed. The model bench as committed differs from 94e83d4's only in its transistor
-edge (from A's cold start again), which `model_enable` does not read; with that edge the same
-fault gave 7.5 µs in a faults-only run on commit 97226ef.
+warnings). `.ci/run` exited 0.
 
 `signoff run signoff/avelyn.toml --release` was run once, on a clean clone of commit 94e83d4
 (2026-12-21, 11:57–13:29, beside `make typical` and the other runs of the work): its last line was
@@ -237,38 +222,39 @@ fault gave 7.5 µs in a faults-only run on commit 97226ef.
 2), the spec check failed with 52 of 54 items, its two failures the pending list's rows (`cm_step`
 108 mV at slow_cold against 30 mV, `threshold_offset` σ 3.29% against 1%), and the faults check
 passed (4 of 4). The stretch rows (`unwanted_tone` missed, 8.5 dB at fast_cold) stay notes at
-release. A release needs those two rows met; `make corners`, not yet run, is no sign-off item.
+release. A release needs those two rows met; `make corners` is no sign-off item. The release run
+came before the benches' cuts of run14 (design note 52), and was not repeated on commit 257f94e.
 
 ### CI's time
 
-run12's `.ci/run` took 81 minutes of CI's 120: the tests, the core and its extraction about 3,
-the sign-off's rows 72 (4311 s), its faults 8 (491 s). The machine also ran `make typical` on
-one more process for the whole of it, the model's fault alone for 11 minutes and a few short
-profiling runs, so the figures below are somewhat long. Core-minutes of each bench, from its
-run folders' file times:
+run14's `.ci/run` took 76 minutes (4558 s) of CI's 120: the tests, the core and its extraction
+about 1, the sign-off's rows 64.5 (3872 s), its faults 10.3 (619 s), the flow bench's own tests
+under 1. Its first 6 minutes ran beside the last two runs of `make corners` (about 12
+core-minutes, some 1.5 minutes of the eight cores); nothing else ran beside it. So CI takes about
+75 minutes here: the 75 aimed at, within a minute, and 2.5 times the specification's aim of 30.
+Core-minutes of each bench, from its run folders' file times (run14, with run12's for the benches
+before the cuts of design note 52):
 
-| bench | runs | simulated a run | core-minutes (run12) |
-|---|---|---|---|
-| amplitude (8 samples, 4 corners) | 32 | 3.8 µs (4.0 µs since, note 50) | 226 |
-| pattern | 4 | 16.14 µs | 157 |
-| ook | 4 | 6 µs | 58 |
-| model (block runs and one transition) | 4 | 2.6 µs (4 µs since) | 46 |
-| boost (typical) | 1 | 4 + 6 µs | 20 |
-| stability | 4 | AC | 15 |
-| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 11 |
-| tones | 4 | 4 short runs (one corner of two noise-started runs since) | 10 |
-| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 12 |
-| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 23 |
+| bench | runs | simulated a run | core-minutes (run14) | (run12) |
+|---|---|---|---|---|
+| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 205 | 226 |
+| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 124 | 157 |
+| model (block runs and one transition) | 4 | 3.3 µs edge | 43 | 46 |
+| ook | 4 | 5.63 µs | 39 | 58 |
+| boost (typical) | 1 | 4 + 6 µs | 18 | 20 |
+| stability | 4 | AC | 13 | 15 |
+| tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 11 | 10 (4 kicked runs) |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 10 | 11 |
+| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 10 | 12 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | about 25 | 23 |
 
-The benches changed after run12 add about 30 core-minutes (the amplitude bench's 0.2 µs a run,
-the model's 1.4 µs a corner and in its fault, the tones bench's noise-started runs), about 4
-minutes on eight cores. So CI takes about 80 minutes here: over the 75 aimed at, and 2.7 times
-the specification's aim of 30. The whole circuit costs about 100 s of CPU per simulated µs
-(1.3–1.5 times that in the benches with the controller's co-simulation: the pattern and ook
-benches ran at 146 s per µs, the amplitude bench at 111), so the locked rows alone (amplitude
-with 8 samples at four corners and four pattern corners, about 390 core-minutes) fill eight
-cores for about 50 minutes before any other bench runs, and the faults' stage, which follows
-the rows, lasts as long as the model bench at slow_hot. A run within 30 minutes needs about 240
+The rows' stage ran 64.5 minutes for 472 core-minutes, 59 on eight cores: signoff starts the
+benches in the order of their first rows, the locked file's first, so the model, ook and tones
+jobs (11–15 minutes each) start late and the stage ends with cores idle. The faults' stage lasts
+as long as the model bench at slow_hot (10 of its 10.3 minutes), with seven cores idle. The whole
+circuit costs about 100 s of CPU per simulated µs, so the locked rows alone (amplitude with 8
+samples at four corners and four pattern corners, about 330 core-minutes) fill eight cores for
+about 41 minutes before any other bench runs. A run within 30 minutes needs about 240
 core-minutes.
 
 ## Files

@@ -752,6 +752,11 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   last and would have ended the stage alone. Its rows now open the project's own, and a list
   schedule of run12's job times, scaled for the cuts above, gives 70 minutes for the stage
   against 78 with the old order (both on run12's loaded machine).
+- **Result:** run14, `.ci/run` on a clean clone of commit 257f94e with an empty HOME, took 76
+  minutes (4558 s), its first 6 beside the last two runs of `make corners`: the rows' stage 64.5
+  minutes for 472 core-minutes (554 in run12), the faults 10.3. Pattern 124 core-minutes (157),
+  ook 39 (58), amplitude 205 (226). The amplitude rows read as the waveforms above said: least
+  sample 229.6 mV at slow_hot, enable worst 1.363 µs, switch worst 0.477 µs.
 - **Tried and dropped:** the pattern's fourth edge 1.5 µs after the third, with the power over
   edges 1 to 3 (13.64 µs a run, about 22 core-minutes less). At typical the third edge's final
   window then fell 1.0–1.5 µs after it, and its transition read 0.215 µs against 0.240 with a
