@@ -120,7 +120,8 @@ failed: the common-mode step over the boost (70–123 mV against 30 mV, the pend
 (1.16–1.19 without mismatch in run12, against the project's bar of 1.3): READY came 95–110 ns
 after the blanking's end there (22–29 ns at typical), and the overshoot's decay, with its time
 constant of about 0.6 µs, made those transitions 0.48–0.81 µs against 0.32 µs without mismatch
-(design note 54, where the cause is still open). The power row is set at typical; fast_cold draws
+(design note 54: at slow_hot the detector fires at 214–243 mV, at or above the hold
+amplitude, against 0.80 of it at typical). The power row is set at typical; fast_cold draws
 0.98 mW.
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim

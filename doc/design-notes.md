@@ -779,15 +779,20 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   their transitions took 0.48–0.81 µs against 0.32 µs without mismatch. Every limit held: the
   project's bar on the boost end is 1.3, the transition's 1.5 µs.
 - **Measured:** READY rose 95–110 ns after the blanking's end at every edge of the slow_hot
-  sample 2 (22–29 ns at typical sample 1), and each boost ended 0.75 ns after READY: the
-  detector fires late at slow_hot, with the tone already above its hold amplitude. The overshoot
-  then decays toward the hold amplitude with a time constant of about 0.6 µs (the runs'
-  settle_tau), and a transition lasts until the tone is within 10% of its final amplitude. Why
-  the firing amplitude sits that high at slow_hot with mismatch (the threshold bench's mismatch
-  samples run at typical) is not yet isolated.
+  sample 2 (22–29 ns at typical sample 1), and each boost ended 0.75 ns after READY. The
+  threshold bench with 8 mismatch samples at slow_hot (`signoff sim signoff/avelyn.toml
+  threshold --corner slow_hot --samples 8`, 2026-12-21, on commit 257f94e) gives the cause: the
+  detector fires at 213.8–243.5 mV there (231.8 mV without mismatch, its reference I_T·R_T at
+  228.7 mV), at or above the hold amplitude of 216–234 mV, where at typical it fires at 211 mV,
+  0.80 of a 260 mV hold. The threshold's own reference, I_T·R_T from the hold reference through
+  an rppd, is 228.7 mV at slow_hot against 211.8 mV at typical, while the pair's hold amplitude
+  falls from about 260 to 230 mV. So the boost runs until the tone passes its hold amplitude, and on for the
+  comparator's 10–13 ns; the overshoot then decays with a time constant of about 0.6 µs (the
+  runs' settle_tau), and a transition lasts until the tone is within 10% of its final
+  amplitude. The same bench missed threshold_offset there too (σ 3.19%, the pending row).
 - **Open:** no change yet; the margin to the bar of 1.3 is 0.02 in the worst sample, and every
-  `make corners` run prints it. A threshold bench with mismatch samples at slow_hot is the next
-  run.
+  `make corners` run prints it. A threshold that follows the hold amplitude over the corners is
+  the next attempt.
 
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
