@@ -739,7 +739,8 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   no figure reads them; READY keeps its pin wire and buffer, the load on the IP's output). The
   amplitude bench switches to B 2.2 µs after A's select and ends 1.3 µs after B's (3.6 µs a
   run, was 4.0): each window starts at least 0.38 µs after the latest settling of amp13's 32
-  samples. Read on amp13's waveforms, the new windows give amplitudes within −1.1 to +1.3% of
+  samples (amp13: the amplitude bench of commit 18bd7dc, 8 samples at the four corners,
+  2026-12-21, 12:53–13:55). Read on amp13's waveforms, the new windows give amplitudes within −1.1 to +1.3% of
   the old ones (higher at slow_hot, where the cold start's overshoot still decays), the enable
   time up to 0.09 µs shorter (worst 1.363 µs against 1.399, fast_cold) and the transition time
   up to 0.03 µs shorter (worst 0.477 µs against 0.510, slow_cold), as the final amplitude is
