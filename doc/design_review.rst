@@ -290,8 +290,8 @@ Review of the drawn core and of the remaining plan
        own (design note 52)
      - CI's time and each bench's core-minutes in the README: run14 took 76 minutes (4558 s), its
        first 6 beside the last two runs of ``make corners`` (about 1.5 minutes of the eight
-       cores): about 75, the 75 aimed at within a minute; to be measured again on an idle
-       machine
+       cores): one minute over the 75 aimed at, about 74.5 expected on an idle machine (an
+       estimate): open until a run on an idle machine measures it
    * - R35
      - the README did not say how to use the IP
      - low

@@ -231,8 +231,9 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 run14's `.ci/run` took 76 minutes (4558 s) of CI's 120: the tests, the core and its extraction
 about 1, the sign-off's rows 64.5 (3872 s), its faults 10.3 (619 s), the flow bench's own tests
 under 1. Its first 6 minutes ran beside the last two runs of `make corners` (about 12
-core-minutes, some 1.5 minutes of the eight cores); nothing else ran beside it. So CI takes about
-75 minutes here: the 75 aimed at, within a minute, and 2.5 times the specification's aim of 30.
+core-minutes, some 1.5 minutes of the eight cores); nothing else ran beside it. That is one
+minute over the 75 aimed at here; on an idle machine about 74.5 minutes are expected, an estimate
+that no run has measured yet. Either way it is 2.5 times the specification's aim of 30.
 Core-minutes of each bench, from its run folders' file times (run14, with run12's for the benches
 before the cuts of design note 52):
 
