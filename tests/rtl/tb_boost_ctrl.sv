@@ -288,6 +288,7 @@ module tb_boost_ctrl;
         int n;
         string tag;
         tag = level ? "READY stuck high" : "READY stuck low";
+        if (!level) ready = 0;
         ook_enable(tone, l, b);
         if (level) begin
             at_phase(9000);
