@@ -97,8 +97,8 @@ Review of the architecture
      - simulation budget
      - low
      - 55 ps step, ``xtrtol=7``, a seed without breakpoints
-     - CI's own time in the README: run14's ``.ci/run`` took 76 minutes, about 497 core-minutes
-       (see R34)
+     - CI's own time in the README: CI's run of df94f76 took 74 minutes; run14's ``.ci/run``
+       took 76 minutes, about 497 core-minutes (see R34)
    * - R14
      - low codes cannot start fast
      - medium
@@ -288,10 +288,10 @@ Review of the drawn core and of the remaining plan
        co-simulated benches, amplitude windows 2.2 and 1.3 µs after each select (3.6 µs a run),
        OOK '1's of 2.0 µs, the model's edge 3.3 µs, the tones bench queued first of the project's
        own (design note 52)
-     - CI's time and each bench's core-minutes in the README: run14 took 76 minutes (4558 s), its
-       first 6 beside the last two runs of ``make corners`` (about 1.5 minutes of the eight
-       cores): one minute over the 75 aimed at, about 74.5 expected on an idle machine (an
-       estimate): open until a run on an idle machine measures it
+     - CI's time and each bench's core-minutes in the README: CI's run of commit df94f76 passed
+       in 74 minutes (4445 s): met (75 aimed at here; 2.5 times the specification's aim of 30,
+       said in the README). run14 (``.ci/run`` on 257f94e, beside the end of ``make corners``)
+       took 76 minutes
    * - R35
      - the README did not say how to use the IP
      - low

@@ -151,7 +151,7 @@ list.
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 76 min on 8 cores (run14) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | about 74–76 min on 8 cores (CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
@@ -228,12 +228,13 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ### CI's time
 
-run14's `.ci/run` took 76 minutes (4558 s) of CI's 120: the tests, the core and its extraction
-about 1, the sign-off's rows 64.5 (3872 s), its faults 10.3 (619 s), the flow bench's own tests
-under 1. Its first 6 minutes ran beside the last two runs of `make corners` (about 12
-core-minutes, some 1.5 minutes of the eight cores); nothing else ran beside it. That is one
-minute over the 75 aimed at here; on an idle machine about 74.5 minutes are expected, an estimate
-that no run has measured yet. Either way it is 2.5 times the specification's aim of 30.
+CI's own run of commit df94f76 passed in 74 minutes (4445 s) of its 120 minutes: within the 75
+aimed at here. run14, `.ci/run` on a clean clone of commit 257f94e (the same benches, tests and
+circuit; later commits change docs and one controller test's stimulus), took 76 minutes (4558 s):
+the tests, the core and its extraction about 1, the sign-off's rows 64.5 (3872 s), its faults
+10.3 (619 s), the flow bench's own tests under 1; its first 6 minutes ran beside the last two
+runs of `make corners` (about 12 core-minutes). Either figure is about 2.5 times the
+specification's aim of 30 minutes.
 Core-minutes of each bench, from its run folders' file times (run14, with run12's for the benches
 before the cuts of design note 52):
 

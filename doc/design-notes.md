@@ -758,6 +758,8 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   minutes for 472 core-minutes (554 in run12), the faults 10.3. Pattern 124 core-minutes (157),
   ook 39 (58), amplitude 205 (226). The amplitude rows read as the waveforms above said: least
   sample 229.6 mV at slow_hot, enable worst 1.363 µs, switch worst 0.477 µs.
+  CI's own run of commit df94f76 (the same benches; later commits change docs and one
+  controller test's stimulus) passed in 74 minutes (4445 s), within the 75 aimed at here.
 - **Tried and dropped:** the pattern's fourth edge 1.5 µs after the third, with the power over
   edges 1 to 3 (13.64 µs a run, about 22 core-minutes less). At typical the third edge's final
   window then fell 1.0–1.5 µs after it, and its transition read 0.215 µs against 0.240 with a
