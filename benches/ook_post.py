@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wave as wv  # noqa: E402  (benches/wave.py, ahead of the standard library's wave)
-from pattern_post import SETTLED, crossings, env_at, first_after  # noqa: E402
+from pattern_post import SETTLED, crossings, env_at, first_after, summarize  # noqa: E402
 from tranbench import Figures  # noqa: E402
 
 OFF_BAND = 0.10          # a '0' is settled once its envelope stays below this share of the hold
@@ -49,12 +49,6 @@ def off_time(te: np.ndarray, ae: np.ndarray, t_edge: float, t_end: float, a_hold
         return float("nan")
     frac = (aw[k] - level) / (aw[k] - aw[k + 1])
     return float(tw[k] + frac * (tw[k + 1] - tw[k]) - t_edge)
-
-
-def worst_of(figs: Figures, records: list[dict], table) -> None:
-    for name, key, pick in table:
-        fmt = "{:.3g}" if key not in ("t_settle_us", "ready_us") else "{:.4g}"
-        figs.say(name, wv.worst([r.get(key) for r in records], pick), fmt)
 
 
 def post(rundir: Path, raw: str = "ook.raw") -> Figures:
@@ -150,8 +144,9 @@ def post(rundir: Path, raw: str = "ook.raw") -> Figures:
         figs.say(f"{name}_drv_swing_pct", rec["drv_swing_pct"], "{:.3g}")
         ones.append(rec)
 
-    worst_of(figs, ones, ONE_WORST)
-    worst_of(figs, zeros, ZERO_WORST)
+    fine = ("t_settle_us", "ready_us")
+    summarize(figs, ones, ONE_WORST, fine)
+    summarize(figs, zeros, ZERO_WORST, fine)
     figs.say("limit_ends", limit_ends, "{:d}")
     figs.say("select_errors", select_errors, "{:d}")
     return figs

@@ -53,9 +53,10 @@ def first_after(times, t0):
     return later[0] if later.size else np.nan
 
 
-def summarize(figs: Figures, records: list[dict], table) -> None:
+def summarize(figs: Figures, records: list[dict], table, fine=("t_transition_us",)) -> None:
+    """Each (figure, per-record key, pick) of table: the worst over records; keys in fine to 4 digits."""
     for name, key, pick in table:
-        fmt = "{:.4g}" if key == "t_transition_us" else "{:.3g}"
+        fmt = "{:.4g}" if key in fine else "{:.3g}"
         figs.say(name, wv.worst([r.get(key) for r in records], pick), fmt)
 
 
