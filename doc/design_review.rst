@@ -97,8 +97,8 @@ Review of the architecture
      - simulation budget
      - low
      - 55 ps step, ``xtrtol=7``, a seed without breakpoints
-     - CI's own time in the README: CI's run of df94f76 took 74 minutes; run14's ``.ci/run``
-       took 76 minutes, about 497 core-minutes (see R34)
+     - CI's own time in the README: ci15's ``.ci/run`` took 48 minutes, about 315 core-minutes;
+       CI's run of df94f76 74 minutes; run14's 76 minutes, about 497 core-minutes (see R34)
    * - R14
      - low codes cannot start fast
      - medium
@@ -288,10 +288,10 @@ Review of the drawn core and of the remaining plan
        co-simulated benches, amplitude windows 2.2 and 1.3 µs after each select (3.6 µs a run),
        OOK '1's of 2.0 µs, the model's edge 3.3 µs, the tones bench queued first of the project's
        own (design note 52)
-     - CI's time and each bench's core-minutes in the README: CI's run of commit df94f76 passed
-       in 74 minutes (4445 s): met (75 aimed at here; 2.5 times the specification's aim of 30,
-       said in the README). run14 (``.ci/run`` on 257f94e, beside the end of ``make corners``)
-       took 76 minutes
+     - CI's time and each bench's core-minutes in the README: ci15 (``.ci/run`` on a clean clone
+       of ac15b4c, idle machine) took 48 minutes and CI's own run of df94f76 74 (4445 s): met (75
+       aimed at here; 1.6 to 2.5 times the specification's aim of 30, said in the README). run14
+       (``.ci/run`` on 257f94e) took 76 minutes for 1.6 times ci15's core-minutes, bench by bench
    * - R35
      - the README did not say how to use the IP
      - low

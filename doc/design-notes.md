@@ -759,7 +759,10 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   ook 39 (58), amplitude 205 (226). The amplitude rows read as the waveforms above said: least
   sample 229.6 mV at slow_hot, enable worst 1.363 µs, switch worst 0.477 µs.
   CI's own run of commit df94f76 (the same benches; later commits change docs and one
-  controller test's stimulus) passed in 74 minutes (4445 s), within the 75 aimed at here.
+  controller test's stimulus) passed in 74 minutes (4445 s), within the 75 aimed at here, and
+  ci15 (`.ci/run` on a clean clone of commit ac15b4c, on an idle machine, 2026-12-21) in 48
+  minutes with the same figures: each bench took 0.63 times its run14 core-minutes, the
+  machine's speed varying by that much between runs.
 - **Tried and dropped:** the pattern's fourth edge 1.5 µs after the third, with the power over
   edges 1 to 3 (13.64 µs a run, about 22 core-minutes less). At typical the third edge's final
   window then fell 1.0–1.5 µs after it, and its transition read 0.215 µs against 0.240 with a
