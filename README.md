@@ -12,7 +12,8 @@ Each branch's PMOS load holds the drains' common mode at 0.68 VDD with a small l
 so the pair keeps its headroom at ss and 1.08 V, and its hold amplitude is set by its current at
 every corner. The hold reference's diode is a stack of the tails' own fingers, so the branches'
 shared mismatch stays small. The detector's threshold is a current from the hold reference
-through an rppd, so it follows the hold amplitude, centred at 0.78 of it; the comparator, biased
+through an rppd, centred at 0.78 of the hold amplitude at typical but near the hold amplitude
+itself at slow_hot (design note 54); the comparator, biased
 from the same reference and armed once the blanking ends, decides within 10 ns and its latched
 READY ends the boost in gate_drv within a nanosecond. A branch cannot boost while the other
 branch's select is still high. While no branch is selected (before enable, and in every OOK
