@@ -33,6 +33,16 @@ BLOCKS = [("branch_a", "branch A, selected: tails, pair, switches and load"),
           ("gate_drv", "select and boost gate driver"), ("amp_det", "amplitude detector"),
           ("comp5t", "comparator"), ("drv_inv", "output driver"),
           ("references", "bench references IREF_H, IREF_B, IREF_D")]
+# a row whose limit the specification also sets on another row's figure: the other row, and the
+# words for what each row's figure covers
+ALSO_JUDGED = {"transition_1us": ("ook_one", "FSK edges", "an OOK '1'")}
+# what a row counts, beyond its words in the limits file; a name in braces is that row's typical
+# figure, {clock} the controller's clock
+COUNTED = {"power": "VDD times the supply current of the analog circuit, the bench reference branches "
+                    "included; the controller's logic ({logic_power} at {clock}, its flow's estimate) "
+                    "is not included"}
+# the benches that run the controller, with its trims on their bridge's inputs
+CONTROLLER_BENCHES = ("pattern", "ook", "prbs")
 CURVE_CODES = (0, 17, 31)
 UNITS = {"us": "µs", "um2": "µm²", "uW": "µW", "nW": "nW", "deg": "°"}
 
@@ -230,6 +240,23 @@ def read_conditions():
     return references, int(code.group(1)), float(period.group(1))
 
 
+def read_trims():
+    """limit and blank of the benches that run the controller, from the bits on their bridge."""
+    trims = set()
+    for bench in CONTROLLER_BENCHES:
+        deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+        # d_in after ready: limit[5:0], blank[2:0], mode, ook_tone
+        match = re.search(r"^AADC \[(?:\w+ ){5}((?:(?:hi|lo) ?){11})\]", deck, re.M)
+        if not match:
+            raise DatasheetError(f"benches/{bench}.spice: no controller bridge with its trims")
+        bits = "".join("1" if pin == "hi" else "0" for pin in match.group(1).split())
+        trims.add((int(bits[:6], 2) or 64, int(bits[6:9], 2)))
+    if len(trims) != 1:
+        raise DatasheetError(f"the benches {', '.join(CONTROLLER_BENCHES)} set different trims "
+                             f"(limit, blank): {sorted(trims)}")
+    return trims.pop()
+
+
 # ---- FIGURES ----
 
 def source(row, benches, entries):
@@ -304,7 +331,44 @@ def status(row, entries, pending):
     return text
 
 
-def figure_line(row, entries, benches, pending, run):
+def judged_apart(row, parts):
+    """Each part of a row judged on two rows' figures: 'met for X (0.35 µs, slow_cold)'."""
+    unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+    words = []
+    for label, entries in parts:
+        pick = worst(row, entries)
+        if pick is None:
+            words.append(f"{label} not in this run")
+        elif margin(row, pick[2]) >= 0:
+            words.append(f"met for {label} ({number(pick[2])} {unit}, {pick[0]})")
+        else:
+            words.append(f"missed by {label} ({number(pick[2])} {unit}, {pick[0]})")
+    return ", ".join(words)
+
+
+def about(row, rows, values, clock):
+    """The row's words, and what its figure counts where COUNTED says."""
+    text = row.get("about", row["name"])
+    if row["name"] not in COUNTED:
+        return text
+    figures = {"clock": clock}
+    for name in set(re.findall(r"{(\w+)}", COUNTED[row["name"]])) - {"clock"}:
+        typical = [entry[2] for entry in values.get(name, []) if entry[0] == "typical"]
+        unit = UNITS.get(rows[name].get("unit", ""), rows[name].get("unit", ""))
+        figures[name] = f"{number(typical[0])} {unit}" if typical else "not in this run"
+    return f"{text}, {COUNTED[row['name']].format(**figures)}"
+
+
+def figure_line(row, rows, values, benches, pending, run, clock):
+    entries = values.get(row["name"], [])
+    text = about(row, rows, values, clock)
+    state = None
+    if row["name"] in ALSO_JUDGED:
+        other, label, other_label = ALSO_JUDGED[row["name"]]
+        parts = [(label, entries), (other_label, values.get(other, []))]
+        text += f" (for {label} and {other_label})"
+        entries = entries + values.get(other, [])
+        state = f"{status(row, entries, pending)}, {judged_apart(row, parts)}"
     typical = [entry for entry in entries if entry[0] == "typical"]
     pick = worst(row, entries)
     worst_cell = "—"
@@ -312,8 +376,8 @@ def figure_line(row, entries, benches, pending, run):
         worst_cell = f"{number(pick[2])} ({pick[0]})"
     unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
     origin = f"{source(row, benches, entries)}, {run}" if entries else source(row, benches, entries)
-    return (f"| {row.get('about', row['name'])} | {limit_text(row)} | {shown(row, typical)} | "
-            f"{worst_cell} | {unit} | {origin} | {status(row, entries, pending)} |")
+    return (f"| {text} | {limit_text(row)} | {shown(row, typical)} | "
+            f"{worst_cell} | {unit} | {origin} | {state or status(row, entries, pending)} |")
 
 
 # ---- PLOTS ----
@@ -421,6 +485,7 @@ def write(args):
     pending = read_pending("signoff/pending")
     analog_pins, logic_pins = read_pins()
     references, code, period = read_conditions()
+    limit, blank = read_trims()
 
     out = Path(args.out)
     generator = Path(__file__).resolve().relative_to(ROOT)
@@ -465,6 +530,10 @@ def write(args):
         + ", ".join(f"{name[:4]}_{name[4:]} {amps} µA" for name, _, amps in references) + ".",
         f"- Degeneration code D4..D0 = {code}, the same at every corner.",
         f"- Controller clock {1e3 / period:.0f} MHz ({period} ns).",
+        f"- Every figure is taken with blank = {blank} (RDY_EN {blank + 1} clocks after ARM) and, in the "
+        f"benches that run the controller, limit = {limit} ({limit * period / 1e3:.3g} µs). A limit shorter "
+        "than the cold start's boost, such as 8, ends that boost before READY, and the enable then fails "
+        "its 2 µs.",
         "",
         "| corner | process | VDD (V) | temperature (°C) |",
         "| --- | --- | --- | --- |",
@@ -486,7 +555,7 @@ def write(args):
         if not chosen:
             continue
         lines += ["", f"## {title}", ""] + header
-        lines += [figure_line(row, values.get(row["name"], []), benches, pending, args.run)
+        lines += [figure_line(row, rows, values, benches, pending, args.run, f"{1e3 / period:.0f} MHz")
                   for row in chosen]
 
     if model:

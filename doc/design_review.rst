@@ -336,8 +336,9 @@ Review of the drawn core and of the remaining plan
      - an OOK '1' is a cold start held to a data edge's 1.5 µs, with 22 ns to spare at fast_cold
      - high
      - no clock added to the OOK path (the '1' takes the enable's path); the blanking of 3 clocks
-     - ``ook_one`` and ``ook_zero`` at every corner, worst 1.135 µs at fast_cold (run14): met; the
-       '1' with 8 mismatch samples at fast_cold once, outside CI: 1.044–1.276 µs (README)
+     - ``ook_one`` and ``ook_zero`` at every corner, worst 1.135 µs at fast_cold in '1's of 2 µs
+       (run14): met; the '1' with 8 mismatch samples at fast_cold once, outside CI: 1.044–1.276 µs
+       in '1's of 2.2 µs (README)
    * - R42
      - an exponential τ alone cannot model the transition within 20%
      - high
@@ -358,3 +359,9 @@ Review of the drawn core and of the remaining plan
      - DATA as a B-source, whose points set no breakpoints; the edge stays on the clock edge
        (design note 45)
      - ``make typical`` ran to its end on commit 0ab1b34, through the edge at 28.03 µs (README)
+   * - R45
+     - the stretch transition called met from FSK edges alone; the trims, the power row's scope
+       and the OOK '1' window unstated
+     - low
+     - judged on an OOK '1' too (missed, 1.135 µs); trims, scope and window stated
+     - tests/test_datasheet.py; the datasheet

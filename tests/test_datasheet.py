@@ -87,6 +87,50 @@ check("met row stays met when pending",
 check("stretch row with no limit",
       datasheet.status(rows["core_area"], [("typical", "", 1.4e5, "")], set()) == "reported (stretch)")
 
+# ---- A ROW JUDGED ON TWO ROWS' FIGURES, WHAT A ROW COUNTS, THE TRIMS ----
+values = {"transition_1us": [("typical", "typical", 0.2556, ""), ("slow_cold", "slow_cold", 0.3541, "")],
+          "ook_one": [("typical", "typical", 0.8549, ""), ("fast_cold", "fast_cold", 1.135, "")],
+          "logic_power": [("typical", "typical", 67.4, "")]}
+line = datasheet.figure_line(rows["transition_1us"], rows, values, benches, set(), "test", "32 MHz")
+check("stretch transition missed by an OOK '1' though met for FSK edges",
+      line.endswith("| missed (stretch), met for FSK edges (0.3541 µs, slow_cold), "
+                    "missed by an OOK '1' (1.135 µs, fast_cold) |"))
+check("stretch transition's worst is the OOK '1'", "| 0.8549 | 1.135 (fast_cold) | µs |" in line)
+values["ook_one"] = [("typical", "typical", 0.8549, ""), ("fast_cold", "fast_cold", 0.98, "")]
+line = datasheet.figure_line(rows["transition_1us"], rows, values, benches, set(), "test", "32 MHz")
+check("stretch transition met by both", "| met (stretch), met for FSK edges (0.3541 µs, slow_cold), "
+      "met for an OOK '1' (0.98 µs, fast_cold) |" in line)
+del values["ook_one"]
+line = datasheet.figure_line(rows["transition_1us"], rows, values, benches, set(), "test", "32 MHz")
+check("stretch transition without the OOK bench says so", "an OOK '1' not in this run |" in line)
+line = datasheet.figure_line(rows["power"], rows, values, benches, set(), "test", "32 MHz")
+check("power says that the controller's logic is not counted",
+      "the controller's logic (67.4 µW at 32 MHz, its flow's estimate) is not included |" in line)
+del values["logic_power"]
+line = datasheet.figure_line(rows["power"], rows, values, benches, set(), "test", "32 MHz")
+check("power without the flow's figure says so", "the controller's logic (not in this run at 32 MHz" in line)
+check("trims from the controller's benches", datasheet.read_trims() == (48, 2))
+with tempfile.TemporaryDirectory() as folder:
+    (Path(folder) / "benches").mkdir()
+    for bench in datasheet.CONTROLLER_BENCHES:
+        deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+        if bench == "ook":  # limit = 8 = 001000
+            deck = deck.replace("ready_c hi hi lo lo lo lo lo hi lo", "ready_c lo lo hi lo lo lo lo hi lo")
+        (Path(folder) / "benches" / f"{bench}.spice").write_text(deck)
+    datasheet.ROOT = Path(folder)
+    try:
+        datasheet.read_trims()
+        check("benches with different trims fail", False)
+    except datasheet.DatasheetError:
+        check("benches with different trims fail", True)
+    (Path(folder) / "benches/ook.spice").write_text("* ook\n")
+    try:
+        datasheet.read_trims()
+        check("a bench without the bridge fails", False)
+    except datasheet.DatasheetError:
+        check("a bench without the bridge fails", True)
+    datasheet.ROOT = ROOT
+
 # ---- WHOLE DOCUMENT ----
 with tempfile.TemporaryDirectory() as folder:
     code, out = run(folder, GOOD)
@@ -102,6 +146,8 @@ with tempfile.TemporaryDirectory() as folder:
     check("amplitude plot is a small PNG",
           png.exists() and png.read_bytes()[:4] == b"\x89PNG" and png.stat().st_size < 100_000)
     check("enable plot not drawn without values", not (Path(folder) / "datasheet_enable.png").exists())
+    check("the trims of every figure", "- Every figure is taken with blank = 2 (RDY_EN 3 clocks after ARM) "
+          "and, in the benches that run the controller, limit = 48 (1.5 µs)." in text)
 
     model = Path(folder) / "model.txt"
     model.write_text("note: test figures\nt_transition_us = 0.41\npn_1mhz_dbc = -131.2\n")

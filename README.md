@@ -60,10 +60,10 @@ project row, the controller's figures and the model's printout, is `doc/datashee
 | enable to settled amplitude | ≤ 2 µs | 0.970 µs | 1.281 µs, fast_cold | extraction, run14 | met |
 | hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 258.3 mV | 229.6 mV, slow_hot | extraction, run14 | met |
 | loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run14 | met |
-| average power, 250 kb/s alternating | ≤ 1.0 mW (typical) | 0.934 mW | — | extraction, run14 | met |
+| average power, 250 kb/s alternating: VDD times the supply current of the analog circuit, the bench reference branches included; the controller's logic (67.4 µW at 32 MHz, its flow's estimate) is not included | ≤ 1.0 mW (typical) | 0.934 mW | — | extraction, run14 | met |
 | phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run14 | met |
 | model against one transistor transition | within 20% | 0.3% | 3.7%, slow_cold | model and extraction, run14 | met |
-| transition (stretch) | ≤ 1 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run14 | met (stretch) |
+| transition (stretch), FSK edges and an OOK '1' | ≤ 1 µs | 0.256 µs FSK, 0.855 µs OOK | met for FSK edges (0.354 µs, slow_cold); missed by an OOK '1' (1.135 µs, fast_cold) | extraction, run14 | missed (stretch) |
 | unwanted tone at settling (stretch) | ≥ 30 dB | 22.8 dB | 10.9 dB, fast_cold | extraction, run14 | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | layout | drawn |
 
@@ -77,7 +77,7 @@ detector's threshold offset (σ 3.3% against 1%). Among the met ones (run14):
 | old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.9 mV fast_cold / 1.10 typical, slow_hot |
 | enable and A-to-B switch in each of 8 samples (amplitude bench) | ≤ 2 / ≤ 1.5 µs | 1.11 / 0.32 µs | 1.36 µs fast_cold / 0.48 µs slow_cold |
 | amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 255.4 mV | 226.5 mV, slow_hot |
-| OOK '1' from the edge, worst of two / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.24 µs | 1.14 µs fast_cold / 0.26 µs slow_cold |
+| OOK '1' from the edge, worst of two, in a '1' of 2 µs / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.24 µs | 1.14 µs fast_cold / 0.26 µs slow_cold |
 | comparator delay (threshold bench) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
 | controller: setup / hold slack at 32 MHz, slow and fast, 5% derate | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
 | controller: routed DRC, antenna, LVS, constraint warnings | 0 | 0 | 0 |
@@ -86,8 +86,10 @@ detector's threshold offset (σ 3.3% against 1%). Among the met ones (run14):
 At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold amplitude
 at every corner, so the transitions take at most 0.35 µs. The cold start's boost ends lowest, at
 0.79 of the hold amplitude at fast_cold, where rppd is low and with it the threshold, so the enable
-(1.28 µs) and an OOK '1' (1.14 µs) take longest there. The model's transition comes within 0.3–3.7%
-of the transistors' at the four corners (design note 47). The tones at hold bias, extrapolated to
+(1.28 µs) and an OOK '1' take longest there. The OOK bench's '1' of 2 µs settles in 1.14 µs there,
+its final amplitude read 1.5–2.0 µs after the edge while the tone is still rising, so a longer '1'
+settles later. The model's transition comes within 0.3–3.7% of the transistors' at the four
+corners (design note 47). The tones at hold bias, extrapolated to
 zero step: 912.6883 and 914.2934 MHz at typical, 1654 and 1645 ppm below the resonators' parallel
 resonance, pulled by the circuit's capacitance; the pattern bench, at the 55 ps step mapped back to
 zero step, reads them 1630–1681 ppm below it over the four corners. Supply current at hold 696.6 µA
@@ -127,10 +129,11 @@ amplitude, against 0.80 of it at typical). The power row is set at typical; fast
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
-3202016, whose circuit and ook bench are those of this README): each '1' settled within
-1.044–1.276 µs (worst sample 7, limit 1.5 µs), its boost ended at 0.726–0.826 of the hold
-amplitude, and no boost ended by the limit. The crossed corners are in `doc/design-notes.md`:
-nothing stopped working.
+3202016, whose circuit is that of this README and whose ook bench gave each '1' 2.2 µs): each '1'
+settled within 1.044–1.276 µs (worst sample 7, limit 1.5 µs), its final amplitude read 1.7–2.2 µs
+after the edge while the tone is still rising, so a longer '1' settles later. Its boost ended at
+0.726–0.826 of the hold amplitude, and no boost ended by the limit. The crossed corners are in
+`doc/design-notes.md`: nothing stopped working.
 
 ## Use
 

@@ -49,6 +49,10 @@ same.
 `en` rises are the ones used until `en` falls again, so the host writes them before `en` or
 together with it. A write while enabled takes effect at the next enable.
 
+The datasheet's figures are taken with `blank = 2` (`ready_en` three clocks after `arm`) and,
+in the benches that run the controller, `limit = 48` (1.5 µs). A limit shorter than the cold
+start's boost, such as 8, ends that boost before READY, and the enable then fails its 2 µs.
+
 Holding `mode` removes a race in the host. A host that writes MODE and DATA together, with a
 few nanoseconds of skew, lands them in different clocks now and then (about one time in ten
 with 3 ns of skew). With MODE read live, going from OOK with tone A keyed to FSK with DATA
