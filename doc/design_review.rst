@@ -360,8 +360,8 @@ Review of the drawn core and of the remaining plan
        (design note 45)
      - ``make typical`` ran to its end on commit 0ab1b34, through the edge at 28.03 µs (README)
    * - R45
-     - the stretch transition called met from FSK edges alone; the trims, the power row's scope
-       and the OOK '1' window unstated
+     - stretch transition called met from FSK edges alone; trims, power row's scope and OOK '1'
+       window unstated
      - low
      - judged on an OOK '1' too (missed, 1.135 µs); trims, scope and window stated
-     - tests/test_datasheet.py; the datasheet
+     - tests/test_datasheet.py; datasheet from ci16 (README)

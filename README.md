@@ -51,7 +51,8 @@ simulates the drawn core's extraction (`make core-netlist`) with the schematics 
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
 because of those blocks, and the column below says "extraction". The full table, with every
 project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
-`make datasheet RUN=run14` from run14's values and bench folders.
+`make datasheet RUN=ci16` from the values and bench folders of ci16 (`.ci/run` on commit ac97001,
+CI's time below), whose figures at the datasheet's digits and whose plots equal run14's.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -155,7 +156,7 @@ list.
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, CI's run of df94f76, run14) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
@@ -232,31 +233,33 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ### CI's time
 
-ci15, `.ci/run` on a clean clone of commit ac15b4c with an empty HOME on an idle machine
-(2026-12-21, 20:44–21:32), took 48 minutes: the sign-off's rows 40.6 (2434 s), its faults 6.5
-(389 s), and every figure of `spec/values.csv` equal to run14's. CI's own run of commit df94f76
-(the same decks; the ook bench's post script was since folded into the pattern bench's, with the
-same figures) passed in 74 minutes (4445 s) of its 120. run14, `.ci/run` on a clean clone of
+ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
+(2026-12-22, 15:55–16:49), took 54 minutes: the sign-off's rows 46.2 (2769 s), its faults 7.0
+(420 s), SIGNOFF OPEN with exactly the two pending rows failing. ci15, `.ci/run` on a clean
+clone of commit ac15b4c with an empty HOME on an idle machine (2026-12-21, 20:44–21:32), took 48
+minutes: the sign-off's rows 40.6 (2434 s), its faults 6.5 (389 s), and every figure of
+`spec/values.csv` equal to run14's. CI's own run of commit df94f76 (the same decks; the ook
+bench's post script was since folded into the pattern bench's, with the same figures) passed in 74 minutes (4445 s) of its 120. run14, `.ci/run` on a clean clone of
 commit 257f94e (the same benches, tests and circuit), took 76 minutes (4558 s): the rows 64.5
 (3872 s), the faults 10.3 (619 s); its first 6 minutes ran beside the last two runs of `make
 corners`. The same work took 0.63 times run14's core-minutes in ci15, bench by bench, so this
 machine's speed varies by that much from run to run: CI's time here lies between 48 and 76
 minutes, within the 75 aimed at in ci15 and in CI's own run, and 1.6 to 2.5 times the
 specification's aim of 30 minutes. Core-minutes of each bench, from its run folders' file times
-(ci15 and run14, with run12's for the benches before the cuts of design note 52):
+(ci16, ci15 and run14, with run12's for the benches before the cuts of design note 52):
 
-| bench | runs | simulated a run | core-minutes (ci15) | (run14) | (run12) |
-|---|---|---|---|---|---|
-| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 127 | 205 | 226 |
-| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 79 | 124 | 157 |
-| model (block runs and one transition) | 4 | 3.3 µs edge | 28 | 43 | 46 |
-| ook | 4 | 5.63 µs | 25 | 39 | 58 |
-| boost (typical) | 1 | 4 + 6 µs | 12 | 18 | 20 |
-| stability | 4 | AC | 8 | 13 | 15 |
-| tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 7 | 11 | 10 (4 kicked runs) |
-| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 6 | 10 | 11 |
-| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 6 | 10 | 12 |
-| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 17 | 25 | 23 |
+| bench | runs | simulated a run | core-minutes (ci16) | (ci15) | (run14) | (run12) |
+|---|---|---|---|---|---|---|
+| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 149 | 127 | 205 | 226 |
+| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 89 | 79 | 124 | 157 |
+| model (block runs and one transition) | 4 | 3.3 µs edge | 30 | 28 | 43 | 46 |
+| ook | 4 | 5.63 µs | 27 | 25 | 39 | 58 |
+| boost (typical) | 1 | 4 + 6 µs | 13 | 12 | 18 | 20 |
+| stability | 4 | AC | 9 | 8 | 13 | 15 |
+| tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 8 | 7 | 11 | 10 (4 kicked runs) |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 6 | 6 | 10 | 11 |
+| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 7 | 6 | 10 | 12 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 19 | 17 | 25 | 23 |
 
 In run14 the rows' stage ran 64.5 minutes for 472 core-minutes, 59 on eight cores (ci15: 40.6
 minutes for 298): signoff starts the benches in the order of their first rows, the locked file's first, so the model, ook and tones
