@@ -235,18 +235,19 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
 (2026-12-22, 15:55–16:49), took 54 minutes: the sign-off's rows 46.2 (2769 s), its faults 7.0
-(420 s), SIGNOFF OPEN with exactly the two pending rows failing. ci15, `.ci/run` on a clean
-clone of commit ac15b4c with an empty HOME on an idle machine (2026-12-21, 20:44–21:32), took 48
-minutes: the sign-off's rows 40.6 (2434 s), its faults 6.5 (389 s), and every figure of
-`spec/values.csv` equal to run14's. CI's own run of commit df94f76 (the same decks; the ook
-bench's post script was since folded into the pattern bench's, with the same figures) passed in 74 minutes (4445 s) of its 120. run14, `.ci/run` on a clean clone of
-commit 257f94e (the same benches, tests and circuit), took 76 minutes (4558 s): the rows 64.5
-(3872 s), the faults 10.3 (619 s); its first 6 minutes ran beside the last two runs of `make
-corners`. The same work took 0.63 times run14's core-minutes in ci15, bench by bench, so this
-machine's speed varies by that much from run to run: CI's time here lies between 48 and 76
-minutes, within the 75 aimed at in ci15 and in CI's own run, and 1.6 to 2.5 times the
-specification's aim of 30 minutes. Core-minutes of each bench, from its run folders' file times
-(ci16, ci15 and run14, with run12's for the benches before the cuts of design note 52):
+(420 s), SIGNOFF OPEN with exactly the two pending rows failing. ci15, `.ci/run` on a clean clone of
+commit ac15b4c with an empty HOME on an idle machine (2026-12-21, 20:44–21:32), took 48 minutes:
+the sign-off's rows 40.6 (2434 s), its faults 6.5 (389 s), and every figure of `spec/values.csv`
+equal to run14's. CI's own run of commit df94f76 (the same decks; the ook bench's post script was
+since folded into the pattern bench's, with the same figures) passed in 74 minutes (4445 s) of its
+120. run14, `.ci/run` on a clean clone of commit 257f94e (the same benches, tests and circuit),
+took 76 minutes (4558 s): the rows 64.5 (3872 s), the faults 10.3 (619 s); its first 6 minutes ran
+beside the last two runs of `make corners`. The same work took 0.63 times run14's core-minutes in
+ci15, bench by bench, so this machine's speed varies by that much from run to run: CI's time here
+lies between 48 and 76 minutes, within the 60 aimed at in ci15 and ci16 and over it in run14 and in
+CI's own run of df94f76, and 1.6 to 2.5 times the specification's aim of 30 minutes. Core-minutes
+of each bench, from its run folders' file times (ci16, ci15 and run14, with run12's for the benches
+before the cuts of design note 52):
 
 | bench | runs | simulated a run | core-minutes (ci16) | (ci15) | (run14) | (run12) |
 |---|---|---|---|---|---|---|
