@@ -288,10 +288,11 @@ Review of the drawn core and of the remaining plan
        co-simulated benches, amplitude windows 2.2 and 1.3 µs after each select (3.6 µs a run),
        OOK '1's of 2.0 µs, the model's edge 3.3 µs, the tones bench queued first of the project's
        own (design note 52)
-     - CI's time and each bench's core-minutes in the README: ci15 (``.ci/run`` on a clean clone
-       of ac15b4c, idle machine) took 48 minutes and CI's own run of df94f76 74 (4445 s): met (75
-       aimed at here; 1.6 to 2.5 times the specification's aim of 30, said in the README). run14
-       (``.ci/run`` on 257f94e) took 76 minutes for 1.6 times ci15's core-minutes, bench by bench
+     - CI's time and each bench's core-minutes in the README: ci15 and ci16 (``.ci/run`` on clean
+       clones of ac15b4c and ac97001, idle machine) took 48 and 54 minutes, within the 60 aimed at
+       here; CI's own run of df94f76 took 74 (4445 s) and run14 (``.ci/run`` on 257f94e) 76, for
+       1.6 times ci15's core-minutes, bench by bench: open on a slow machine (1.6 to 2.5 times the
+       specification's aim of 30, said in the README)
    * - R35
      - the README did not say how to use the IP
      - low
