@@ -36,11 +36,9 @@ BLOCKS = [("branch_a", "branch A, selected: tails, pair, switches and load"),
 # a row whose limit the specification also sets on another row's figure: the other row, and the
 # words for what each row's figure covers
 ALSO_JUDGED = {"transition_1us": ("ook_one", "FSK edges", "an OOK '1'")}
-# what a row counts, beyond its words in the limits file; a name in braces is that row's typical
-# figure, {clock} the controller's clock
+# what a row counts, beyond its words in the limits file; {logic} is the logic_power row's figure
 COUNTED = {"power": "VDD times the supply current of the analog circuit, the bench reference branches "
-                    "included; the controller's logic ({logic_power} at {clock}, its flow's estimate) "
-                    "is not included"}
+                    "included; the controller's logic ({logic}, its flow's estimate) is not included"}
 # the benches that run the controller, with its trims on their bridge's inputs
 CONTROLLER_BENCHES = ("pattern", "ook", "prbs")
 CURVE_CODES = (0, 17, 31)
@@ -351,12 +349,10 @@ def about(row, rows, values, clock):
     text = row.get("about", row["name"])
     if row["name"] not in COUNTED:
         return text
-    figures = {"clock": clock}
-    for name in set(re.findall(r"{(\w+)}", COUNTED[row["name"]])) - {"clock"}:
-        typical = [entry[2] for entry in values.get(name, []) if entry[0] == "typical"]
-        unit = UNITS.get(rows[name].get("unit", ""), rows[name].get("unit", ""))
-        figures[name] = f"{number(typical[0])} {unit}" if typical else "not in this run"
-    return f"{text}, {COUNTED[row['name']].format(**figures)}"
+    power = [entry[2] for entry in values.get("logic_power", []) if entry[0] == "typical"]
+    unit = UNITS.get(rows["logic_power"].get("unit", ""), "")
+    logic = f"{number(power[0])} {unit} at {clock}" if power else "its power not in this run"
+    return f"{text}, {COUNTED[row['name']].format(logic=logic)}"
 
 
 def figure_line(row, rows, values, benches, pending, run, clock):

@@ -108,7 +108,8 @@ check("power says that the controller's logic is not counted",
       "the controller's logic (67.4 µW at 32 MHz, its flow's estimate) is not included |" in line)
 del values["logic_power"]
 line = datasheet.figure_line(rows["power"], rows, values, benches, set(), "test", "32 MHz")
-check("power without the flow's figure says so", "the controller's logic (not in this run at 32 MHz" in line)
+check("power without the flow's figure says so",
+      "the controller's logic (its power not in this run, its flow's estimate)" in line)
 check("trims from the controller's benches", datasheet.read_trims() == (48, 2))
 with tempfile.TemporaryDirectory() as folder:
     (Path(folder) / "benches").mkdir()
