@@ -4,7 +4,8 @@
 #                         prints each edge's transition time, the amplitude and the supply current
 #   make stability CODE=17  loop gain of each branch at one degeneration code, hold and boost
 #   make core             the drawn core (layout/avelyn_core.tcl): DRC, LVS, extraction and its
-#                         own rows, then the gathered extraction that the whole-circuit benches use
+#                         own rows, the wide-line spacing rules (layout/wide_space.py), then the
+#                         gathered extraction that the whole-circuit benches use
 #   make model CORNER=slow_hot  the envelope model with its block simulations at one corner
 #   make flow             the controller through the stock OpenROAD flow into build/flow
 #   make datasheet RUN=x  doc/datasheet.md and its plots from the last signoff run's values
@@ -30,7 +31,7 @@ include mk/datasheet.mk
 .PHONY: help typical stability test check-netlist test-wave signoff bench corners check-corner
 
 help:
-	@sed -n '3,17p' Makefile
+	@sed -n '3,16p' Makefile
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -62,7 +63,7 @@ test-wave:
 	  test $$model -eq 0
 
 # the flow's bench tests read the flow that the sign-off run's flow bench has built
-test: check-netlist test-rtl test-wave test-datasheet core signoff test-flow
+test: check-netlist test-rtl test-wave test-datasheet test-layout core signoff test-flow
 
 signoff: rtl core-netlist
 	$(SIGNOFF) run $(CONFIG)

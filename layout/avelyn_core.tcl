@@ -132,9 +132,13 @@ proc row {model y0 w l instances {gap 0.6} {well ""}} {
         foreach via {via1 via2 via3} { r $via $xv $y1 [expr {$xv + 0.6}] $y2 }
     }
 
-    # source and drain tracks
+    # source and drain tracks, at most 0.6 um wide and evenly spread over the row; 0.24 um apart
+    # where they are wider than 0.39 um (M3.e, a run of more than 1 um), else 0.22 (M3.b is 0.21)
     set n [llength $nets]
-    set width [expr {floor(min(0.6, ($w - 0.6 - ($n - 1) * 0.22) / $n) * 200) / 200.0}]
+    set width [expr {floor(min(0.6, ($w - 0.6 - ($n - 1) * 0.24) / $n) * 200) / 200.0}]
+    if {$width <= 0.39} {
+        set width [expr {floor(min(0.39, ($w - 0.6 - ($n - 1) * 0.22) / $n) * 200) / 200.0}]
+    }
     if {$width < 0.2} { error "row at $y0: $n tracks do not fit in w = $w" }
     set pitch [expr {$n > 1 ? ($w - 0.6 - $width) / ($n - 1) : 0}]
     foreach net $nets {

@@ -1,7 +1,10 @@
 # mk/core.mk: the drawn core. Included by the top Makefile.
 #
 #   core       draws the core, then signoff run signoff/avelyn_core.toml (DRC, LVS, extraction
-#              and the bank row at the four corners)
+#              and the bank row at the four corners) and the wide-line spacing rules
+#   core-widespace  the kit's M1.e, M1.f, Mn.e and Mn.f on the core's GDS (layout/wide_space.py):
+#              the kit's deck reports nothing for them, so this stands in
+#   test-layout  layout/wide_space.py's own known answers
 #   core-gds   build/core/avelyn_core.gds alone, from layout/avelyn_core.tcl
 #   core-png   doc/layout.png from that GDS (committed)
 #   core-netlist  build/extracted/avelyn_core_m.spice: signoff's flat extraction of the core with
@@ -17,11 +20,18 @@ SIGNOFF    ?= signoff
 CORE_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LYP   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: core core-gds core-png core-netlist
+.PHONY: core core-gds core-png core-netlist core-widespace test-layout
 
 core: core-gds
 	$(SIGNOFF) run signoff/avelyn_core.toml
+	$(MAKE) --no-print-directory core-widespace
 	$(MAKE) --no-print-directory core-netlist
+
+core-widespace: $(CORE_BUILD)/avelyn_core.gds
+	$(PYTHON_EXE) layout/wide_space.py $< avelyn_core
+
+test-layout:
+	$(PYTHON_EXE) tests/test_wide_space.py
 
 core-netlist: build/extracted/avelyn_core_m.spice
 

@@ -158,7 +158,7 @@ list.
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
 | `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
-| `make core` | the core's DRC, LVS, extraction and bank rows; its gathered netlist | about 2 min |
+| `make core` | the core's DRC, LVS, extraction and bank rows, the wide-line spacing rules (`layout/wide_space.py`); its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
 | `make flow` / `make flow-bench` | the controller routed at 32 MHz / its DRC, LVS, slack, area and power | 3.4 min (run14) |
 | `make datasheet RUN=name` | writes `doc/datasheet.md` and its plots from the last sign-off run's values and bench folders (`VALUES=` for another run's) | seconds |
@@ -214,6 +214,13 @@ the project's own rows; `signoff run signoff/avelyn_core.toml` judges the drawn 
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 is on the pending list `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it uses,
 runs `make test` and prints the pending list and its own time.
+
+The sign-off's DRC runs the kit's KLayout deck, which reports nothing for the wide-line spacing
+rules M1.e, M1.f, Mn.e and Mn.f (Metal2 to Metal5): it writes each as a separation between the
+metal and its own wide part, which overlap. `make core` therefore also runs
+`layout/wide_space.py`, which judges those four rules on the core's GDS with the kit's values
+and fails on any violation (design note 55); its known answers are `tests/test_wide_space.py`,
+and the planted fault `wide_track_space` must be caught by it in the core's sign-off.
 
 **run14** (above): `make core` SIGNOFF PASS; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
 the lock's 2 items passed, 52 of 54 spec items, the two failures exactly the pending list's rows
@@ -273,8 +280,8 @@ core-minutes.
 
 ## Files
 
-- `xschem/`, `spice/`: the circuit; `layout/`: the core's Magic script and its GDS and PNG
-  helper; `rtl/`: the controller; `flow/`: its OpenROAD flow and bench.
+- `xschem/`, `spice/`: the circuit; `layout/`: the core's Magic script, its GDS and PNG
+  helper and its wide-line spacing check; `rtl/`: the controller; `flow/`: its OpenROAD flow and bench.
 - `benches/`: plain ngspice decks and their post scripts. `tranbench.py` runs the transient
   benches with a noise seed sized from `.noise`, `stability.py` the loop-gain sweeps,
   `startup.py` the power-up, `model.py` the model's block runs, `tones.py` the tones at two time
@@ -285,5 +292,5 @@ core-minutes.
 - `doc/`: the design notes, the review table (`design_review.rst`), the layout, the controller,
   the bench resonator and the datasheet's generator (`datasheet.py`).
 - `tests/`: the controller's benches, the tests of the measurement code, the model, the flow's
-  bench and the datasheet, the planted faults (`tests/faults/`) and the small decks the tests
+  bench, the datasheet and the wide-line spacing check, the planted faults (`tests/faults/`) and the small decks the tests
   write into (`tests/cases/`).

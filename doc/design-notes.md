@@ -800,6 +800,25 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   `make corners` run prints it. A threshold that follows the hold amplitude over the corners is
   the next attempt.
 
+## 55. Two wide Metal3 tracks 0.22 µm apart
+- **Failed:** the drawn core of commit 0e0b753 broke the kit's rule M3.e (a space of 0.24 µm
+  beside a line wider than 0.39 µm, over a parallel run of more than 1 µm) in 8 places, one in
+  each row of two nets on 2 µm devices: the NMOS select switches (DP and OUTP, DN and OUTN), the
+  hold tails (HP, HN) and the keep-alive devices (SP, SN), in both branches. Their two Metal3
+  tracks were 0.59 µm wide and 0.22 µm apart. `make core` passed it: SIGNOFF PASS, DRC clean.
+- **Cause:** the rows' track width kept 0.22 µm between tracks (M3.b's 0.21 µm with a grid
+  step) at every width. The kit's KLayout deck writes M1.e, M1.f, Mn.e and Mn.f as a separation
+  between the metal and its own wide part; run alone on this GDS that form reported none of the
+  8 (the deck's full run: no M3.e), where a single-layer space check with the same run and a
+  width filter finds all 8 (`layout/wide_space.py` on the GDS of commit 0e0b753, 2026-12-24).
+- **Fix:** tracks wider than 0.39 µm are 0.24 µm apart, so those 16 tracks are 0.58 µm wide;
+  no other row changed. The wiring capacitance of the nets on them falls by 1.0–2.6 fF (OUTP
+  83.5 against 85.0 fF, the hold tails' drains 65.8 against 68.3 fF; the whole core 4703
+  against 4713 fF; `make core-netlist` on both GDS). `layout/wide_space.py` judges the four
+  rules on the core in `make core` and fails on any violation; tests/test_wide_space.py holds
+  its known answers, and the planted fault `wide_track_space` (the tracks 0.22 µm apart again)
+  must be caught by it in the core's sign-off.
+
 ## Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings the specification's
 ranges allow: ss at 1.32 V (−40 and 85 °C), ff at 1.08 V (−40 and 85 °C), and the passives at

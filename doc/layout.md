@@ -19,8 +19,9 @@ side, from the bottom edge up to the net's highest track only, and the trunk ord
 net (VSS, a code line, a bias rail or a gate line) between any two nets that carry the tone.
 OUTP and OUTN have an empty column on each side, and two empty tracks on each side in the
 shared links. Devices sit in rows to the right of the field. Each row's sources and drains are joined by
-Metal3 tracks across the strips, its gates by Metal3 buses on the gate pads, and every track and
-bus runs left to its trunk. Rows whose sources are on VSS take them down in Metal1 to a substrate
+Metal3 tracks across the strips (up to 0.6 µm wide, 0.24 µm apart where they are wider than 0.39
+µm, else 0.22 µm), its gates by Metal3 buses on the gate pads, and every track and bus runs left
+to its trunk. Rows whose sources are on VSS take them down in Metal1 to a substrate
 strip under the row, which is joined to the VSS trunk. The shared nets (VSS, VBH, VBB, VBD,
 OUTP, OUTN, D0 to D4) join the two branches by Metal3 lines under the rings, where they are
 labelled. The branch's own pins are labelled on their trunks, CPx beside GPx and CNx beside GNx,
@@ -123,3 +124,8 @@ Not done in this cut:
   over each resistor's pSD, as the kit's PCell does.
 - **Substrate-only VSS.** The rows' substrate strips and branch B's ring must be joined to VSS
   in metal, or LVS calls the tails' sources open.
+- **Wide tracks 0.22 µm apart.** The rows of two nets on a 2 µm device (the NMOS select
+  switches, the hold tails, the keep-alive devices) had two tracks 0.59 µm wide 0.22 µm apart:
+  8 violations of M3.e (0.24 µm beside a line wider than 0.39 µm over more than 1 µm), which
+  the kit's KLayout deck did not report. Such tracks are now 0.24 µm apart (0.58 µm wide), and
+  `layout/wide_space.py` judges M1.e, M1.f and Mn.e, Mn.f in `make core` (design note 55).
