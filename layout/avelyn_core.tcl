@@ -132,8 +132,8 @@ proc row {model y0 w l instances {gap 0.6} {well ""}} {
         foreach via {via1 via2 via3} { r $via $xv $y1 [expr {$xv + 0.6}] $y2 }
     }
 
-    # source and drain tracks, at most 0.6 um wide and evenly spread over the row; 0.24 um apart
-    # where they are wider than 0.39 um (M3.e, a run of more than 1 um), else 0.22 (M3.b is 0.21)
+    # source and drain tracks
+    # Tracks wider than 0.39 um need 0.24 um between them over a run of more than 1 um (M3.e).
     set n [llength $nets]
     set width [expr {floor(min(0.6, ($w - 0.6 - ($n - 1) * 0.24) / $n) * 200) / 200.0}]
     if {$width <= 0.39} {

@@ -1,23 +1,11 @@
-"""The kit's wide-line spacing rules on a GDS: M1.e, M1.f, and Mn.e, Mn.f on Metal2 to Metal5.
-
-    python3 layout/wide_space.py GDS [TOPCELL]
-
-Each rule: two Metal(n) edges closer than `space`, facing each other over a parallel run of more
-than `run`, where at least one of them bounds a part of the metal wider than `width`. The kit's
-KLayout deck writes these rules as a separation between the layer and its own wide part, which
-reports nothing when the two overlap (as they always do), so this script stands in for them. The
-values are read from the kit's rule file, the one its run_drc.py reads first.
-
-It prints one line a rule (name, count, the first places in um) and exits 1 if any rule is broken,
-2 if it cannot judge (no kit rule file, no such cell, or a metal edge that is not Manhattan).
-"""
-
 import json
 import os
 import sys
 
 import klayout.db as db
 
+# The kit's deck writes these rules as a separation between a metal and its own wide part, which
+# overlap, and reports nothing for them. This judges them on one layer, with the kit's values.
 RULES_JSON = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 METALS = [("M1", (8, 0), "M1"), ("M2", (10, 0), "Mn"), ("M3", (30, 0), "Mn"),
           ("M4", (50, 0), "Mn"), ("M5", (67, 0), "Mn")]

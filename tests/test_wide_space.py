@@ -1,6 +1,3 @@
-"""Known answers for layout/wide_space.py: small layouts drawn here, each with the count of
-violations that the kit's rule text gives for it."""
-
 import contextlib
 import io
 import os
