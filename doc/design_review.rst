@@ -366,3 +366,11 @@ Review of the drawn core and of the remaining plan
      - low
      - judged on an OOK '1' too (missed, 1.135 µs); trims, scope and window stated
      - tests/test_datasheet.py; datasheet from ci16 (README)
+   * - R46
+     - two Metal3 tracks 0.59 µm wide 0.22 µm apart in 8 rows of the core (M3.e), which the
+       sign-off's DRC passed: the kit's deck reports nothing for M1.e, M1.f, Mn.e and Mn.f
+     - high
+     - tracks wider than 0.39 µm 0.24 µm apart (design note 55); ``layout/wide_space.py`` judges
+       the four rules in ``make core``
+     - ``make core`` in ci17: no violation of the four rules, SIGNOFF PASS; tests/test_wide_space.py;
+       the planted fault ``wide_track_space`` caught by it

@@ -44,41 +44,40 @@ time. `signoff/pending` lists what is not met or not built.
 
 ## Results
 
-Figures come from **run14**, `.ci/run` on a clean clone of commit 257f94e with an empty HOME
-(2026-12-21, 18:08–19:25), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
+Figures come from **ci17**, `.ci/run` on a clean clone of commit 9b805e8 with an empty HOME
+(2026-12-24, 04:04–05:03), its `signoff run signoff/avelyn.toml`: ngspice 45, trapezoidal, 55 ps
 step, four corners and 8 mismatch samples where a row has them. Every bench of the whole circuit
 simulates the drawn core's extraction (`make core-netlist`) with the schematics of the blocks
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
 because of those blocks, and the column below says "extraction". The full table, with every
 project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
-`make datasheet RUN=ci16` from the values and bench folders of ci16 (`.ci/run` on commit ac97001,
-CI's time below), whose figures at the datasheet's digits and whose plots equal run14's.
+`make datasheet RUN=ci17` from the same run's values and bench folders.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
-| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, run14 | met |
-| boosted / hold-only transition | ≤ 0.6 (typical) | 0.123 | — | extraction, run14 | met |
-| enable to settled amplitude | ≤ 2 µs | 0.970 µs | 1.281 µs, fast_cold | extraction, run14 | met |
-| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 258.3 mV | 229.6 mV, slow_hot | extraction, run14 | met |
-| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.94 dB | −7.08 dB, slow_cold | extraction, run14 | met |
-| average power, 250 kb/s alternating: VDD times the supply current of the analog circuit, the bench reference branches included; the controller's logic (67.4 µW at 32 MHz, its flow's estimate) is not included | ≤ 1.0 mW (typical) | 0.934 mW | — | extraction, run14 | met |
-| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, run14 | met |
-| model against one transistor transition | within 20% | 0.3% | 3.7%, slow_cold | model and extraction, run14 | met |
-| transition (stretch), FSK edges and an OOK '1' | ≤ 1 µs | 0.256 µs FSK, 0.855 µs OOK | met for FSK edges (0.354 µs, slow_cold); missed by an OOK '1' (1.135 µs, fast_cold) | extraction, run14 | missed (stretch) |
-| unwanted tone at settling (stretch) | ≥ 30 dB | 22.8 dB | 10.9 dB, fast_cold | extraction, run14 | unmet (stretch) |
+| transition after a data edge, worst edge | ≤ 1.5 µs | 0.256 µs | 0.354 µs, slow_cold | extraction, ci17 | met |
+| boosted / hold-only transition | ≤ 0.6 (typical) | 0.124 | — | extraction, ci17 | met |
+| enable to settled amplitude | ≤ 2 µs | 0.971 µs | 1.283 µs, fast_cold | extraction, ci17 | met |
+| hold amplitude, both tones, least of 8 samples | ≥ 200 mV | 258.4 mV | 229.7 mV, slow_hot | extraction, ci17 | met |
+| loop gain under 100 MHz, every code, hold and boost | ≤ −6 dB | −7.95 dB | −7.08 dB, slow_cold | extraction, ci17 | met |
+| average power, 250 kb/s alternating: VDD times the supply current of the analog circuit, the bench reference branches included; the controller's logic (67.4 µW at 32 MHz, its flow's estimate) is not included | ≤ 1.0 mW (typical) | 0.934 mW | — | extraction, ci17 | met |
+| phase noise at 1 MHz, estimate from `.noise` | ≤ −125 dBc/Hz | −156.4 | −154.7, slow_hot | model, ci17 | met |
+| model against one transistor transition | within 20% | 0.4% | 3.7%, slow_cold | model and extraction, ci17 | met |
+| transition (stretch), FSK edges and an OOK '1' | ≤ 1 µs | 0.256 µs FSK, 0.855 µs OOK | met for FSK edges (0.354 µs, slow_cold); missed by an OOK '1' (1.133 µs, fast_cold) | extraction, ci17 | missed (stretch) |
+| unwanted tone at settling (stretch) | ≥ 30 dB | 22.7 dB | 9.0 dB, fast_cold | extraction, ci17 | unmet (stretch) |
 | core area (stretch) | reported | 1.422e5 µm² (359.0 × 396.0 µm) | — | layout | drawn |
 
 Of the project's rows, all are met but two, which stand on the pending list: the common-mode
 deviation over the boost (78 mV at typical, 108 mV at slow_cold against 30 mV) and the
-detector's threshold offset (σ 3.3% against 1%). Among the met ones (run14):
+detector's threshold offset (σ 3.3% against 1%). Among the met ones (ci17):
 
 | row | limit | typical | worst corner |
 |---|---|---|---|
-| A at boost end / A_hold, every boost, the cold start's included | 0.7 to 1.3 | 0.937–0.959 | 0.787 fast_cold, 1.19 slow_hot |
-| old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.9 mV fast_cold / 1.10 typical, slow_hot |
+| A at boost end / A_hold, every boost, the cold start's included | 0.7 to 1.3 | 0.937–0.958 | 0.786 fast_cold, 1.19 slow_hot |
+| old branch's boost gate at an edge / supply peak over the cold start's | ≤ 100 mV / ≤ 1.25 | 2.6 mV / 1.10 | 2.8 mV fast_cold / 1.10 typical, slow_hot |
 | enable and A-to-B switch in each of 8 samples (amplitude bench) | ≤ 2 / ≤ 1.5 µs | 1.11 / 0.32 µs | 1.36 µs fast_cold / 0.48 µs slow_cold |
-| amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 255.4 mV | 226.5 mV, slow_hot |
-| OOK '1' from the edge, worst of two, in a '1' of 2 µs / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.85 / 0.24 µs | 1.14 µs fast_cold / 0.26 µs slow_cold |
+| amplitude, mean − 3σ of 8 samples | ≥ 200 mV | 255.5 mV | 226.7 mV, slow_hot |
+| OOK '1' from the edge, worst of two, in a '1' of 2 µs / OOK '0' below 10% | ≤ 1.5 µs / ≤ 1.5 µs | 0.86 / 0.23 µs | 1.13 µs fast_cold / 0.25 µs slow_cold |
 | comparator delay (threshold bench) | ≤ 15 ns | 7.3 ns | 9.9 ns, slow_hot |
 | controller: setup / hold slack at 32 MHz, slow and fast, 5% derate | ≥ 0 | — | 4.19 ns slow / 0.14 ns fast |
 | controller: routed DRC, antenna, LVS, constraint warnings | 0 | 0 | 0 |
@@ -87,13 +86,13 @@ detector's threshold offset (σ 3.3% against 1%). Among the met ones (run14):
 At a data edge the blanking of 3 clocks lets the boost end within 0.94–1.19 of the hold amplitude
 at every corner, so the transitions take at most 0.35 µs. The cold start's boost ends lowest, at
 0.79 of the hold amplitude at fast_cold, where rppd is low and with it the threshold, so the enable
-(1.28 µs) and an OOK '1' take longest there. The OOK bench's '1' of 2 µs settles in 1.14 µs there,
+(1.28 µs) and an OOK '1' take longest there. The OOK bench's '1' of 2 µs settles in 1.13 µs there,
 its final amplitude read 1.5–2.0 µs after the edge while the tone is still rising, so a longer '1'
-settles later. The model's transition comes within 0.3–3.7% of the transistors' at the four
+settles later. The model's transition comes within 0.4–3.7% of the transistors' at the four
 corners (design note 47). The tones at hold bias, extrapolated to
-zero step: 912.6883 and 914.2934 MHz at typical, 1654 and 1645 ppm below the resonators' parallel
+zero step: 912.6892 and 914.2941 MHz at typical, 1653 and 1644 ppm below the resonators' parallel
 resonance, pulled by the circuit's capacitance; the pattern bench, at the 55 ps step mapped back to
-zero step, reads them 1630–1681 ppm below it over the four corners. Supply current at hold 696.6 µA
+zero step, reads them 1631–1680 ppm below it over the four corners. Supply current at hold 696.6 µA
 at typical, 544.4 µA of it the selected branch (blockpower bench; the block table is in the
 datasheet).
 
@@ -105,7 +104,9 @@ the fourth one included (28.03 µs, on a rising edge of the clock; design note 4
 from its first to its fourth edge. Every figure equals that of its run on commit 94e83d4.
 
 **make corners MISMATCH=1** ran once, on a clean clone of commit 0ab1b34 (2026-12-21,
-15:52–18:15, eight runs side by side beside `make typical` and the work's bench runs): the 12-bit
+15:52–18:15, eight runs side by side beside `make typical` and the work's bench runs), whose
+core drew the 16 wide tracks of design note 55 0.01 µm wider and 0.22 µm apart, and was not
+run again since: the 12-bit
 pattern of `make typical` at each corner with two mismatch samples; all eight runs ran to their
 end. Each run's seven edges and its enable:
 
@@ -130,11 +131,11 @@ amplitude, against 0.80 of it at typical). The power row is set at typical; fast
 
 The OOK '1' was also run once with 8 mismatch samples at fast_cold, outside CI (`signoff sim
 signoff/avelyn.toml ook --corner fast_cold --samples 8`, 2026-12-21, 07:41–08:05, on commit
-3202016, whose circuit is that of this README and whose ook bench gave each '1' 2.2 µs): each '1'
-settled within 1.044–1.276 µs (worst sample 7, limit 1.5 µs), its final amplitude read 1.7–2.2 µs
-after the edge while the tone is still rising, so a longer '1' settles later. Its boost ended at
-0.726–0.826 of the hold amplitude, and no boost ended by the limit. The crossed corners are in
-`doc/design-notes.md`: nothing stopped working.
+3202016, whose circuit differs from this README's only by those 16 tracks and whose ook bench
+gave each '1' 2.2 µs): each '1' settled within 1.044–1.276 µs (worst sample 7, limit 1.5 µs), its
+final amplitude read 1.7–2.2 µs after the edge while the tone is still rising, so a longer '1'
+settles later. Its boost ended at 0.726–0.826 of the hold amplitude, and no boost ended by the
+limit. The crossed corners are in `doc/design-notes.md`: nothing stopped working.
 
 ## Use
 
@@ -156,7 +157,7 @@ list.
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, CI's run of df94f76, run14) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, ci17, CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows, the wide-line spacing rules (`layout/wide_space.py`); its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
@@ -222,7 +223,9 @@ metal and its own wide part, which overlap. `make core` therefore also runs
 and fails on any violation (design note 55); its known answers are `tests/test_wide_space.py`,
 and the planted fault `wide_track_space` must be caught by it in the core's sign-off.
 
-**run14** (above): `make core` SIGNOFF PASS; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
+**ci17** (above): `make core` SIGNOFF PASS (its faults check 2 of 2: the coupling rppd drawn
+short caught by LVS, the wide tracks 0.22 µm apart by `layout/wide_space.py`) and no violation
+of the wide-line spacing rules; `signoff run signoff/avelyn.toml` SIGNOFF OPEN:
 the lock's 2 items passed, 52 of 54 spec items, the two failures exactly the pending list's rows
 (`cm_step`, `threshold_offset`), and the faults check 4 of 4 (the boost mirror at half width
 moved `model_enable` to 7.5 µs at slow_hot, the long coupling resistor the loop gain, the trims
@@ -240,7 +243,9 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ### CI's time
 
-ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
+ci17, `.ci/run` on a clean clone of commit 9b805e8 with an empty HOME (2026-12-24, 04:04–05:03),
+beside `make typical` on a ninth process, took 59 minutes: the sign-off's rows 50.9 (3055 s), its
+faults 7.1 (423 s), SIGNOFF OPEN with exactly the two pending rows failing. ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
 (2026-12-22, 15:55–16:49), took 54 minutes: the sign-off's rows 46.2 (2769 s), its faults 7.0
 (420 s), SIGNOFF OPEN with exactly the two pending rows failing. ci15, `.ci/run` on a clean clone of
 commit ac15b4c with an empty HOME on an idle machine (2026-12-21, 20:44–21:32), took 48 minutes:
@@ -251,23 +256,23 @@ since folded into the pattern bench's, with the same figures) passed in 74 minut
 took 76 minutes (4558 s): the rows 64.5 (3872 s), the faults 10.3 (619 s); its first 6 minutes ran
 beside the last two runs of `make corners`. The same work took 0.63 times run14's core-minutes in
 ci15, bench by bench, so this machine's speed varies by that much from run to run: CI's time here
-lies between 48 and 76 minutes, within the 60 aimed at in ci15 and ci16 and over it in run14 and in
+lies between 48 and 76 minutes, within the 60 aimed at in ci15, ci16 and ci17 and over it in run14 and in
 CI's own run of df94f76, and 1.6 to 2.5 times the specification's aim of 30 minutes. Core-minutes
-of each bench, from its run folders' file times (ci16, ci15 and run14, with run12's for the benches
-before the cuts of design note 52):
+of each bench, from its run folders' file times (ci17, ci16, ci15 and run14, with run12's for the
+benches before the cuts of design note 52):
 
-| bench | runs | simulated a run | core-minutes (ci16) | (ci15) | (run14) | (run12) |
-|---|---|---|---|---|---|---|
-| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 149 | 127 | 205 | 226 |
-| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 89 | 79 | 124 | 157 |
-| model (block runs and one transition) | 4 | 3.3 µs edge | 30 | 28 | 43 | 46 |
-| ook | 4 | 5.63 µs | 27 | 25 | 39 | 58 |
-| boost (typical) | 1 | 4 + 6 µs | 13 | 12 | 18 | 20 |
-| stability | 4 | AC | 9 | 8 | 13 | 15 |
-| tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 8 | 7 | 11 | 10 (4 kicked runs) |
-| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 6 | 6 | 10 | 11 |
-| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 7 | 6 | 10 | 12 |
-| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 19 | 17 | 25 | 23 |
+| bench | runs | simulated a run | core-minutes (ci17) | (ci16) | (ci15) | (run14) | (run12) |
+|---|---|---|---|---|---|---|---|
+| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 165 | 149 | 127 | 205 | 226 |
+| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 104 | 89 | 79 | 124 | 157 |
+| model (block runs and one transition) | 4 | 3.3 µs edge | 35 | 30 | 28 | 43 | 46 |
+| ook | 4 | 5.63 µs | 30 | 27 | 25 | 39 | 58 |
+| boost (typical) | 1 | 4 + 6 µs | 14 | 13 | 12 | 18 | 20 |
+| stability | 4 | AC | 10 | 9 | 8 | 13 | 15 |
+| tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 9 | 8 | 7 | 11 | 10 (4 kicked runs) |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 6 | 6 | 6 | 10 | 11 |
+| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 8 | 7 | 6 | 10 | 12 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 18 | 19 | 17 | 25 | 23 |
 
 In run14 the rows' stage ran 64.5 minutes for 472 core-minutes, 59 on eight cores (ci15: 40.6
 minutes for 298): signoff starts the benches in the order of their first rows, the locked file's first, so the model, ook and tones

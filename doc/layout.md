@@ -49,34 +49,36 @@ Metal3 track under the row below through a Metal5 tab and a via stack.
 
 ## Results
 
-Run: `signoff run signoff/avelyn_core.toml` in run9 (`.ci/run` on a clean clone of commit
-1ec1540, 2026-12-20; README), SIGNOFF PASS: DRC 15 s, LVS 6 s, extraction 6 s, the bank bench
-at four corners 14 s, the planted fault 9 s. The wiring capacitances below are from the same
-layout script's extraction (`make core-netlist`).
+Run: `make core` in ci17 (`.ci/run` on a clean clone of commit 9b805e8, 2026-12-24; README):
+`signoff run signoff/avelyn_core.toml` SIGNOFF PASS, with DRC 12 s, LVS 5 s, extraction 5 s, the
+bank bench at four corners 11 s and the two planted faults 6 s, then `layout/wide_space.py` with
+no violation. The wiring capacitances below are from the same layout's extraction (`make
+core-netlist` on commit 9b805e8).
 
 | figure | value |
 |---|---|
 | bounding box | 359.0 × 396.0 µm (avelyn_core.area_um2 = 1.422e+05 µm²) |
 | DRC (kit's KLayout deck, main and extra rules; no density, no antenna) | no violation |
+| wide-line spacing, M1.e, M1.f, Mn.e, Mn.f (`layout/wide_space.py`) | no violation |
 | LVS | 82 devices (after merging) and 29 ports match |
-| wiring capacitance, whole core | 4713 fF (6129 fF with full-height trunks, before note 35) |
-| planted fault (coupling rppd ten times too short) | caught by LVS |
+| wiring capacitance, whole core | 4703 fF (6129 fF with full-height trunks, before note 35) |
+| planted faults (coupling rppd ten times too short; wide tracks 0.22 µm apart) | caught by LVS; caught by `layout/wide_space.py` |
 
 Bank capacitance on the extracted core (`benches/core_bank.spice`, differential at 906 MHz, tails,
 pair and switches off; schematic for comparison at typical, `--schematic`):
 
 | code | limit | typical | slow_hot | slow_cold | fast_cold | schematic, typical |
 |---|---|---|---|---|---|---|
-| 0 | ≤ 1.6 pF | 1.349 | 1.453 | 1.449 | 1.246 | 1.097 |
-| 31 | ≥ 4.0 pF | 4.480 | 4.612 | 4.764 | 4.155 | 4.327 |
+| 0 | ≤ 1.6 pF | 1.349 | 1.452 | 1.450 | 1.245 | 1.097 |
+| 31 | ≥ 4.0 pF | 4.479 | 4.612 | 4.764 | 4.155 | 4.327 |
 
 Wiring capacitance a net (sum of Magic's capacitors on it, to every other net), branch A; branch
 B is within 1 fF of it:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| RA_P / RA_N | 156.9 / 146.9 | A_SP / A_SN | 283.3 / 302.6 |
-| OUTP / OUTN | 85.0 / 90.1 | GPA / GNA | 36.0 / 34.0 |
+| RA_P / RA_N | 156.2 / 146.3 | A_SP / A_SN | 282.3 / 301.6 |
+| OUTP / OUTN | 83.5 / 88.9 | GPA / GNA | 36.0 / 34.0 |
 | CPA / CNA | 62.7 / 56.7 | VBD | 75.8 |
 
 The source nodes add about 0.25 pF to the bank's differential capacitance at code 0 (1.35 against
