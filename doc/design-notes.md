@@ -812,8 +812,8 @@ output loads at typical (tt, 1.2 V, 27 °C), made while designing and not kept a
   8 (the deck's full run: no M3.e), where a single-layer space check with the same run and a
   width filter finds all 8 (`layout/wide_space.py` on the GDS of commit 0e0b753, 2026-12-24).
 - **Fix:** tracks wider than 0.39 µm are 0.24 µm apart, so those 16 tracks are 0.58 µm wide;
-  no other row changed. The wiring capacitance of the nets on them falls by 1.0–2.6 fF (OUTP
-  83.5 against 85.0 fF, the hold tails' drains 65.8 against 68.3 fF; the whole core 4703
+  no other row changed. The wiring capacitance of the nets on them falls by 0.6–2.6 fF (OUTP
+  83.5 against 85.0 fF, RA_P 156.2 against 156.9, the hold tails' drains 65.8 against 68.3 fF; the whole core 4703
   against 4713 fF; `make core-netlist` on both GDS). `layout/wide_space.py` judges the four
   rules on the core in `make core` and fails on any violation; tests/test_wide_space.py holds
   its known answers, and the planted fault `wide_track_space` (the tracks 0.22 µm apart again)
