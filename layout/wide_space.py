@@ -11,6 +11,10 @@ METALS = [("M1", (8, 0), "M1"), ("M2", (10, 0), "Mn"), ("M3", (30, 0), "Mn"),
           ("M4", (50, 0), "Mn"), ("M5", (67, 0), "Mn")]
 
 
+class CannotJudge(Exception):
+    pass
+
+
 def kit_rules(pdk_root):
     path = os.path.join(pdk_root, RULES_JSON)
     try:
@@ -23,7 +27,7 @@ def kit_rules(pdk_root):
                             rules[f"{key}_{suffix}_w"], rules[f"{key}_{suffix}_cr"]))
         return out
     except (OSError, KeyError, ValueError) as err:
-        raise SystemExit(f"wide_space: cannot read the kit's rules from {path}: {err!r}") from None
+        raise CannotJudge(f"cannot read the kit's rules from {path}: {err!r}") from None
 
 
 def longest_run(edge, wide_edges):
@@ -49,12 +53,14 @@ def violations(region, dbu, space, width, run):
 
 
 def check(path, top_name=None, pdk_root=None):
-    """[(rule, [edge pairs])] for every rule; SystemExit(2) where it cannot judge."""
+    """[(rule, space, width, run, [edge pairs])] for every rule, and the layout's dbu."""
+    if not os.path.isfile(path):
+        raise CannotJudge(f"no file {path}")
     layout = db.Layout()
     layout.read(path)
     if top_name:
         if not layout.has_cell(top_name):
-            raise SystemExit(f"wide_space: no cell {top_name} in {path}")
+            raise CannotJudge(f"no cell {top_name} in {path}")
         top = layout.cell(top_name)
     else:
         top = layout.top_cell()
@@ -63,7 +69,7 @@ def check(path, top_name=None, pdk_root=None):
         region = db.Region(top.begin_shapes_rec(layout.layer(lay, dt))).merged()
         for edge in region.edges().each():
             if edge.dx() != 0 and edge.dy() != 0:
-                raise SystemExit(f"wide_space: {rule}: an edge that is not Manhattan at "
+                raise CannotJudge(f"{rule}: an edge that is not Manhattan at "
                                  f"{edge.p1.x * layout.dbu:.3f}, {edge.p1.y * layout.dbu:.3f}; "
                                  "this script judges Manhattan metal only")
         results.append((rule, space, width, run, violations(region, layout.dbu, space, width, run)))
@@ -71,11 +77,15 @@ def check(path, top_name=None, pdk_root=None):
 
 
 def main(argv):
+    """0: no violation; 1: a violation; 2: cannot judge."""
     if len(argv) not in (2, 3):
-        raise SystemExit("usage: wide_space.py GDS [TOPCELL]")
-    if not os.path.isfile(argv[1]):
-        raise SystemExit(f"wide_space: no file {argv[1]}")
-    results, dbu = check(argv[1], argv[2] if len(argv) == 3 else None)
+        print("usage: wide_space.py GDS [TOPCELL]", file=sys.stderr)
+        return 2
+    try:
+        results, dbu = check(argv[1], argv[2] if len(argv) == 3 else None)
+    except CannotJudge as err:
+        print(f"wide_space: {err}", file=sys.stderr)
+        return 2
     broken = 0
     for rule, space, width, run, found in results:
         centres = sorted((p.bbox().center().y, p.bbox().center().x) for p in found)

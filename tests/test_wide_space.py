@@ -75,9 +75,11 @@ def test_narrow_tracks_at_022_pass():
     assert only(path, "M3.e") == 0
 
 
-def test_wide_beside_narrow_is_a_violation():
-    path = draw([(M3, 0, 0, 6, 0.6), (M3, 0, 0.82, 6, 1.02)])
-    assert only(path, "M3.e") == 1
+def test_wide_beside_narrow_is_a_violation_in_both_orders():
+    wide_below = draw([(M3, 0, 0, 6, 0.6), (M3, 0, 0.82, 6, 1.02)])
+    wide_above = draw([(M3, 0, 0, 6, 0.2), (M3, 0, 0.42, 6, 1.02)])
+    assert only(wide_below, "M3.e") == 1
+    assert only(wide_above, "M3.e") == 1
 
 
 def test_run_of_exactly_one_um_passes_and_a_longer_one_fails():
@@ -135,10 +137,10 @@ def test_the_kit_values_are_read():
 
 # WHERE IT CANNOT JUDGE
 
-def expect_exit(call, text):
+def expect_refusal(call, text):
     try:
         call()
-    except SystemExit as err:
+    except ws.CannotJudge as err:
         assert text in str(err), err
         return
     raise AssertionError(f"no refusal ({text})")
@@ -146,28 +148,31 @@ def expect_exit(call, text):
 
 def test_a_45_degree_edge_is_refused():
     path = draw([(M3, [(0, 0), (2, 0), (3, 1), (0, 1)])])
-    expect_exit(lambda: ws.check(path, "top"), "not Manhattan")
+    expect_refusal(lambda: ws.check(path, "top"), "not Manhattan")
 
 
 def test_no_such_cell_is_refused():
     path = draw([(M3, 0, 0, 1, 1)])
-    expect_exit(lambda: ws.check(path, "avelyn_core"), "no cell avelyn_core")
+    expect_refusal(lambda: ws.check(path, "avelyn_core"), "no cell avelyn_core")
 
 
 def test_no_kit_rule_file_is_refused():
     path = draw([(M3, 0, 0, 1, 1)])
-    expect_exit(lambda: ws.check(path, "top", pdk_root="/nonexistent/nokit"), "cannot read the kit's rules")
+    expect_refusal(lambda: ws.check(path, "top", pdk_root="/nonexistent/nokit"), "cannot read the kit's rules")
 
 
-def test_the_command_exits_1_on_a_violation_and_0_on_none():
+def test_the_command_exits_1_on_a_violation_0_on_none_and_2_where_it_cannot_judge():
     bad = draw([(M3, 0, 0.3, 6, 0.89), (M3, 0, 1.11, 6, 1.7)])
     good = draw([(M3, 0, 0.3, 6, 0.88), (M3, 0, 1.12, 6, 1.7)])
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
         assert ws.main(["wide_space.py", bad, "top"]) == 1
         assert ws.main(["wide_space.py", good, "top"]) == 0
+        assert ws.main(["wide_space.py", bad + ".missing"]) == 2
+        assert ws.main(["wide_space.py", good, "nocell"]) == 2
+        assert ws.main(["wide_space.py"]) == 2
     assert "M3.e: 1 of" in out.getvalue() and "0 violation(s) of 10 rules" in out.getvalue(), out.getvalue()
-    expect_exit(lambda: ws.main(["wide_space.py", bad + ".missing"]), "no file")
+    assert "no file" in err.getvalue() and "no cell nocell" in err.getvalue(), err.getvalue()
 
 
 if __name__ == "__main__":
