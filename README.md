@@ -51,7 +51,8 @@ simulates the drawn core's extraction (`make core-netlist`) with the schematics 
 outside the core and estimated wire loads between them; signoff labels these rows "schematic"
 because of those blocks, and the column below says "extraction". The full table, with every
 project row, the controller's figures and the model's printout, is `doc/datasheet.md`, written by
-`make datasheet RUN=ci17` from the same run's values and bench folders.
+`make datasheet RUN=ci17` from the same run's values and bench folders. ci18 (`.ci/run` on
+commit 1618aa9, CI's time below) wrote the same `spec/values.csv`.
 
 | row | limit | typical | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -96,12 +97,13 @@ zero step, reads them 1631–1680 ppm below it over the four corners. Supply cur
 at typical, 544.4 µA of it the selected branch (blockpower bench; the block table is in the
 datasheet).
 
-**make typical** ran to its end on a clean clone of commit 0ab1b34, whose circuit, controller
-and `prbs` deck are those of this README (`make typical`, 2026-12-21, 15:52–18:08, beside `make
-corners` and the work's bench runs): the seven edges of the 12-bit pattern took 0.229–0.256 µs,
-the fourth one included (28.03 µs, on a rising edge of the clock; design note 45); enable 0.943
-µs, hold amplitude 262.3 mV, boost end 0.93–0.95 of it, no boost ended by the limit, 0.885 mW
-from its first to its fourth edge. Every figure equals that of its run on commit 94e83d4.
+**make typical** ran to its end on a clean clone of commit 9b805e8, whose circuit, controller
+and `prbs` deck are those of this README (`make typical`, 2026-12-24, 04:04–05:36, beside ci17
+and then ci18): the seven edges of the 12-bit pattern took 0.229–0.256 µs, the fourth one included (28.03 µs, on a rising edge of the clock; design note
+45); enable 0.943 µs, hold amplitude 262.4 mV, boost end 0.93–0.95 of it, no boost ended by the
+limit, 0.885 mW from its first to its fourth edge. Its run on commit 0ab1b34, before the 16 wide
+tracks of design note 55 were spaced to 0.24 µm, gave these figures to the same digits but a
+hold amplitude of 262.3 mV.
 
 **make corners MISMATCH=1** ran once, on a clean clone of commit 0ab1b34 (2026-12-21,
 15:52–18:15, eight runs side by side beside `make typical` and the work's bench runs), whose
@@ -156,8 +158,8 @@ list.
 
 | target | what it prints | time here |
 |---|---|---|
-| `make typical` | every edge's transition, amplitude, boost end, seed, power | 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, ci17, CI's run of df94f76, run14) |
+| `make typical` | every edge's transition, amplitude, boost end, seed, power | 1 h 32 min beside `.ci/run`, 2 h 16 min beside `make corners` (Results) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, ci17, ci18, CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows, the wide-line spacing rules (`layout/wide_space.py`); its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
@@ -243,9 +245,14 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ### CI's time
 
-ci17, `.ci/run` on a clean clone of commit 9b805e8 with an empty HOME (2026-12-24, 04:04–05:03),
-beside `make typical` on a ninth process, took 59 minutes: the sign-off's rows 50.9 (3055 s), its
-faults 7.1 (423 s), SIGNOFF OPEN with exactly the two pending rows failing. ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
+ci18, `.ci/run` on a clean clone of commit 1618aa9 with an empty HOME (2026-12-24, 05:08–06:10),
+its first 28 minutes beside `make typical` on a ninth process, took 62 minutes: the sign-off's
+rows 53.7 (3224 s), its faults 7.4 (446 s), SIGNOFF OPEN with exactly the two pending rows
+failing, and `make core` SIGNOFF PASS with no violation of the wide-line spacing rules. ci17,
+`.ci/run` on a clean clone of commit 9b805e8 (the same circuit and benches; the wide-line
+spacing check's exit code where it cannot judge and two of its tests changed after it;
+2026-12-24, 04:04–05:03), beside `make typical`, took 59 minutes: the rows 50.9 (3055 s), the faults 7.1 (423 s), with the same verdicts
+and figures. ci16, `.ci/run` on a clean clone of commit ac97001 with an empty HOME on an idle machine
 (2026-12-22, 15:55–16:49), took 54 minutes: the sign-off's rows 46.2 (2769 s), its faults 7.0
 (420 s), SIGNOFF OPEN with exactly the two pending rows failing. ci15, `.ci/run` on a clean clone of
 commit ac15b4c with an empty HOME on an idle machine (2026-12-21, 20:44–21:32), took 48 minutes:
@@ -256,23 +263,23 @@ since folded into the pattern bench's, with the same figures) passed in 74 minut
 took 76 minutes (4558 s): the rows 64.5 (3872 s), the faults 10.3 (619 s); its first 6 minutes ran
 beside the last two runs of `make corners`. The same work took 0.63 times run14's core-minutes in
 ci15, bench by bench, so this machine's speed varies by that much from run to run: CI's time here
-lies between 48 and 76 minutes, within the 60 aimed at in ci15, ci16 and ci17 and over it in run14 and in
-CI's own run of df94f76, and 1.6 to 2.5 times the specification's aim of 30 minutes. Core-minutes
-of each bench, from its run folders' file times (ci17, ci16, ci15 and run14, with run12's for the
+lies between 48 and 76 minutes, within the 60 aimed at in ci15, ci16 and ci17 and over it in ci18,
+run14 and CI's own run of df94f76, and 1.6 to 2.5 times the specification's aim of 30 minutes. Core-minutes
+of each bench, from its run folders' file times (ci18, ci16, ci15 and run14, with run12's for the
 benches before the cuts of design note 52):
 
-| bench | runs | simulated a run | core-minutes (ci17) | (ci16) | (ci15) | (run14) | (run12) |
+| bench | runs | simulated a run | core-minutes (ci18) | (ci16) | (ci15) | (run14) | (run12) |
 |---|---|---|---|---|---|---|---|
-| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 165 | 149 | 127 | 205 | 226 |
-| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 104 | 89 | 79 | 124 | 157 |
-| model (block runs and one transition) | 4 | 3.3 µs edge | 35 | 30 | 28 | 43 | 46 |
-| ook | 4 | 5.63 µs | 30 | 27 | 25 | 39 | 58 |
-| boost (typical) | 1 | 4 + 6 µs | 14 | 13 | 12 | 18 | 20 |
-| stability | 4 | AC | 10 | 9 | 8 | 13 | 15 |
+| amplitude (8 samples, 4 corners) | 32 | 3.6 µs | 166 | 149 | 127 | 205 | 226 |
+| pattern (the host's pins straight into the bridge) | 4 | 16.14 µs | 112 | 89 | 79 | 124 | 157 |
+| model (block runs and one transition) | 4 | 3.3 µs edge | 34 | 30 | 28 | 43 | 46 |
+| ook | 4 | 5.63 µs | 31 | 27 | 25 | 39 | 58 |
+| boost (typical) | 1 | 4 + 6 µs | 16 | 13 | 12 | 18 | 20 |
+| stability | 4 | AC | 11 | 9 | 8 | 13 | 15 |
 | tones (typical, 55 and 27.5 ps) | 1 | 2.4 µs twice | 9 | 8 | 7 | 11 | 10 (4 kicked runs) |
-| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 6 | 6 | 6 | 10 | 11 |
-| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 8 | 7 | 6 | 10 | 12 |
-| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 18 | 19 | 17 | 25 | 23 |
+| threshold (8 samples at typical, 3 corners) | 12 | 2.8 µs, bench circuit | 8 | 6 | 6 | 10 | 11 |
+| blockpower (typical), flow, driver, startup, ringdown, rtl | 12 | — | 9 | 7 | 6 | 10 | 12 |
+| faults: stability ×4, model at slow_hot, flow, rtl | 7 | — | 20 | 19 | 17 | 25 | 23 |
 
 In run14 the rows' stage ran 64.5 minutes for 472 core-minutes, 59 on eight cores (ci15: 40.6
 minutes for 298): signoff starts the benches in the order of their first rows, the locked file's first, so the model, ook and tones
