@@ -290,7 +290,8 @@ Review of the drawn core and of the remaining plan
        own (design note 52)
      - CI's time and each bench's core-minutes in the README: ci15 and ci16 (``.ci/run`` on clean
        clones of ac15b4c and ac97001, idle machine) took 48 and 54 minutes, within the 60 aimed at
-       here, ci17 59 and ci18 62 (on 9b805e8 and 1618aa9, with ``make typical`` beside all or part); CI's own run
+       here, ci17 59 and ci18 62 (on 9b805e8 and 1618aa9, with ``make typical`` beside all or part), ci19
+       55 (on aac3be7, idle); CI's own run
        of df94f76 took 74 (4445 s) and run14 (``.ci/run`` on 257f94e) 76, for
        1.6 times ci15's core-minutes, bench by bench: open on a slow machine (1.6 to 2.5 times the
        specification's aim of 30, said in the README)

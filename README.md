@@ -159,7 +159,7 @@ list.
 | target | what it prints | time here |
 |---|---|---|
 | `make typical` | every edge's transition, amplitude, boost end, seed, power | 1 h 32 min beside `.ci/run`, 2 h 16 min beside `make corners` (Results) |
-| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, ci17, ci18, CI's run of df94f76, run14) |
+| `make test` | the tests' counts, the core's and the IP's sign-off tables and verdicts | 48–76 min on 8 cores (ci15, ci16, ci17, ci18, ci19, CI's run of df94f76, run14) |
 | `make stability CODE=17 [CORNER=x]` | loop gain of both branches at hold and boost, curves | a few minutes, one core |
 | `make core` | the core's DRC, LVS, extraction and bank rows, the wide-line spacing rules (`layout/wide_space.py`); its gathered netlist | about 2 min |
 | `make model CORNER=slow_hot` | the model's figures, phase noise, the boost sweep and its error against one transistor transition | about 10 min, one core (run14's fault run at slow_hot) |
@@ -245,7 +245,9 @@ came before the benches' cuts of run14 (design note 52), and was not repeated on
 
 ### CI's time
 
-ci18, `.ci/run` on a clean clone of commit 1618aa9 with an empty HOME (2026-12-24, 05:08–06:10),
+ci19, `.ci/run` on a clean clone of commit aac3be7 with an empty HOME on an idle machine
+(2026-12-24, 06:18–07:13), took 55 minutes: the sign-off's rows 47.3 (2837 s), its faults 7.1
+(426 s), the same verdicts as ci18 and the same `spec/values.csv` as ci17. ci18, `.ci/run` on a clean clone of commit 1618aa9 with an empty HOME (2026-12-24, 05:08–06:10),
 its first 28 minutes beside `make typical` on a ninth process, took 62 minutes: the sign-off's
 rows 53.7 (3224 s), its faults 7.4 (446 s), SIGNOFF OPEN with exactly the two pending rows
 failing, and `make core` SIGNOFF PASS with no violation of the wide-line spacing rules. ci17,
@@ -263,7 +265,7 @@ since folded into the pattern bench's, with the same figures) passed in 74 minut
 took 76 minutes (4558 s): the rows 64.5 (3872 s), the faults 10.3 (619 s); its first 6 minutes ran
 beside the last two runs of `make corners`. The same work took 0.63 times run14's core-minutes in
 ci15, bench by bench, so this machine's speed varies by that much from run to run: CI's time here
-lies between 48 and 76 minutes, within the 60 aimed at in ci15, ci16 and ci17 and over it in ci18,
+lies between 48 and 76 minutes, within the 60 aimed at in ci15, ci16, ci17 and ci19 and over it in ci18,
 run14 and CI's own run of df94f76, and 1.6 to 2.5 times the specification's aim of 30 minutes. Core-minutes
 of each bench, from its run folders' file times (ci18, ci16, ci15 and run14, with run12's for the
 benches before the cuts of design note 52):
